@@ -7,7 +7,7 @@
 * tgate_ron <= 850).
 * Pins: a, b the switched nodes; g high = on; gb its complement.
 .subckt tgate_sig a b g gb vdd vss
-* nfet: W 20 um carries the low half of the swing and, at ss_cold, half of the middle; widened from 6 um
+* nfet: W 20 um carries the low half of the swing; widened from 6 um
 * first (minimum L: the least gate charge per ohm on the p lines): 6 um read 2.1 kOhm at ss_cold.
 XMN a g b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pfet: W 30 um: the nfet alone cannot reach the top of the swing (18 um with a 12 um pfet read 1.6 kOhm);
