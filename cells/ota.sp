@@ -9,8 +9,8 @@
 * Currents at tt (Iref 10 uA): tail 250 uA, 125 uA an input device and a PMOS source, 250 uA a sink:
 * 495 uA in all. Slew about 125 uA / 1.3 pF = 0.1 V/ns a side. outp - outn = +A (inp - inn).
 * Input capacitance about 0.2 pF a side (input device cgg); output about 0.1 pF a side of its own.
-* en low: the bias cell drives every gate line to its off rail (zero current), and two small nfets
-* park the outputs at vss.
+* en low: the bias cell drives every gate line to its off rail (zero current), and small nfets park the
+* outputs, cmc and the inputs (the section's summing nodes) at vss.
 * Junction areas and perimeters follow the project's one-finger rule on the total width (an upper bound
 * for multi-finger devices, whose inner diffusions are shared).
 * Pins: inp inn outp outn cmc vbn vbcn vbp vbcp en vdd vss
@@ -58,4 +58,10 @@ XMIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * the output.
 XMPKP outp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPKN outn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cmc and the summing nodes (the inputs) to vss as well, so that no node of the section floats in
+* power-down (design review V6). Minimum devices: they only hold nodes whose drivers are off, and add
+* the least junction to the summing nodes.
+XMPKC cmc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPKIP inp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPKIN inn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota
