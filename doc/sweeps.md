@@ -27,7 +27,7 @@ A duty-cycle corrector in clkgen is the planned extension for clocks outside the
 ## R7: wake against cnt (`make sweep-cnt`)
 
 Run of 2026-12-24, 00:40 to 00:55 UTC, commit e2e1659 (`make sweep-cnt`), with the sequencer as it was
-then: one synchroniser flop before the counter. The sequencer now has two (docs/failures.md, 12), which
+then: one synchroniser flop before the counter. The sequencer now has two (doc/failures.md, 12), which
 by its RTL releases every point one clk period (46.7 ns) later; the sweep was not run again after that
 change. wake_us is the longest of the three en rises (cold, after 30 ns low, after 1 us low).
 

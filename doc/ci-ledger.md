@@ -53,4 +53,4 @@ runs beside it. The longest single run, powerup at ff_hot, ends the whole run.
 | date | what | result |
 |---|---|---|
 | 2026-12-23 23:20 | `signoff run` (first whole run) | 29 minutes; only tt response ran, the other whole-macro corners failed to start (the sequencer had no schematic entry), psrr's post failed (record ended before its last window) |
-| 2026-12-23 22:42 | `signoff sim response --corner tt` with `.tran 0.1n` | timed out at 30 minutes (docs/failures.md, 11) |
+| 2026-12-23 22:42 | `signoff sim response --corner tt` with `.tran 0.1n` | timed out at 30 minutes (doc/failures.md, 11) |
