@@ -1,7 +1,8 @@
 """Post of the image bench: the image at f_img against the signal at f_sig in the sampled differential
-output (5 us window coherent with both: rectangular), as measured and with the worst case that a clock
-at the pin's allowed 50 +- duty_tol duty adds: ratio + pi * f_sig * duty_tol * t_clk (bench data formats,
-image). Reads $SIGNOFF_DIR/wave.dat and plan.txt."""
+output (both fitted together over a Hann window, meas/tone.py tones), as measured and with the worst case
+that a clock at the pin's allowed 50 +- duty_tol duty adds: ratio + pi * f_sig * duty_tol * t_clk (bench
+data formats, image); and the window's drift (the signal's second half against its first, dB). Reads
+$SIGNOFF_DIR/wave.dat and plan.txt."""
 import math
 import os
 import sys
@@ -11,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.io import key  # noqa: E402
 from meas.post import clock, differential, load, main  # noqa: E402
 from meas.sampled import window  # noqa: E402
-from meas.tone import amplitude, gain_db  # noqa: E402
+from meas.tone import drift_db, gain_db, tones  # noqa: E402
 
 
 def duty_image(ratio, f_sig, duty_tol, t_clk):
@@ -24,11 +25,11 @@ def figures():
     t_clk0, ts, lead, duty = clock(plan)
     tk, xk = window(wave["time"], differential(wave), t_clk0, ts, lead, key(plan, "win_t0"), key(plan, "win_t1"), duty)
     f_sig = key(plan, "f_sig")
-    a_sig = amplitude(tk, xk, f_sig, "rect")
-    a_img = amplitude(tk, xk, key(plan, "f_img"), "rect")
+    a_sig, a_img = tones(tk, xk, [f_sig, key(plan, "f_img")], "hann")
     ratio = a_img / a_sig
     return [("image_meas_dbc", gain_db(a_img, a_sig)),
-            ("image_dbc", 20.0 * math.log10(duty_image(ratio, f_sig, key(plan, "duty_tol"), key(plan, "t_clk"))))]
+            ("image_dbc", 20.0 * math.log10(duty_image(ratio, f_sig, key(plan, "duty_tol"), key(plan, "t_clk")))),
+            ("drift_db", drift_db(tk, xk, f_sig, "hann"))]
 
 
 if __name__ == "__main__":

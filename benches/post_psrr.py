@@ -1,6 +1,7 @@
-"""Post of the psrr bench: passband gain at fc (Hann), then the output at the 1 MHz supply tone
-(coherent window, rectangular) and at the 10.7 MHz supply tone (Hann), each referred to vsup_pp and to the
-passband gain (bench data formats, psrr). Reads $SIGNOFF_DIR/wave.dat and plan.txt."""
+"""Post of the psrr bench: the output at the 1 MHz supply tone and at the 10.7 MHz supply tone at its two
+phases against clk, each referred to vsup_pp and to the passband gain at fc measured last (Hann windows,
+bench data formats, psrr); psrr_fc_db is the worse phase. Each window also prints its drift (second half
+against first half, dB). Reads $SIGNOFF_DIR/wave.dat and plan.txt."""
 import os
 import sys
 
@@ -9,23 +10,27 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.io import key  # noqa: E402
 from meas.post import clock, differential, load, main  # noqa: E402
 from meas.sampled import window  # noqa: E402
-from meas.tone import amplitude, gain_db  # noqa: E402
+from meas.tone import amplitude, drift_db, gain_db  # noqa: E402
+
+# window: the tone's frequency key
+WINDOWS = (("g", "f_c"), ("s1", "f_s1"), ("s2a", "f_s2"), ("s2b", "f_s2"))
 
 
 def figures():
     wave, plan = load(["v(outp)", "v(outn)"])
     t_clk0, ts, lead, duty = clock(plan)
     vd = differential(wave)
-
-    def amp(f_key, seg, win):
+    amp, drift = {}, {}
+    for seg, f_key in WINDOWS:
         tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{seg}_t0"), key(plan, f"win_{seg}_t1"), duty)
-        return amplitude(tk, xk, key(plan, f_key), win)
-
-    gain_fc = gain_db(amp("f_c", "g", "hann"), key(plan, "vin_pp"))
+        amp[seg] = amplitude(tk, xk, key(plan, f_key), "hann")
+        drift[seg] = drift_db(tk, xk, key(plan, f_key), "hann")
+    gain_fc = gain_db(amp["g"], key(plan, "vin_pp"))
     vsup_pp = key(plan, "vsup_pp")
-    return [("gain_fc_db", gain_fc),
-            ("psrr_1m_db", gain_fc - gain_db(amp("f_s1", "s1", "rect"), vsup_pp)),
-            ("psrr_fc_db", gain_fc - gain_db(amp("f_s2", "s2", "hann"), vsup_pp))]
+    psrr = {seg: gain_fc - gain_db(amp[seg], vsup_pp) for seg in ("s1", "s2a", "s2b")}
+    return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr["s1"]), ("psrr_fc_a_db", psrr["s2a"]),
+             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", min(psrr["s2a"], psrr["s2b"]))]
+            + [(f"drift_{seg}_db", drift[seg]) for seg, _ in WINDOWS])
 
 
 if __name__ == "__main__":

@@ -36,14 +36,15 @@ def first_index(t_clk0, ts, lead, t):
 
 
 def window(t, v, t_clk0, ts, lead, t0, t1, duty=0.5):
-    """The samples of a measuring window [t0, t1]: N = round((t1 - t0)/ts) samples, the first at or after
-    t0 (a 5 us window at ts = 23.364 ns holds 214). Returns (nominal instants, values at the real ones)."""
+    """The samples of a measuring window [t0, t1): every instant k with t0 <= instant < t1 and no other,
+    so that a window of length N ts holds exactly N samples (a 5 us window at ts = 23.364 ns holds 214)
+    and no sample of it lies past t1. Returns (nominal instants, values at the real ones)."""
     if not t1 > t0:
         raise MeasError(f"window end {t1:.6e} s not after its start {t0:.6e} s")
-    n = int(round((t1 - t0) / ts))
-    if n < 2:
+    k0, k1 = first_index(t_clk0, ts, lead, t0), first_index(t_clk0, ts, lead, t1)
+    if k1 - k0 < 2:
         raise MeasError(f"window {t0:.6e} to {t1:.6e} s holds fewer than two samples")
-    k = first_index(t_clk0, ts, lead, t0) + np.arange(n)
+    k = np.arange(k0, k1)
     return instants(t_clk0, ts, lead, k), sample_at(t, v, instants(t_clk0, ts, lead, k, duty))
 
 

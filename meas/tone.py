@@ -51,6 +51,44 @@ def tone(t, x, f, window="hann"):
     return 2.0 * float(np.hypot(a, b)), float(np.arctan2(-b, a))
 
 
+def tones(t, x, freqs, window="hann"):
+    """Peak-to-peak amplitudes of several tones at once: the weighted least-squares fit of a constant
+    and a cosine and a sine at each frequency (tone() for one). A strong tone then costs a weak one
+    beside it nothing even in a window that is coherent with neither (the image bench: 11.2 MHz and its
+    image at 10.2 MHz, -40 to -70 dBc, in 1.5 us). Raises MeasError as tone() does, and for two
+    frequencies less than one bin apart (the fit cannot tell them apart)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    n = t.size
+    if n < 8 or x.size != n:
+        raise MeasError(f"tones: need at least 8 samples and as many values ({n}, {x.size})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasError("tones: a sample is not finite")
+    dt = (t[-1] - t[0]) / (n - 1)
+    if dt <= 0 or np.max(np.abs(np.diff(t) - dt)) > 1e-6 * dt:
+        raise MeasError("tones: sample instants are not uniformly spaced")
+    freqs = [float(f) for f in freqs]
+    if not freqs:
+        raise MeasError("tones: no frequency")
+    for f in freqs:
+        bins = f * n * dt
+        if not (1.0 <= bins <= n / 2.0 - 1.0):
+            raise MeasError(f"tones: {f:.6g} Hz is {bins:.3f} bins from 0 in {n} samples; "
+                            f"it must be at least one bin from 0 and from fs/2")
+    for i, fa in enumerate(freqs):
+        for fb in freqs[i + 1:]:
+            if abs(fa - fb) * n * dt < 1.0:
+                raise MeasError(f"tones: {fa:.6g} and {fb:.6g} Hz are less than one bin apart")
+    w = _weights(n, window)
+    rows = [np.ones(n)]
+    for f in freqs:
+        wt = 2.0 * np.pi * f * t
+        rows += [np.cos(wt), np.sin(wt)]
+    basis = np.vstack(rows)
+    coef = np.linalg.solve((basis * w) @ basis.T, (basis * w) @ x)
+    return [2.0 * float(np.hypot(coef[1 + 2 * i], coef[2 + 2 * i])) for i in range(len(freqs))]
+
+
 def amplitude(t, x, f, window="hann"):
     """Peak-to-peak amplitude of the component at f (see tone)."""
     return tone(t, x, f, window)[0]
@@ -61,3 +99,13 @@ def gain_db(app, ref_pp):
     if not (app > 0.0 and ref_pp > 0.0):
         raise MeasError(f"gain of amplitude {app!r} against {ref_pp!r}: not positive")
     return 20.0 * float(np.log10(app / ref_pp))
+
+
+def drift_db(t, x, f, window="hann"):
+    """How far a window's tone moved while it was measured: the amplitude at f over the second half of
+    the samples against the first half, in dB (positive: still growing). An odd sample is left out of
+    both halves. A settled tone reads 0; each half needs what tone() needs (8 samples, f a bin from 0)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    h = t.size // 2
+    return gain_db(amplitude(t[-h:], x[-h:], f, window), amplitude(t[:h], x[:h], f, window))

@@ -9,6 +9,7 @@ from meas.tone import amplitude, gain_db
 
 SPAN = 8     # samples a window: two periods at fc
 N_FINAL = 16  # windows averaged for the final value
+SPREAD_DB = 0.1  # the most that the final's windows may spread: more is a final still moving
 
 
 def envelope(tk, xk, f_c, vin_pp):
@@ -32,7 +33,9 @@ def wake(stamps, gains, rise, end, ts, expect_db=0.0, tol_db=1.0, band_db=1.0):
     after rise (else MeasError: the bench's window is too short). wake = stamp of the last window in
     (rise, end] whose gain is outside final +- band_db, minus rise; 0 when every window after rise is
     inside. It is FAIL_US (99) when no window after rise is inside, when the last window before end is
-    outside (never settled), or when |final - expect_db| > tol_db (settled to a wrong gain)."""
+    outside (never settled), when |final - expect_db| > tol_db (settled to a wrong gain), when the final's
+    windows spread over more than SPREAD_DB (still moving), or when the first of them starts at or before
+    the last window outside the band (the final overlaps the settling)."""
     stamps = np.asarray(stamps, dtype=float)
     gains = np.asarray(gains, dtype=float)
     if not end > rise:
@@ -51,9 +54,15 @@ def wake(stamps, gains, rise, end, ts, expect_db=0.0, tol_db=1.0, band_db=1.0):
     outside = np.abs(g - final) > band_db
     if np.all(outside) or outside[-1] or abs(final - expect_db) > tol_db:
         return FAIL_US, final
+    # a final still moving is no final (design review V4)
+    if float(np.max(last) - np.min(last)) > SPREAD_DB:
+        return FAIL_US, final
     if not np.any(outside):
         return 0.0, final
     t_last = s[np.nonzero(outside)[0][-1]]
+    # the final's windows must all start after the last window outside the band
+    if s[-N_FINAL] - (SPAN - 1) * ts <= t_last + 1e-3 * ts:
+        return FAIL_US, final
     return (t_last - rise) * 1e6, final
 
 

@@ -74,15 +74,19 @@ def two_section_db(f, centre, peak_db):
     return peak_db - 20.0 * math.log10(1.0 + d * d / 1.63)
 
 
-def response_folder(d, centre, peak_db=0.3):
+def response_folder(d, centre, peak_db=0.3, tails=None):
+    """tails: {tone: k}, that tone's amplitude growing as 1 + k (t - window start)/window length, a tone
+    still settling (k < 0: still falling)."""
     seg = 2.0e-6
     start = {x: 0.5e-6 + i * seg for i, x in enumerate(FREQ)}
     gains = {x: two_section_db(FREQ[x], centre, peak_db) for x in FREQ}
+    tails = tails or {}
 
     def value(t):
         for i, x in enumerate(FREQ):
             if start[x] <= t < start[x] + seg:
                 app = VIN * 10 ** (gains[x] / 20)
+                app *= 1.0 + tails.get(x, 0.0) * (t - start[x] - 0.5e-6) / (seg - 0.6e-6)
                 return 0.5 * app * math.cos(2 * math.pi * FREQ[x] * t + 0.7 * i)
         return 0.0
 
@@ -107,6 +111,26 @@ def test_response_known_answer(tmp_path, centre):
     for x in FREQ:
         assert fig[f"gain_{x}_db"] == pytest.approx(g[x], abs=0.01)
     assert fig["atten_lo_db"] != pytest.approx(fig["atten_hi_db"], abs=0.5)   # the sides differ
+
+
+@pytest.mark.parametrize("tails", [{"lo1": 0.02, "hi5": -0.01}, {"lo1": -0.01, "hi5": 0.02}])
+def test_response_drift_largest_in_any_place(tmp_path, tails):
+    # a tone that grows by 2% across its window drifts by about 20 log(1.01) = 0.086 dB between halves
+    response_folder(tmp_path, 10.7e6, tails=tails)
+    fig = figures(run_post("post_response.py", tmp_path))
+    big = max(tails, key=lambda x: abs(tails[x]))
+    assert fig["drift_db"] == pytest.approx(abs(fig[f"drift_{big}_db"]), abs=1e-4)
+    assert fig["drift_db"] == pytest.approx(20 * math.log10(1.01), abs=0.01)
+    assert fig[f"drift_{big}_db"] > 0                 # growing reads positive
+    small = next(x for x in tails if x != big)
+    assert fig[f"drift_{small}_db"] < 0               # falling reads negative
+    assert abs(fig["drift_c_db"]) < 0.005             # a settled tone reads none
+
+
+def test_response_settled_reads_no_drift(tmp_path):
+    response_folder(tmp_path, 10.7e6)
+    fig = figures(run_post("post_response.py", tmp_path))
+    assert fig["drift_db"] < 0.005
 
 
 def test_response_runs_from_another_folder(tmp_path):
@@ -171,44 +195,72 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 
 # ---- psrr ----
 
-def psrr_folder(d, gain_db, out_1m_db, out_fc_db):
-    """Segments: input tone at fc (gain_db), then the output of a supply tone at 1 MHz and at 10.7 MHz,
-    out_X_db against vsup_pp, with a small residue of the other tone to be rejected."""
+PSRR_SEGS = {"s1": (0.6e-6, 3.6e-6), "s2a": (3.6e-6, 5.0e-6), "s2b": (5.0e-6, 6.4e-6), "g": (6.4e-6, 7.8e-6)}
+PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (4.5e-6, 5.0e-6), "s2b": (5.9e-6, 6.4e-6), "g": (7.3e-6, 7.8e-6)}
+TAU = 127e-9   # the cascade's envelope time constant
+
+
+def psrr_folder(d, gain_db, out_1m_db, out_a_db, out_b_db, burst=0.0):
+    """Segments as benches/psrr.sp: the output of a supply tone at 1 MHz, at 10.7 MHz in two phases,
+    out_X_db against vsup_pp, then an input tone at fc (gain_db). burst: a decaying tone at fc, that
+    fraction of 200 mVpp, from the start of the 1 MHz window (an input tone's ring-down, design review V2)."""
     vsup = 0.05
-    segs = {"g": (0.5e-6, 2.5e-6), "s1": (2.5e-6, 8.0e-6), "s2": (8.0e-6, 10.5e-6)}
+    amp = {"s1": (1e6, out_1m_db, -1.1), "s2a": (FC, out_a_db, 2.0), "s2b": (FC, out_b_db, 0.4)}
 
     def value(t):
-        if segs["g"][0] <= t < segs["g"][1]:
-            return 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
-        if segs["s1"][0] <= t < segs["s1"][1]:
-            return 0.5 * vsup * 10 ** (out_1m_db / 20) * math.cos(2 * math.pi * 1e6 * t - 1.1)
-        if segs["s2"][0] <= t < segs["s2"][1]:
-            return 0.5 * vsup * 10 ** (out_fc_db / 20) * math.cos(2 * math.pi * FC * t + 2.0)
-        return 0.0
+        v = 0.0
+        for seg, (f, db, ph) in amp.items():
+            if PSRR_SEGS[seg][0] <= t < PSRR_SEGS[seg][1]:
+                v = 0.5 * vsup * 10 ** (db / 20) * math.cos(2 * math.pi * f * t + ph)
+        if PSRR_SEGS["g"][0] <= t:
+            v = 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
+        t_b = PSRR_WIN["s1"][0]
+        if t >= t_b:
+            v += burst * 0.5 * VIN * math.exp(-(t - t_b) / TAU) * math.cos(2 * math.pi * FC * (t - t_b))
+        return v
 
-    write_wave(d, held_output(value, 10.7e-6))
+    write_wave(d, held_output(value, 7.8e-6 + TS))
     keys = clock_keys()
-    t0_1m = segs["s1"][0] + 0.3e-6
-    keys.update({"f_c": "10.7meg", "vsup_pp": "50m", "f_s1": "1e6", "f_s2": "10.7e6",
-                 "win_g_t0": f"{segs['g'][0] + 0.5e-6:.6e}", "win_g_t1": f"{segs['g'][1] - 0.1e-6:.6e}",
-                 "win_s1_t0": f"{t0_1m:.6e}", "win_s1_t1": f"{t0_1m + 5e-6:.6e}",
-                 "win_s2_t0": f"{segs['s2'][0] + 0.5e-6:.6e}", "win_s2_t1": f"{segs['s2'][1] - 0.1e-6:.6e}"})
+    keys.update({"f_c": "10.7meg", "vsup_pp": "50m", "f_s1": "1e6", "f_s2": "10.7e6"})
+    for seg, (t0, t1) in PSRR_WIN.items():
+        keys[f"win_{seg}_t0"] = f"{t0:.6e}"
+        keys[f"win_{seg}_t1"] = f"{t1:.6e}"
     write_plan(d, keys)
 
 
-def test_psrr_known_answer(tmp_path):
-    psrr_folder(tmp_path, -0.4, -45.0, -52.0)
+@pytest.mark.parametrize("a, b", [(-52.0, -48.0), (-48.0, -52.0)])   # the worse phase in either place
+def test_psrr_known_answer(tmp_path, a, b):
+    psrr_folder(tmp_path, -0.4, -45.0, a, b)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["gain_fc_db"] == pytest.approx(-0.4, abs=0.01)
     assert fig["psrr_1m_db"] == pytest.approx(44.6, abs=0.02)
-    assert fig["psrr_fc_db"] == pytest.approx(51.6, abs=0.02)
+    assert fig["psrr_fc_a_db"] == pytest.approx(-0.4 - a, abs=0.02)
+    assert fig["psrr_fc_b_db"] == pytest.approx(-0.4 - b, abs=0.02)
+    assert fig["psrr_fc_db"] == pytest.approx(47.6, abs=0.02)
+    for seg in ("g", "s1", "s2a", "s2b"):
+        assert abs(fig[f"drift_{seg}_db"]) < 0.01
 
 
 def test_psrr_segments_not_swapped(tmp_path):
-    psrr_folder(tmp_path, -0.4, -52.0, -45.0)
+    psrr_folder(tmp_path, -0.4, -52.0, -45.0, -46.0)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_1m_db"] == pytest.approx(51.6, abs=0.02)
     assert fig["psrr_fc_db"] == pytest.approx(44.6, abs=0.02)
+
+
+def test_psrr_1m_ignores_a_ring_down_at_its_window_start(tmp_path):
+    # 4.5% of the 0 dB tone still ringing as the 1 MHz window opens: 60 times the output at 1 MHz
+    # (a rectangular window reads 0.12 dB off here; the Hann window 0.001 dB)
+    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, burst=0.045)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.02)
+
+
+def test_psrr_window_drift_is_seen(tmp_path):
+    # a ring-down that is 20 times the 1 MHz output at the window start moves the window's halves apart
+    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, burst=0.3)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert abs(fig["drift_s1_db"]) > 0.05
 
 
 # ---- image ----
@@ -220,23 +272,23 @@ def image_folder(d, ratio):
     def value(t):
         return 0.5 * VIN * (math.cos(2 * math.pi * f_sig * t + 0.2) + ratio * math.cos(2 * math.pi * f_img * t - 1.3))
 
-    write_wave(d, held_output(value, t0 + 5.2e-6))
+    write_wave(d, held_output(value, t0 + 1.6e-6))
     keys = clock_keys()
-    keys.update({"f_sig": "11.2e6", "f_img": "10.2meg", "win_t0": f"{t0:.6e}", "win_t1": f"{t0 + 5e-6:.6e}",
+    keys.update({"f_sig": "11.2e6", "f_img": "10.2meg", "win_t0": f"{t0:.6e}", "win_t1": f"{t0 + 1.5e-6:.6e}",
                  "duty_tol": "0.002", "t_clk": "46.729n"})
     write_plan(d, keys)
 
 
-@pytest.mark.parametrize("ratio", [0.005, 0.001])
+@pytest.mark.parametrize("ratio", [0.005, 0.001, 0.0002])
 def test_image_known_answer(tmp_path, ratio):
     image_folder(tmp_path, ratio)
     fig = figures(run_post("post_image.py", tmp_path))
     duty = math.pi * 11.2e6 * 0.002 * 46.729e-9
     assert duty == pytest.approx(0.0033, abs=0.00005)
-    # 214 samples of 23.364 ns hold 55.9988 periods of 11.2 MHz and 50.9989 of 10.2 MHz: the signal
-    # leaks about 2e-5 of itself into the image's bin, so the ratio is checked to 3e-5
-    assert 10 ** (fig["image_meas_dbc"] / 20) == pytest.approx(ratio, abs=3e-5)
-    assert 10 ** (fig["image_dbc"] / 20) == pytest.approx(ratio + duty, abs=3e-5)
+    # 64 samples, coherent with neither tone: the joint fit reads the ratio to 1% of itself
+    assert 10 ** (fig["image_meas_dbc"] / 20) == pytest.approx(ratio, rel=0.01)
+    assert 10 ** (fig["image_dbc"] / 20) == pytest.approx(ratio + duty, rel=0.01)
+    assert abs(fig["drift_db"]) < 0.005
 
 
 def test_image_correction_adds():
@@ -325,7 +377,7 @@ def test_powerup_wrong_final_gain_fails(tmp_path):
 BUILDERS = {
     "post_response.py": lambda d: response_folder(d, 10.7e6),
     "post_wake.py": lambda d: wake_folder(d, (0.3e-6, 0.3e-6, 0.3e-6)),
-    "post_psrr.py": lambda d: psrr_folder(d, 0.0, -45.0, -45.0),
+    "post_psrr.py": lambda d: psrr_folder(d, 0.0, -45.0, -45.0, -45.0),
     "post_image.py": lambda d: image_folder(d, 0.005),
     "post_bias_start.py": lambda d: bias_folder(d, (0.1e-6, 0.1e-6, 0.1e-6)),
     "post_powerup.py": lambda d: powerup_folder(d, 0.4e-6),

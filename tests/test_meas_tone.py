@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas import MeasError  # noqa: E402
 from meas.sampled import all_samples, first_index, instants, sample_at, window  # noqa: E402
-from meas.tone import amplitude, gain_db, tone  # noqa: E402
+from meas.tone import amplitude, drift_db, gain_db, tone, tones  # noqa: E402
 
 TS = 23.364e-9          # 42.8 MS/s
 LEAD = 0.3e-9
@@ -149,6 +149,36 @@ def test_window_count_5us_is_214():
         assert t0 <= tk[0] < t0 + TS
 
 
+def test_window_takes_only_the_instants_inside():
+    # a window of 10.6 samples holds 10 or 11 instants by where it starts, never one past its end
+    t_clk0 = 0.5e-6
+    t, v = staircase(t_clk0, np.arange(40, dtype=float))
+    for frac, n in ((0.1, 10), (0.5, 11), (0.9, 11)):
+        t0 = t_clk0 + (5 + frac) * TS - LEAD
+        t1 = t0 + 10.6 * TS
+        tk, xk = window(t, v, t_clk0, TS, LEAD, t0, t1)
+        assert len(tk) == n
+        assert tk[0] >= t0 and tk[-1] < t1
+        assert list(xk) == list(np.arange(6, 6 + n, dtype=float))
+    # a window that ends where the record ends reads (its instants all lie before the end)
+    t_end = t[-1]
+    tk, _ = window(t, v, t_clk0, TS, LEAD, t_end - 10 * TS, t_end)
+    assert len(tk) == 10 and tk[-1] < t_end
+
+
+def test_drift_known_answer_and_sign():
+    fs = 1.0 / TS
+    tk = np.arange(200) / fs
+    settled = 0.1 * np.cos(2 * np.pi * 10.7e6 * tk + 0.4)
+    assert abs(drift_db(tk, settled, 10.7e6)) < 1e-3
+    # the second half 10% larger: +0.83 dB; the first half larger: the sign turns
+    step = np.where(np.arange(200) < 100, 1.0, 1.1)
+    assert drift_db(tk, settled * step, 10.7e6) == pytest.approx(20 * np.log10(1.1), abs=0.01)
+    assert drift_db(tk, settled / step, 10.7e6) == pytest.approx(-20 * np.log10(1.1), abs=0.01)
+    with pytest.raises(MeasError):
+        drift_db(tk[:10], settled[:10], 10.7e6)   # halves of 5 samples: too few
+
+
 def test_sampling_outside_the_trace_raises():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasError):
@@ -189,3 +219,40 @@ def test_falling_edge_samples_follow_the_duty():
     _, x_nominal = all_samples(t, v, t_clk0, TS, LEAD, 0.5)
     odd = (kk % 2) == 1
     assert np.allclose(x_nominal[odd], kk[odd] + 1)      # the nominal instants miss every falling edge
+
+
+# ---- several tones at once (the image bench) ----
+
+@pytest.mark.parametrize("ratio", [1e-2, 1e-3, 1e-4])
+@pytest.mark.parametrize("phase", [0.0, 1.3, -2.2])
+def test_tones_reads_a_weak_tone_beside_a_strong_one(ratio, phase):
+    # 64 samples (1.5 us): coherent with neither 11.2 MHz (16.8 periods) nor 10.2 MHz (15.3)
+    t = 2.3e-6 + TS * np.arange(64)
+    x = (0.5 * APP * np.cos(2 * np.pi * 11.2e6 * t + phase)
+         + 0.5 * APP * ratio * np.cos(2 * np.pi * 10.2e6 * t - 0.7) + 0.013)
+    a_sig, a_img = tones(t, x, [11.2e6, 10.2e6])
+    assert a_sig == pytest.approx(APP, rel=1e-4)
+    assert a_img == pytest.approx(APP * ratio, rel=0.01)
+    # the same frequencies in the other order give the same amplitudes in that order
+    a_img2, a_sig2 = tones(t, x, [10.2e6, 11.2e6])
+    assert (a_img2, a_sig2) == pytest.approx((a_img, a_sig), rel=1e-9)
+    # one tone at a time leaks the strong tone into the weak one's bin here
+    if ratio <= 1e-3:
+        assert abs(amplitude(t, x, 10.2e6) / (APP * ratio) - 1.0) > 0.1
+
+
+def test_tones_refuses_what_it_cannot_tell_apart():
+    t = TS * np.arange(64)
+    x = np.cos(2 * np.pi * 11.2e6 * t)
+    with pytest.raises(MeasError):
+        tones(t, x, [11.2e6, 11.2e6 + 0.5 / (64 * TS)])     # half a bin apart
+    with pytest.raises(MeasError):
+        tones(t, x, [])
+    with pytest.raises(MeasError):
+        tones(t, x, [0.3 / (64 * TS), 11.2e6])               # under a bin from 0
+    with pytest.raises(MeasError):
+        tones(t[:6], x[:6], [11.2e6])
+    bad = x.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasError):
+        tones(t, bad, [11.2e6, 10.2e6])

@@ -110,6 +110,36 @@ def test_wake_wrong_final_gain_is_99():
     assert w < FAIL_US
 
 
+def test_wake_final_still_moving_is_99():
+    # a slow tail near 0 dB: -0.9 dB just after the rise, drifting up at 0.32 dB/us to +0.3 dB at END;
+    # the final's 16 windows spread 0.11 dB, so the final is still moving (design review V4)
+    def g(t):
+        tail = -0.9 + 1.2 * (t - RISE - 0.2e-6) / (END - RISE - 0.2e-6)
+        return np.where(t < RISE + 0.2e-6, -20.0, tail)
+    w, final = run(g)
+    assert w == FAIL_US
+    assert final == pytest.approx(0.25, abs=0.05)
+    # the same tail at a third of the slope settles, and reads a time
+    w, _ = run(lambda t: np.where(t < RISE + 0.2e-6, -20.0, -0.3 + 0.4 * (t - RISE - 0.2e-6) / (END - RISE - 0.2e-6)))
+    assert 0.1 < w < 0.5
+
+
+def test_wake_final_overlapping_the_last_window_outside_is_99():
+    # an envelope at 0 dB after the rise with one window at -3 dB: the final (the last 16 windows) must
+    # start after it; the final's first window starts 7 samples before its stamp
+    stamps = 0.2e-6 + TS * np.arange(7, int(5.2e-6 / TS))
+    j0 = np.nonzero(stamps <= END)[0][-16]                   # the final's first window
+    for j_out, expect_fail in ((j0 - 1, True), (j0 - 7, True), (j0 - 8, False)):
+        gains = np.where(stamps < RISE, -20.0, 0.0)
+        gains[j_out] = -3.0
+        w, final = wake(stamps, gains, RISE, END, TS)
+        assert final == pytest.approx(0.0, abs=1e-12)
+        if expect_fail:
+            assert w == FAIL_US, j_out
+        else:
+            assert w == pytest.approx((stamps[j_out] - RISE) * 1e6, abs=1e-9)
+
+
 def test_wake_dead_output_is_99():
     w, _ = run(lambda t: np.full_like(t, -60.0))
     assert w == FAIL_US
