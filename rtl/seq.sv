@@ -9,6 +9,10 @@
 // come as the gate opens (cnt = 8 is the recommended setting).
 // rst is the complement of the ready flop: it changes only just after a rising clk edge, which is what
 // clkgen's per-phase resampling of rst expects.
+// Once ready, nothing here changes until en or bias_ok falls (which clears every flop asynchronously),
+// so the flops' clock is gated off by the kit's integrated clock gate (a latch transparent while clk is
+// low, then an AND): its enable is rst, latched while clk is low, so the gated clock stops glitch-free
+// after the edge that raised ready and runs again from the first rising edge after a clear.
 module seq (
     input  logic       clk,
     input  logic       en,
@@ -21,10 +25,13 @@ module seq (
   logic       s1;      // first synchroniser stage of the release
   logic       s2;      // second synchroniser stage: the only one that the counter sees
   logic [4:0] count;   // rising edges since s2 rose; stops at cnt (no wrap)
+  logic       gclk;    // clk while not ready; held low once ready
+
+  sky130_fd_sc_hd__dlclkp_1 u_clk_gate (.CLK(clk), .GATE(rst), .GCLK(gclk));
 
   assign arst_n = en & bias_ok;
 
-  always_ff @(posedge clk or negedge arst_n) begin
+  always_ff @(posedge gclk or negedge arst_n) begin
     if (!arst_n) begin
       s1    <= 1'b0;
       s2    <= 1'b0;
