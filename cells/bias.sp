@@ -14,15 +14,24 @@
 * zero static current. bias_ok: a replica of the multiplier with a smaller ratio (3.4 against 4)
 * equilibrates at 85% of the design current; its output goes high only above that current, and only
 * once the start-up has let go.
-* vcm = vdd/2 and vrefin = 0.28 vdd from one res_high_po string (10 uA), decoupled on MIM.
-* Supply current at tt: core 20, vbn 10, vbp 20, vbcn 10, vbcp 10, bias_ok 10, divider 10: 90 uA.
+* vcm = vdd/2 and vrefin = 0.28 vdd from one res_high_po string (10 uA), decoupled to vss only: the
+* string's own source resistance and the MIM make a pole that holds a 10.7 MHz supply tone off both
+* references (bias_start: vcm 29.9, 31.6, 27.9 dB and vrefin 48.0, 49.1, 45.7 dB below the tone on vdd at
+* tt, ss_cold, ff_hot). A fast charge path (a second string with the same ratios, about 100 uA, joined
+* to both references by nfets) is on for a timed pulse after en rises (an RC timer reset by power-down:
+* 0.29, 0.36, 0.25 us), so both are within 0.5% of their final values 0.12, 0.26, 0.10 us after en
+* (bias_start, the latest of three en rises); it draws nothing in power-down and nothing once the pulse
+* is over. Power-down: nfets hold vcm and vrefin at vss.
+* Supply current at tt: core 20, vbn 10, vbp 20, vbcn 10, vbcp 10, bias_ok 10, divider 10: 90 uA
+* (bias_start: 92.5 uA at tt, 65.8 at ss_cold, 136.8 at ff_hot).
 * Pins: en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 .subckt bias en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 
 * ---- enable inverter ----
-* small logic inverter; drives only switch gates.
-XMI1P enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI1N enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* small logic inverter; drives only switch gates. Its pfet is L 0.35: off with vdd across it while en
+* is high, an L 0.15 pfet leaks about 57 nA a um at ff_hot (.op, 1.98 V across it).
+XMI1P enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1N enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- beta-multiplier core (10 uA a branch) ----
 * PMOS mirror, lvt for headroom at ss_cold (1.62 V); L 2 um for output resistance (supply rejection).
@@ -142,17 +151,72 @@ XMO2N1 bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 XMO2N2 bias_ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMO2N3 bias_ok st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- vcm and vrefin divider: 25 : 11 : 14 by length (about 180 kOhm, 10 uA at tt) ----
-* w 0.35 um (narrowest high_po): the least area for 180 kOhm; lengths trimmed for the heads' share.
-* top switch: off in power-down, so the string and both references fall to vss; wide for a small drop.
-XMDIV dt enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRD1 dt vcm vss sky130_fd_pr__res_high_po w=0.35 l=92
-XRD2 vcm vrefin vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRD3 vrefin vss vss sky130_fd_pr__res_high_po w=0.35 l=51
-* vcm decoupled half to each rail (1 pF each) so that it stays vdd/2 for a supply tone too; with the
-* divider's 45 kOhm the references settle in about 0.4 us after en, within the sequencer's reset.
-XCVC1 vcm vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCVC2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* vrefin decoupled to vss (1.8 pF, about 18 kOhm source: 32 ns).
+* ---- vcm and vrefin divider: 25 : 11 : 14 by length (about 185 kOhm, 10 uA at tt) ----
+* w 0.69 um: half the mismatch of w 0.35 (Pelgrom on w l) for twice the length, so the end of the fast
+* charge leaves a smaller step under mismatch; lengths trimmed for the heads' share to the ratios of a
+* w 0.35 string of 92 : 40 : 51 um (.op of the strings alone: within 0.03% of it at every corner).
+* top switch: off in power-down, so the string and both references fall to vss; L 0.35 (W 20 for a
+* 3.5 mV drop at tt) because an L 0.15 pfet leaks about 57 nA a um with vdd across it at ff_hot.
+XMDIV dt enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRD1 dt vcm vss sky130_fd_pr__res_high_po w=0.69 l=193.57
+XRD2 vcm vrefin vss sky130_fd_pr__res_high_po w=0.69 l=84.72
+XRD3 vrefin vss vss sky130_fd_pr__res_high_po w=0.69 l=107.68
+* vcm: 5 pF to vss (50 x 50 um) against the string's 46 kOhm: the pole that holds the supply tone off it
+* (4 pF gave 26.4 dB at ff_hot in an .ac of a w 0.35 string alone, 5 pF 28.3); vrefin sits one more RC
+* down the string, so 1.8 pF to vss keeps it quieter still.
+XCVC vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCVR vrefin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* power-down: both references held at vss (W 1: vcm is under 6 mV 30 ns after en falls, bias_start).
+XMDVC vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVR vrefin enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- fast charge: a second string of the same ratios at about a tenth of the resistance ----
+* w 3.5 um at half the lengths of the slow string: about 17 kOhm from vdd, about 100 uA at tt
+* while on, about 4 kOhm behind vcm, so the references charge with 21 ns at tt, 30 at ss_cold (bias_start).
+* Top at vdd, a switch at the bottom only: off, the string sits at vdd and draws nothing. Lengths trimmed
+* against the slow string (whose top sits 3.5 mV below vdd behind XMDIV), bottom switch included, so that
+* with the pulse on vcm sits 0.24 to 0.26% and vrefin 0.18 to 0.24% above its final value at tt, ss_cold
+* and ff_hot (.op of the strings alone): the tap switches' channel and overlap charge at the end of the
+* pulse takes vcm down by 0.18 to 0.30% and vrefin by 0.09 to 0.37% (bias_start), so the end of the pulse
+* leaves them within about 0.15% of their final values.
+XRF1 vdd fa vss sky130_fd_pr__res_high_po w=3.5 l=92.35
+XRF2 fa fb vss sky130_fd_pr__res_high_po w=3.5 l=40.11
+XRF3 fb fz vss sky130_fd_pr__res_high_po w=3.5 l=50.89
+* bottom switch: W 40 (about 19 Ohm, a small share of the string, trimmed with it); fcd follows fc
+* through two inverters, so it opens as fc crosses mid-rail, where the tap nfets (gate a threshold
+* above their reference) are already about off: the taps let go of a string that still holds its ratios.
+XMFB fz fcd vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tap switches, single nfets (they carry only the charging current). vcm sits at mid-rail: lvt, W 16
+* for about 1.2 kOhm at 0.81 V of 1.62 V (ss_cold); vrefin (0.45 to 0.55 V): a regular nfet, W 1.5,
+* enough for its 1.8 pF and small, since W 4 took 0.3 to 0.6% off vrefin at the end of the pulse. No
+* pfet: an lvt pfet (L 0.35) off leaks about 240 nA a um with 1 V across it at ff_hot; with a W 4 one
+* beside the nfet, vcm sat 2% high at ff_hot (bias_start).
+XMTC fa fc vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTR fb fc vrefin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ---- fast-charge timer: a pulse from en's rise while tm is below the inverter's threshold ----
+* tm charges from vss through 360 kOhm (w 0.35, l 360) into 1.5 pF once en is high: a pulse of 0.29 us
+* at tt, 0.36 at ss_cold, 0.25 at ff_hot (bias_start), the same after a 30 ns power-down (W 1 resets tm
+* to vss inside it). Once tm is at vdd nothing flows; with en low the charging pfet (L 0.35) is off.
+XMTP tr enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRT tr tm vss sky130_fd_pr__res_high_po w=0.35 l=360
+XCT tm vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XMTD tm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold inverter: L 1 so that the slow crossing of tm draws little crossbar current.
+XMT1P tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1N tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* fx = NAND(tmb, en): low while en is high and the timer has not run out.
+XMT2P1 fx tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2P2 fx en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N1 fx tmb tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2N2 tn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fc (high during the pulse) drives the tap switches; fdb and fcd delay it for the bottom switch. The
+* inverters whose output rests low (fc, fcd) have L 0.35 pfets: off with vdd across them outside the
+* pulse, an L 0.15 pfet would leak about 57 nA a um at ff_hot.
+XMT3P fc fx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3N fc fx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4P fdb fc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4N fdb fc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT5P fcd fdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5N fcd fdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias
