@@ -1,18 +1,26 @@
 pd: power-down current, entered from the active state with the clock and the tone still running
-* en is high from 0.1 us to 1.6 us (the macro wakes and filters), then low; the figure is the mean supply
-* current over the last 1 us of the transient (never an operating point: a failed one would hide latches).
+* en is high from 0.1 us to 1.6 us (the macro wakes, releases its integrators and filters), then low; the
+* figure is the mean supply current over 1 us from 1.5 us after en fell (design review V5: by then every
+* reference and bias line has decayed), taken from the transient, never an operating point (a failed one
+* would hide latches). pd_early_ua, over the first 0.5 us after en fell, shows the decay that the window
+* leaves out; ready_v is ready at the end (0 in power-down).
 .include $ROOT/benches/macro_env.sp
 .param fc = 10.7meg
 Vsup vsup 0 {vdd}
+* the logic that drives clk and the cnt pins, on a quiet rail of its own
+Vlogic vlogic 0 {vdd}
 Ven ens 0 pwl(0 0 0.1u 0 {0.1u+tr} {vdd} 1.6u {vdd} {1.6u+tr} 0)
 Vip sip 0 sin(0.9 0.05 {fc})
 Vin sin 0 sin(0.9 -0.05 {fc})
-.tran 0.5n 2.7u
+.tran 0.5n 4.1u
 .save i(vsup) v(ready)
 .control
 run
-meas tran isup avg i(vsup) from=1.7u to=2.7u
+meas tran isup avg i(vsup) from=3.1u to=4.1u
+meas tran iearly avg i(vsup) from=1.6u to=2.1u
+meas tran ready_v find v(ready) at=4.1u
 let pd_ua = -isup * 1e6
-print pd_ua
+let pd_early_ua = -iearly * 1e6
+print pd_ua pd_early_ua ready_v
 .endc
 .end

@@ -9,10 +9,15 @@ powerup: the supply ramps with en already high (design review R8)
 .csparam tramp = {tramp}
 .csparam tend = {tend}
 Vsup vsup 0 pwl(0 0 {tramp} {vdd})
-* en is driven by logic on the same rail: it follows the supply
+* en, clk and the cnt pins are driven by logic on the same rail: they follow the supply
 Ven ens vsup 0
-Vip sip 0 sin(0.9 0.05 {fc})
-Vin sin 0 sin(0.9 -0.05 {fc})
+Vlogic vlogic vsup 0
+* the mixer ahead of the filter is on that rail too: its output (0.9 V common mode, 200 mVpp
+* differential once the supply is up) scales with the supply while it ramps
+Vip sipu 0 sin(0.9 0.05 {fc})
+Vin sinu 0 sin(0.9 -0.05 {fc})
+Bip sip 0 V = v(sipu) * v(vsup) / {vdd}
+Bin sin 0 V = v(sinu) * v(vsup) / {vdd}
 * bench probes: each logic level against half the supply, only once the supply can carry logic: from
 * 1.28 V, the lowest supply at which the kit characterises its standard cells (ss, -40 C). Below it the
 * logic's nodes float at leakage levels: at ss_cold and 0.89 V, ready sat at 0.59 V, undriven, and fell

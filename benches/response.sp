@@ -1,12 +1,13 @@
 response: the whole macro's gain at fc-5, fc-1, fc, fc+1, fc+5 MHz, its centre and its power
 * Tones of 200 mVpp differential, one after the other with continuous phase: fc first (its first 2 us hold
-* the wake-up from en), then fc-1, fc+1, fc-5, fc+5, each 1.8 us: 0.8 us to settle (the cascade's transient
-* decays by 50 dB), then a 1 us window of 42 samples (benches/post_response.py). Power from the mean supply
-* current over the steady part.
+* the wake-up from en at 0.2 us), then fc-1, fc+1, fc-5, fc+5, each 1.6 us: 1 us to settle (the cascade's
+* envelope after a change, (1 + t/tau) exp(-t/tau) with tau = 127 ns, is then 0.3% of the tone before: under
+* the 0.05 dB that each window's drift may show), then a 0.6 us window of 25 or 26 samples
+* (benches/post_response.py). Power from the mean supply current over the steady part.
 .include $ROOT/benches/macro_env.sp
 .param fc = 10.7meg
 .param f1 = {fc} f2 = {fc-1meg} f3 = {fc+1meg} f4 = {fc-5meg} f5 = {fc+5meg}
-.param b1 = 3u b2 = 4.8u b3 = 6.6u b4 = 8.4u tend = 10.2u tset = 0.8u
+.param b1 = 2.6u b2 = 4.2u b3 = 5.8u b4 = 7.4u tend = 9u tset = 1u
 .csparam f1 = {f1}
 .csparam f2 = {f2}
 .csparam f3 = {f3}
@@ -20,6 +21,8 @@ response: the whole macro's gain at fc-5, fc-1, fc, fc+1, fc+5 MHz, its centre a
 .csparam tset = {tset}
 .csparam vddv = {vdd}
 Vsup vsup 0 {vdd}
+* the logic that drives clk and the cnt pins, on a quiet rail of its own
+Vlogic vlogic 0 {vdd}
 * en low until 0.2 us, then high
 Ven ens 0 pwl(0 0 0.2u 0 {0.2u+tr} {vdd})
 * phase of the tone, continuous across the frequency steps
@@ -33,7 +36,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(outp) v(outn)
-meas tran isup avg i(vsup) from=2u to=10.2u
+meas tran isup avg i(vsup) from=2u to=9u
 let power_mw = -isup * vddv * 1e3
 print power_mw
 echo "ts $&ts" > plan.txt
@@ -46,7 +49,7 @@ echo "f_lo1 $&f2" >> plan.txt
 echo "f_hi1 $&f3" >> plan.txt
 echo "f_lo5 $&f4" >> plan.txt
 echo "f_hi5 $&f5" >> plan.txt
-let w = b1 - 1u
+let w = b1 - 0.6u
 echo "win_c_t0 $&w" >> plan.txt
 echo "win_c_t1 $&b1" >> plan.txt
 let w = b1 + tset

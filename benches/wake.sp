@@ -6,9 +6,10 @@ wake: enable to gain within 1 dB of final, sequencer included, from every en ris
 .include $ROOT/benches/macro_env.sp
 .param fc = 10.7meg
 .param ton1 = 0.2u
-* the 30 ns drop starts 0.5 ns before the 115th clk edge
-.param toff1 = {t_clk0 + 115*ts - 0.5n}
-.param ton2 = {toff1 + 30n}
+* the 30 ns drop ends (en back at mid-swing) 0.5 ns before clk edge 116 (a rising edge), so that an edge
+* comes just as en returns to the clock gate and the synchronisers
+.param ton2 = {t_clk0 + 116*ts - 0.5n - tr/2}
+.param toff1 = {ton2 - 30n}
 .param toff2 = {ton2 + 2.5u}
 .param ton3 = {toff2 + 1u}
 .param tend = {ton3 + 2.5u}
@@ -21,6 +22,8 @@ wake: enable to gain within 1 dB of final, sequencer included, from every en ris
 .csparam tend = {tend}
 .csparam tr = {tr}
 Vsup vsup 0 {vdd}
+* the logic that drives clk and the cnt pins, on a quiet rail of its own
+Vlogic vlogic 0 {vdd}
 Ven ens 0 pwl(0 0 {ton1} 0 {ton1+tr} {vdd} {toff1} {vdd} {toff1+tr} 0 {ton2} 0 {ton2+tr} {vdd}
 + {toff2} {vdd} {toff2+tr} 0 {ton3} 0 {ton3+tr} {vdd})
 Vip sip 0 sin(0.9 0.05 {fc})

@@ -40,7 +40,8 @@ Xw sp sn outp outn cmc section_wires
 * array: one of the three rotating arrays, both sides. Phase lines: pi/pib/ei integrate (ei early),
 * ph/phb hold with th/thb its transfer copy, pd/pdb dump with td (transfer) and rd (reset).
 .subckt array sp sn op on up un vcm vrefin pi pib ei ph phb th thb pd pdb td rd vdd vss
-* ---- capacitors: 5 x 5 um MIM units (53 fF, 0.09% matching); C 9 units, CD 4, CI 4 a side:
+* ---- capacitors: 5 x 5 um MIM units (53 fF; mismatch 2.8%/sqrt(um2) of area, 0.56% a unit, 0.19% for
+*      C of 9 units); C 9 units, CD 4, CI 4 a side:
 *      CD/C = 0.444 (24 dB of attenuation at fc +- 5 MHz in the ideal cascade), CI = CD (0 dB at fc)
 XCp cs_p co_p cap9
 XDp ds_p do_p cap4

@@ -1,0 +1,33 @@
+# Design failures
+
+Each failure met while designing, what caused it and how it was mended. Newest last.
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| 1 | switches | lvt transmission gate (nfet 4 um, pfet 8 um) reached 3.4 kOhm near 0.85 V at ss_cold, 1.62 V | at mid-rail both devices have about 0.1 V of overdrive at -40 C with body effect (design review R3) | summing plates moved to vrefin (about 0.5 V, the OTA's input common mode): every summing-side switch is one lvt nfet (nsw, 0.8 kOhm worst); plates at mid-rail signals use wider lvt gates (tgate_sig 6/12 um: 2.1 kOhm at ss_cold, still over the R3 row, pending) |
+| 2 | ota | first folded cascode had 40 dB of DC gain | sinks and PMOS sources in triode | vbcn raised (weaker diode), PMOS sources widened, cascodes and input pair lengthened |
+| 3 | ota | output common mode off by 17 to 25 mV | the bias replica (W 2.25 um) and the one-finger OTA device (W 27 um) fell into different model width bins; the tail sits at a larger drain voltage than its replica | OTA devices built of fingers of the replica's width (nf), 11 tail units instead of 12 |
+| 4 | bias | duplicate device name (ngspice error) | a copied line | renamed |
+| 5 | bias | start took 0.8 us | 5 to 10 uA branches slewing about 11 pF of OTA gate; a kick on vbp overshot to 5 mA and recovered slowly | OTA PMOS length 1.5 to 1 um (half the gate), a 20 uA vbp replica, 10 uA cascode branches, start-up kicks only on vbcp, vbn and vbcn |
+| 6 | bias | bias_ok rose before the current was up | the PMOS side leads during start-up | bias_ok also held low while the start-up device is active, 0.2 pF on its detector node |
+| 7 | cmfb | ss_cold settling error 0.44% (target 0.2%) | minimum-size connect switches made a slow doublet in the common-mode loop | connect switches four times wider, 72 fF sense capacitors: 0.19% |
+| 8 | bias_start | the planted start-up fault voided the run instead of failing the row | a measure of bias_ok that could not succeed | a vector calculation that prints 99 when bias_ok never rises |
+| 9 | bias | vdd - vbcp ripple rejection 24.6 dB against the 31 dB of design review R4 | a weak cascode-bias diode against its decoupling | a 10 uA diode and 2.5 pF to vdd: 33 dB |
+| 10 | response bench | ngspice error in the deck's control block; the failed `let` kept the old value of its vector | a deck parameter used in the control block was not passed with .csparam | every parameter that the control block reads is a .csparam; the run is void on any error, so no stale value reaches a figure |
+| 11 | response bench | the whole-macro response at tt did not finish within signoff's 30 minutes | `.tran 0.1n` makes 0.1 ns the largest time step: about 10800 points a simulated us, about 180 s of CPU a us | `.tran 0.5n` in every whole-macro bench (the step control still refines around each clock edge; the outputs are read 0.3 ns before an edge, where they are flat) and the KLU solver ([spice] options): 3800 points a us; the response at tt took 17.6 minutes and read fc 10.7003 MHz, gain -0.18 dB |
+| 12 | seq | at tt the powerup run raised ready 404 ns after bias_ok, against the 420 ns (1 + cnt clk periods) of the powerup_ready row | clkgen opens its clock gate as bias_ok rises, so the first clkg edge came 0.2 ns after bias_ok's mid-swing, on the reset's release; it counted, and the counter took the single synchroniser flop s1 as its enable, so a late or metastable s1 could also reach five counter flops at once | a second synchroniser flop s2 in rtl/seq.sv; only s2 reaches the counter and the ready flop; ready now rises on clkg edge 3 + cnt after the release |
+| 13 | powerup bench | at ss_cold the powerup run read ready as rising 1157 ns before bias_ok | the bench's logic probes started at vdd = 0.9 V; at -40 C and 0.89 V the cells do not work yet, and ready floated at 0.59 V (above half the supply) until the cells came to work at about 1 V, where it was driven low | the probes start at 1.28 V, the lowest supply at which the kit characterises its standard cells (ss, -40 C); a ready that is high there or later is still caught |
+| 14 | psrr bench | in the first whole signoff run every psrr sample gave no value: the post stopped with "sample time outside the waveform" (7.1028 us asked, 7.1 us written) | a measuring window holds round(length / ts) samples from its first instant (meas/sampled.py, window), so its last sample can fall up to half a sample past the window's nominal end; the deck ended its record exactly at that end | the record runs 30 ns past the last window (benches/psrr.sp). The response deck's last window also ends at its record's end and reads only because of where its instants fall; the same margin there, or a window of only the instants inside [t0, t1], is still to do |
+| 15 | signoff configuration | every whole-macro run outside the plain tt corner (other corners, 85 C) stopped with "schematic of seq: there is no file cells/seq.sp" | the sequencer's [[cell]] named only its netlist; runs judged on schematics look for each cell by the library's pattern cells/{cell}.sp | the [[cell]] seq also names its schematic, the same netlist of kit cells under build/seq/ |
+| 16 | planted case of R5 | a first planted case, the ota_loop bench's DC closures cross-wired on both sides (positive feedback), did not rail the OTA: the operating point stayed balanced (offset 7e-9 mV) and the bench gave its phase margin | the circuit is symmetric, and .op finds the balanced (unstable) solution of a latch | the planted case drops the closure's level shift on one side instead: 0.4 V inside the loop, offset -395 mV at tt, and the bench gives no phase margin |
+| 17 | switches | tgate_sig with the nfet widened first (2.5 times, pfet unchanged) read 1703 Ohm at ss_cold on the tgate bench, against 850 | over the upper part of the swing (1.0 to 1.2 V at 1.62 V) the nfet has almost no overdrive and the pfet carries the switch | nfet lvt W 20, pfet lvt W 30 L 0.35: 769 Ohm at ss_cold, 246 at tt, 124 at ff_hot (`signoff sim tgate`, 2026-12-24) |
+| 18 | psrr (design review V1, cause confirmed) | psrr_fc 33.1 dB on mismatch sample 2 at tt (the worst of the first four samples of that run; old bias cell, tgate_sig of row 17) | run again outside CI with vcm and vrefin fed from ideal sources (0.895 V and 0.502 V inside the macro, sample 2's deck otherwise unchanged): 39.1 dB, psrr_1m 49.8 dB. The references carried about 6 dB of the tone; what is left comes in by other paths (the PMOS bias lines, the clock swing), not broken down | vcm and vrefin decoupled to vss only, behind the string's own resistance, with a timed fast charge at en (rows 19 to 23); the rejection of each reference is a bias_start row (vcm_psr, vrefin_psr) |
+| 19 | bias | an lvt pfet (W 4, L 0.35) beside the nfet in the vcm tap switch of the fast charge held vcm 2% high at ff_hot | off, it leaks about 240 nA a um with 1 V across it at ff_hot | the tap switches are single nfets (they carry only the charging current) |
+| 20 | bias | the divider's top switch, L 0.15 W 100, drew 3 uA in power-down at ff_hot | an off regular pfet of L 0.15 leaks about 57 nA a um with vdd across it at ff and 85 C | L 0.35, W 20 (3.5 mV drop at tt); the other pfets that rest off with vdd across them are L 0.35 too |
+| 21 | bias | separate fast dividers for vcm and vrefin stepped the references by +2.2% and +6% as they let go | their ratios differed from the slow string's | one fast string with the slow string's ratios, trimmed against it with its bottom switch included |
+| 22 | bias | the end of the fast-charge pulse took 0.2 to 0.6% off the references | channel and overlap charge of the tap switches (W 4 on vrefin) | vrefin's tap W 1.5; the fast string sits 0.18 to 0.26% high while on, so the pulse's end leaves both within about 0.15% |
+| 23 | bias | the end of the fast charge left a step that moved with mismatch between the two strings | w 0.35 high_po strings mismatch more than the step budget allows | the slow string at w 0.69 (half the mismatch for the same ratio) |
+| 24 | ota_loop bench | the first slew figure, the largest slope of the 0.3 V step's response, read 0.055 V/ns at tt, at the very first instant of its window | that step does not steer the whole tail: its response is near linear, so the figure was a slope of the settling, not a slew | a second step with three times the charge steers the tail; slew is the mean slope from 20% to 60% of each side's excursion: 0.058 V/ns at tt, 0.039 at ss_cold, 0.080 at ff_hot, under the plan's 0.08 (signoff/pending); the first figure stays printed as step_slope_v_ns |
+| 25 | ota_loop bench | the second step's run stopped on "RHS invalid" (the step's current was not defined) | an ngspice vector made with let before a tran is out of reach once the tran's plot is current | the current is kept in a control variable (set) before the first tran |
+| 26 | clkgen bench | with the planted ring slip, the clkgen run gave no value at all instead of failing its errors row | the bench printed each failed check as a line starting with "error:", which voids a run | the lines start with "check failed:"; the count goes to errors |
+| 27 | powerup bench | powerup cost about 240 s of wall time a simulated us against about 75 for the other whole-macro benches; at ff_hot it took 18 minutes in one CI run and did not finish within signoff's 30 minutes in another | the clock, the cnt pins and the input tone were held at their full levels while the macro's vdd ramped from 0: they forward-biased the input junctions and left the logic half powered, and the solver crawled through the ramp. The first 1.2 us of the tt deck took 416 s of CPU as it was and 80 s with the clock, the cnt pins and the inputs scaled with the ramping supply (ngspice alone, outside CI) | the logic that drives clk and the cnt pins swings to a rail of its own in benches/macro_env.sp (vlogic), which powerup ties to its ramping supply and the other benches to {vdd}; powerup's input tone scales with the supply as a mixer on the same rail would |
