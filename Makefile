@@ -3,14 +3,16 @@
 #   make demo     the whole macro's response at tt: fc, gain, attenuation, power
 #   make check    build, the project's tests, `signoff run` on every configuration, the pending list
 #   make sweep-duty, make sweep-cnt   the recorded sweeps of design review R1 and R7 (outside CI;
-#                 their results are written down in docs/sweeps.md with the run that made them)
+#                 their results are written down in doc/sweeps.md with the run that made them)
+#   make crossings  each block's shortest bench and the whole macro's response at the crossings of the
+#                 supply, temperature and passive ranges (outside CI; results in doc/crossings.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt
+.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings
 all: build
 build: build/seq/seq.sp
 
@@ -46,6 +48,14 @@ COUNTS := 0,1,8,16,26,31
 sweep-cnt: build
 	mkdir -p build/sweeps
 	$(SIGNOFF) sim signoff/tyrian.toml wake --corner tt --samples 0 --at cnt=$(COUNTS) | tee build/sweeps/cnt_wake.log
+
+# the crossings (benches/crossings.toml adds their corners to tyrian.toml's); slow-cold is ss_cold, a
+# corner of every CI run
+CROSSINGS := ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh
+crossings: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml tgate ota_loop bias_start clkgen --corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings/blocks.log
+	$(SIGNOFF) sim benches/crossings.toml response --corner $(CROSSINGS) --out build/crossings/response | tee build/crossings/response.log
 
 clean:
 	rm -rf build/seq build/signoff

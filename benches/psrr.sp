@@ -22,12 +22,12 @@ psrr: rejection of a 50 mVpp supply tone at 1 MHz and at 10.7 MHz, referred to t
 .csparam t2b = {t2b}
 .csparam t3 = {t3}
 .csparam tend = {tend}
+* the logic that drives clk and the cnt pins, on a quiet rail of its own (the tone is on vdd alone)
+Vlogic vlogic 0 {vdd}
 * the supply, through its 1 Ohm: 1 MHz from t1a to t2a (a whole number of periods from a zero), then
 * 10.7 MHz at phase a (its rising zeros at the rising clk edges t_clk0 + k tclk) to t2b, then at phase b
 * (90 degrees later) to t3, then quiet
 Bsup vsup 0 V = {vdd} + (time >= t1a && time < t2a ? 0.025*sin({2*pi*fs1}*(time-t1a)) : 0)
-* the logic that drives clk and the cnt pins, on a quiet rail of its own (the tone is on vdd alone)
-Vlogic vlogic 0 {vdd}
 + + (time >= t2a && time < t2b ? 0.025*sin({2*pi*fc}*(time-t_clk0)) : 0)
 + + (time >= t2b && time < t3 ? 0.025*sin({2*pi*fc}*(time-t_clk0) - {pi/2}) : 0)
 Ven ens 0 pwl(0 0 0.2u 0 {0.2u+tr} {vdd})

@@ -3,7 +3,7 @@ Design review: cases from a second reading of the plan
 
 Three cases found by reading the plan and the specification, before any simulation. Each held for the
 plan as written; each is handled in the benches and measurements as below, with a test that would catch
-its return. The project's table of review findings R1 to R10 is docs/review.md.
+its return. The project's table of review findings R1 to R10 is doc/review.md.
 
 1. The wake row timed only the last restart
 -------------------------------------------

@@ -49,16 +49,16 @@ yet is listed, with its figure and reason, in signoff/pending.
 | vdd, vss | supply | 1.62 to 1.98 V, shared with logic |
 | inp, inn | in | differential input, 200 mVpp nominal; common mode 0.9 V +-0.1 V from the driver |
 | outp, outn | out | differential output, valid in the last 2 ns before every clk edge (a sampled signal) |
-| clk | in | 21.4 MHz, duty 50 +-0.2% at mid-swing, both edges used (docs/sweeps.md: 45% gives -21 dBc of image) |
+| clk | in | 21.4 MHz, duty 50 +-0.2% at mid-swing, both edges used (doc/sweeps.md: 45% gives -21 dBc of image) |
 | en | in | high: run; low: power down at once |
-| cnt0..cnt4 | in | integrator-reset length in clk cycles, counted once the bias is good; 8 recommended, at most 16 for wake within 2 us at every corner (docs/sweeps.md) |
+| cnt0..cnt4 | in | integrator-reset length in clk cycles, counted once the bias is good; 8 recommended, at most 16 for wake within 2 us at every corner (doc/sweeps.md) |
 | ready | out | high once the sequencer released the integrators |
 
 ## Results
 
 Every analog block on first-cut transistors (schematic, with estimated wire loads; nothing drawn or
 extracted yet), woken by its own sequencer. Run B is the CI run, `.ci/run` on a clean clone of commit
-daa8213 (2026-12-24 01:11 UTC, `signoff run signoff/tyrian.toml`, SIGNOFF OPEN; docs/ci-ledger.md).
+daa8213 (2026-12-24 01:11 UTC, `signoff run signoff/tyrian.toml`, SIGNOFF OPEN; doc/ci-ledger.md).
 Worst value over the corners tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch
 samples at tt.
 
@@ -96,9 +96,9 @@ signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its 
     make check    # build, the project's tests, `signoff run` on each configuration, then signoff/pending
 
 `make demo` is one run of 10.2 simulated us (795 s in run B, beside seven other runs); `make check`
-took 50 minutes on this machine with 8 runs in parallel (run B, docs/ci-ledger.md).
+took 50 minutes on this machine with 8 runs in parallel (run B, doc/ci-ledger.md).
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7 (outside CI;
-results in docs/sweeps.md).
+results in doc/sweeps.md).
 
 ## Files
 
@@ -108,6 +108,6 @@ results in docs/sweeps.md).
 - meas/: the measurements (sampled tone, parabola vertex, wake envelope, start time), tested in tests/.
 - signoff/: the locked limits (copied unchanged), tyrian.toml (benches and the project's own rows),
   pending (what is not met yet, with reasons).
-- docs/: failures.md (design failures: what, cause, fix), review.md (design review findings R1 to R10
+- doc/: failures.md (design failures: what, cause, fix), review.md (design review findings R1 to R10
   and their tests), ci-ledger.md (CI cost), sweeps.md; doc/design_review.rst (cases from a second
   reading of the plan).

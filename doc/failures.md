@@ -31,3 +31,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 25 | ota_loop bench | the second step's run stopped on "RHS invalid" (the step's current was not defined) | an ngspice vector made with let before a tran is out of reach once the tran's plot is current | the current is kept in a control variable (set) before the first tran |
 | 26 | clkgen bench | with the planted ring slip, the clkgen run gave no value at all instead of failing its errors row | the bench printed each failed check as a line starting with "error:", which voids a run | the lines start with "check failed:"; the count goes to errors |
 | 27 | powerup bench | powerup cost about 240 s of wall time a simulated us against about 75 for the other whole-macro benches; at ff_hot it took 18 minutes in one CI run and did not finish within signoff's 30 minutes in another | the clock, the cnt pins and the input tone were held at their full levels while the macro's vdd ramped from 0: they forward-biased the input junctions and left the logic half powered, and the solver crawled through the ramp. The first 1.2 us of the tt deck took 416 s of CPU as it was and 80 s with the clock, the cnt pins and the inputs scaled with the ramping supply (ngspice alone, outside CI) | the logic that drives clk and the cnt pins swings to a rail of its own in benches/macro_env.sp (vlogic), which powerup ties to its ramping supply and the other benches to {vdd}; powerup's input tone scales with the supply as a mixer on the same rail would |
+| 28 | psrr bench | every psrr sample stopped on "Undefined parameter [pi]" and gave no figure | the logic rail's source line had been put between the supply's B-source line and its continuation lines, so the continuations (with the 10.7 MHz tone and its {pi/2}) joined the wrong element | the logic rail sits above the supply's comment and the B-source is whole again; the psrr figures 42.2 to 50.7 dB recorded before were made with the deck before the logic rail was added |
