@@ -5,14 +5,16 @@
 #   make sweep-duty, make sweep-cnt   the recorded sweeps of design review R1 and R7 (outside CI;
 #                 their results are written down in doc/sweeps.md with the run that made them)
 #   make crossings  each block's shortest bench and the whole macro's response at the crossings of the
-#                 supply, temperature and passive ranges (outside CI; results in doc/crossings.md)
+#                 supply, temperature and passive ranges (outside CI; results in doc/crossings.md, its
+#                 tables typed out by scripts/crossings_table.py into build/crossings/table.md)
+#   make layout   the section's layout: build/layout/section.gds and layout/section.png
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings
+.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout
 all: build
 build: build/seq/seq.sp
 
@@ -56,6 +58,13 @@ crossings: build
 	mkdir -p build/crossings
 	$(SIGNOFF) sim benches/crossings.toml tgate ota_loop bias_start clkgen --corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings/blocks.log
 	$(SIGNOFF) sim benches/crossings.toml response --corner $(CROSSINGS) --out build/crossings/response | tee build/crossings/response.log
+	$(PYTHON) scripts/crossings_table.py build/crossings/blocks/spec/values.csv build/crossings/response/spec/values.csv > build/crossings/table.md
+
+# the section drawn with klayout.db (signed off later by signoff/section.toml; see signoff/pending)
+layout: build/layout/section.gds
+build/layout/section.gds: layout/section.py
+	mkdir -p build/layout
+	$(PYTHON) layout/section.py
 
 clean:
 	rm -rf build/seq build/signoff

@@ -31,12 +31,13 @@ Cin inn 0 1p
 * the next stage's sampler: 0.5 pF a side
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-* the cnt pins, tied to the rails by the bits of cnt
-Bc0 cnt0 0 V = v(vlogic) * {cnt - 2*floor(cnt/2)}
-Bc1 cnt1 0 V = v(vlogic) * {floor(cnt/2) - 2*floor(cnt/4)}
-Bc2 cnt2 0 V = v(vlogic) * {floor(cnt/4) - 2*floor(cnt/8)}
-Bc3 cnt3 0 V = v(vlogic) * {floor(cnt/8) - 2*floor(cnt/16)}
-Bc4 cnt4 0 V = v(vlogic) * {floor(cnt/16) - 2*floor(cnt/32)}
+* the cnt pins, tied to the rails by the bits of cnt. The parentheses matter: in a B-source ngspice
+* (ngbehavior hsa) takes a brace's text without them, so v * {a - b} read v*a - b (doc/failures.md, 30)
+Bc0 cnt0 0 V = v(vlogic) * ({cnt - 2*floor(cnt/2)})
+Bc1 cnt1 0 V = v(vlogic) * ({floor(cnt/2) - 2*floor(cnt/4)})
+Bc2 cnt2 0 V = v(vlogic) * ({floor(cnt/4) - 2*floor(cnt/8)})
+Bc3 cnt3 0 V = v(vlogic) * ({floor(cnt/8) - 2*floor(cnt/16)})
+Bc4 cnt4 0 V = v(vlogic) * ({floor(cnt/16) - 2*floor(cnt/32)})
 * the macro
 Xdut inp inn outp outn clk en cnt0 cnt1 cnt2 cnt3 cnt4 ready vdd 0 tyrian
 .include $ROOT/cells/wires.sp

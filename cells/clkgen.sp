@@ -10,7 +10,8 @@
 * brings 000 and every two-hot state to one-hot within 2 edges).
 *
 * Power-down: every gate whose output rests low while ok is low (power-down and power-up) takes its
-* pull-up from vddd, a rail behind an hvt header that okb turns off; gates whose output rests high stay on
+* pull-up from vddd, a rail behind an hvt header that okb turns off (and a clamp to vss that okb turns
+* on); gates whose output rests high stay on
 * vdd. Along every chain the resting levels alternate, so each vddd gate has its input held high by a vdd
 * gate and its pull-down on: p, e, t, r are held at vss by their own drivers' nfets, pb, eb, tb, rb at vdd
 * by their drivers' pfets, and no off regular pfet of L 0.15 sees vdd across it (at ff and 85 C such a
@@ -35,6 +36,12 @@ XH1 vddd okb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40
 XH2 vddd okb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XH3 vddd okb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XH4 vddd okb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* clamp: holds vddd at vss while okb is high, so no node of the cell floats in power-down. Left floating,
+* vddd sat where the header's leakage met the gates' and the solver took about 40 Newton iterations a
+* timepoint there (doc/failures.md, 29). The off header now has vdd across it: 0.09 nA/um, 7 nA in all
+* at ff and 85 C; the vddd pull-ups have 0 V across them. Minimum width: it only discharges vddd (about
+* 1 pF) once the header is off, and it fights the header for the few ps that okb spends mid-rail.
+XHD vddd okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- clock entry: the first gate is clk NAND en NAND bias_ok; two balanced stages to b ----
 XGA clk en bias_ok a vdd vss vdd clkgen_nand3 wn=1.5 wp=2.0   $ 3-stack NMOS vs one PMOS: equal rise/fall into b's gate

@@ -1,41 +1,208 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review: the project's one table of findings
+==================================================
 
-Three cases found by reading the plan and the specification, before any simulation. Each held for the
-plan as written; each is handled in the benches and measurements as below, with a test that would catch
-its return. The project's table of review findings R1 to R10 is doc/review.md.
+Every fault found in review, with the case that fails, its severity, its fix (or the reason there is
+none), the test or run that holds it, and that test's or run's last result. Three readings fed it:
 
-1. The wake row timed only the last restart
--------------------------------------------
+- R1 to R10: the review of the plan, before any circuit (design review of the plan, first table).
+- S1 to S3: a second reading of the plan and the specification, before any simulation (below the table).
+- V1 to V10: the review of the first cut, the whole macro on transistors (design review of the plan,
+  section "Review of the first cut").
 
-The plan's wake bench timed only the en rise after a 1 us drop. A 30 ns drop that left the bias, the
-common-mode feedback or the references half collapsed, or a cold first start with vcm and vrefin fully
-discharged, could take longer than 2 us and still pass, since the 1 us drop resets everything. The
-requirement is 2 us from any enable.
+Severity: *high*, a locked row that can be missed or can pass while the circuit misses; *medium*, a row
+that reads wrong by a part of its margin, or a check that gates nothing; *low*, cost or clarity.
 
-Handled: benches/wake.sp times every en rise (cold, after 30 ns low ending just before a clk edge, after
-1 us low), each with 2.5 us to settle, over an 8.7 us record; benches/post_wake.py prints each
-(wake_cold_us, wake_short_us, wake_long_us) and wake_us, the largest. Test:
-tests/test_meas_posts.py, test_wake_known_answer_worst_in_any_order (the slowest rise in each of the
-three places is the one reported).
+Runs named in the last column:
 
-2. The image row at exactly 50.0% duty could pass while an allowed clock misses
----------------------------------------------------------------------------------
+- run A: `signoff run signoff/tyrian.toml` of 2026-12-24 00:36 UTC (sequencer with one synchroniser flop).
+- run B: the CI run of 2026-12-24 01:11 UTC on commit daa8213 (doc/ci-ledger.md).
+- sim (date, corner): one `signoff sim signoff/tyrian.toml BENCH --corner C` while working, outside CI.
+- run C: `signoff run signoff/tyrian.toml` on the tree of this table (doc/ci-ledger.md).
 
-The clk pin allows 50 +- 0.2% duty: 93 ps of skew between alternate samples. A clock-generator path
-mismatch that passes at 50.0% can miss -40 dBc at 50.2% of the same sign.
+Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
 
-Handled: benches/post_image.py adds the image that the pin's allowed duty error makes on alternate
-samples, pi x f x 0.002 x T (0.0033 at 11.2 MHz), to the measured image-to-signal ratio before it is
-converted to dBc (worst case: the same sign). Test: tests/test_meas_posts.py, test_image_correction_adds
-and test_image_known_answer.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
 
-3. A parabola through dB gains under-read a centre-frequency error
-------------------------------------------------------------------
-
-For two equal sections the response is -20 log(1 + d^2/b^2), so a parabola through the dB gains at
-fc-1, fc, fc+1 MHz puts a true centre of 10.95 MHz at 10.91 MHz, inside the limit.
-
-Handled: benches/post_response.py fits the parabola to 1/|gain| in linear units, which for two equal
-sections is a parabola in frequency, so the vertex is the true centre. Test: tests/test_meas_vertex.py
-(a centre shifted to 10.95 and to 10.45 MHz reads within 5 kHz; the dB fit is shown to miss).
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - R1
+     - clk duty becomes sampling skew; the image row at exactly 50.0% cannot see it
+     - high
+     - image at 50.0% with the pin's allowed 0.2% duty error added to the ratio before dBc; clkgen's
+       rising- against falling-path skew, own row clk_skew <= 50 ps; a recorded duty sweep
+     - benches/image.sp, benches/post_image.py (test_image_correction_adds, test_image_known_answer);
+       benches/clkgen.sp (row clk_skew); `make sweep-duty`, doc/sweeps.md
+     - image -46.6 dBc worst of 8 samples (run A); skew 3.4 to 26.9 ps (sim 2026-12-24, three
+       corners); sweep: -43.6 dBc at 50.2%, -21.3 at 55% (misses, as predicted)
+   * - R2
+     - an OTA gain of 50 dB does not fit the gain row at ff_hot
+     - high
+     - folded cascode with gain >= 57 dB at every corner; own row ota_dc_gain
+     - benches/ota_loop.sp (row ota_dc_gain)
+     - 58.2 dB at ff_hot, 60.9 at tt (sim 2026-12-24)
+   * - R3
+     - transmission gates go dead at mid-rail at ss_cold
+     - high
+     - lvt gates; summing-side switches single lvt nfets at vrefin; rows tgate_ron, nsw_ron <= 850 Ohm
+     - benches/tgate.sp (rows tgate_ron, nsw_ron); see V8
+     - nsw 824 Ohm, tgate_sig 769 Ohm at ss_cold (sim 2026-12-24): met
+   * - R4
+     - a supply tone enters through the PMOS bias gates
+     - high
+     - PMOS biases decoupled to vdd; own rows vbp_psr, vbcp_psr >= 31 dB; the locked psrr rows with
+       mismatch
+     - benches/bias_start.sp (rows vbp_psr, vbcp_psr); benches/psrr.sp
+     - 35.5 and 32.7 dB worst of three corners (sim 2026-12-24); psrr: see V1
+   * - R5
+     - ota_loop has no DC operating point
+     - high
+     - both loops closed at DC in the bench only; rows ota_op_vod, ota_op_vocm; planted closure with its
+       level shift lost on one side
+     - benches/ota_loop.sp; tests/faults/ota_loop_closure_level.patch ([[fault]]
+       ota_loop_closure_level, fails spec:ota_op_vod)
+     - vod under 1e-4 mV, vocm 0.58 to 5.30 mV off (sim 2026-12-24, three corners); the planted case:
+       see run C
+   * - R6
+     - bias_start judged against its own final value
+     - high
+     - each case timed from its own event against the designed current, 99 when never reached;
+       planted start-up fault
+     - meas/start.py, tests/test_meas_wake_start.py (test_start_*); tests/faults/bias_startup.patch
+     - 0.270 us worst (sim 2026-12-24, three corners); planted fault caught, 99 us (run A)
+   * - R7
+     - wake: cnt can break the row, and the final is self-referred
+     - high
+     - wake at cnt = 8 from every en rise, final judged against 0 +- 1 dB; recorded sweep against cnt
+     - benches/wake.sp, benches/post_wake.py (test_wake_wrong_final_gain_fails); `make sweep-cnt`,
+       doc/sweeps.md
+     - see V4
+   * - R8
+     - power-up with en already high has no reset
+     - high
+     - whole-macro vdd ramp with en high (rows powerup_ready, powerup_wake); clkgen from each illegal
+       ring state (row clk_recover <= 3 edges)
+     - benches/powerup.sp, benches/post_powerup.py (test_powerup_known_answer,
+       test_powerup_wrong_final_gain_fails); benches/clkgen_states.sp
+     - powerup_wake 1.084 us, ready 778.5 ns after the bias (sim 2026-12-24, ff_hot); clk_recover 3
+       edges (sim 2026-12-24)
+   * - R9
+     - the burst cycle (short en drops, power-down from active) is never simulated
+     - medium
+     - wake times every en rise (cold, after 30 ns low, after 1 us low); pd entered from active;
+       bias_start's re-enable case
+     - benches/wake.sp, benches/pd.sp, benches/bias_start.sp
+     - see V4 and V5
+   * - R10
+     - CI time
+     - low
+     - records trimmed to what settling needs; the sequencer's clock gated once ready; powerup's logic
+       on the ramping rail (doc/failures.md, 27)
+     - doc/ci-ledger.md (runs, simulated us, seconds per bench)
+     - see the ledger's last entry; ci_time on signoff/pending while over 30 minutes
+   * - S1
+     - the wake row timed only the last restart: a 30 ns drop or a cold start could take longer and pass
+     - high
+     - every en rise timed (cold, 30 ns drop ending just before a clk edge, 1 us drop), the largest
+       reported
+     - benches/wake.sp, benches/post_wake.py (test_wake_known_answer_worst_in_any_order)
+     - see V4
+   * - S2
+     - the image row at exactly 50.0% duty could pass while a clock the pin allows (50.2%) misses
+     - high
+     - the pin's allowed duty error, pi f 0.002 T, added to the image ratio before dBc (same sign)
+     - benches/post_image.py (test_image_correction_adds, test_image_known_answer)
+     - see R1
+   * - S3
+     - a parabola through dB gains puts a centre of 10.95 MHz at 10.91 MHz, inside the limit
+     - high
+     - the vertex fitted to 1/|gain| in linear units, a parabola in frequency for two equal sections
+     - meas/vertex.py, tests/test_meas_vertex.py (a centre at 10.95 and 10.45 MHz reads within 5 kHz)
+     - fc 10.700 to 10.701 MHz at three corners (run B)
+   * - V1
+     - vcm and vrefin carry the supply tone (1 pF to vdd, vrefin a ratio of vdd); mismatch turns it
+       differential: psrr_fc 34.1 dB worst of 8 (run B)
+     - high
+     - cause confirmed first (39.1 dB on the worst sample with ideal references against 33.1,
+       doc/failures.md, 18); vcm and vrefin made quiet against vss with a timed fast charge at en; own
+       rows vcm_psr, vrefin_psr, ref_settle
+     - benches/bias_start.sp (rows vcm_psr, vrefin_psr, ref_settle); benches/psrr.sp with 8 samples
+     - vcm_psr >= 27.9, vrefin_psr >= 45.7 dB, ref_settle <= 0.256 us (sim 2026-12-24, three corners);
+       psrr_fc 40.7 to 45.6 dB over the 8 samples, met on all (sim 2026-12-24 07:22, tt); with the supply
+       tone off, the two lowest samples read 52.5 and 55.8 dB (the bench's floor, 11.7 and 15.1 dB under
+       their readings; ngspice alone on copies of the two samples' decks with the tone set to 0, outside
+       CI)
+   * - V2
+     - psrr_1m read the input tone's ring-down (the window opened 0.63 us after a 0 dB tone at fc)
+     - medium
+     - the input tone runs last; meas/sampled.window takes only the instants inside [t0, t1]
+     - test_psrr_1m_ignores_a_ring_down_at_its_window_start, test_window_takes_only_the_instants_inside
+     - tests pass; psrr_1m 59.7 dB worst of 8 (sim 2026-12-24 07:22, tt)
+   * - V3
+     - the 10.7 MHz supply tone locked to clk at one phase
+     - medium
+     - two phases 90 degrees apart, the worse counting; both printed
+     - benches/psrr.sp, benches/post_psrr.py (test_psrr_known_answer in both orders,
+       test_psrr_segments_not_swapped)
+     - tests pass; both phases printed in the psrr run of V1
+   * - V4
+     - wake's final read while the envelope may still move; the response's windows not shown settled
+     - high
+     - wake prints 99 unless its final windows spread under 0.1 dB and start after the last window
+       outside the band; every response window prints its drift between halves, row response_settled
+       <= 0.05 dB; the cnt sweep rerun
+     - test_wake_final_still_moving_is_99, test_wake_final_overlapping_the_last_window_outside_is_99,
+       test_response_settled_reads_no_drift, test_response_drift_largest_in_any_place; row
+       response_settled; `make sweep-cnt`, doc/sweeps.md
+     - tests pass; row response_settled 0.034 dB at tt (sim 2026-12-24 06:17); sweep: 46.7 ns a count,
+       1.173 us at cnt = 8, 1.547 at 16, 99 (missed) at 26 and 31 (`make sweep-cnt`, 2026-12-24 08:14,
+       doc/sweeps.md)
+   * - V5
+     - pd averaged a decaying transient (window 0.1 us after en fell)
+     - medium
+     - pd averaged from 1.5 us after en falls
+     - benches/pd.sp (stretch row pd_current)
+     - 0.79 uA at ff_hot and 85 C against the 2 uA stretch (sim 2026-12-24 07:22)
+   * - V6
+     - clkgen powered in power-down (6.9 of 8.4 uA at ff_hot, 85 C); cmc floating
+     - medium
+     - clkgen's drivers cut from vdd with the lines held at their off rails; cmc and the summing nodes
+       pulled to vss
+     - benches/clkgen.sp (row clk_pd); benches/pd.sp
+     - clk_pd 0.005 to 0.017 uA (sim 2026-12-24, three corners); pd: see V5
+   * - V7
+     - clkgen's functional checks gated nothing and its loads were guessed
+     - high
+     - every line loaded with two sections' switch cells; every gap measured, t derived from e; rows
+       clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd; planted ring slip
+     - benches/clkgen.sp; tests/faults/clkgen_ring_slip.patch ([[fault]] clkgen_ring_slip, fails
+       spec:clk_errors)
+     - errors 0, gap >= 0.653 ns, early >= 1.028 ns, t after e >= 0.204 ns, idd <= 153 uA (sim
+       2026-12-24, three corners); the planted slip gives 244 errors at tt
+   * - V8
+     - tgate_sig 2111 Ohm at ss_cold against 850; tgate_ref 5.03 kOhm
+     - high
+     - the lvt nfet widened first, the pfet as the top of the swing needs, the phase drivers resized;
+       own row for tgate_ref
+     - benches/tgate.sp (rows tgate_ron, tgate_ref_ron)
+     - 769 Ohm worst (ss_cold); tgate_ref 5031 Ohm (sim 2026-12-24, three corners)
+   * - V9
+     - ota_loop's network a hand copy; R5's planted case failed only by voiding the run
+     - high
+     - ota_loop built from the section's own cells, phase lines held for integrate, reset and the gap;
+       rows ota_op_vod, ota_op_vocm
+     - benches/ota_loop.sp; [[fault]] ota_loop_closure_level fails spec:ota_op_vod
+     - pm >= 80.9, cm_pm >= 79.8 deg (sim 2026-12-24, three corners); the planted case: see run C
+   * - V10
+     - the OTA's slew at ss_cold not shown
+     - medium
+     - slew and supply current printed at every corner, rows ota_slew and ota_idd against the plan's
+       budgets
+     - benches/ota_loop.sp (rows ota_slew, ota_idd)
+     - slew 0.039 V/ns at ss_cold, current 703 uA at ff_hot: both missed, on signoff/pending (attempt
+       1); the locked gain rows that the slew serves are met

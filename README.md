@@ -9,9 +9,13 @@ of it, 10.7 MHz, with no tuning. Capacitor ratios set gain (CI/CD = 1) and selec
 
     (C + CD) v(n) = -C v(n-2) + CI u(n-1)   =>   H(z) = CI/(C+CD) z^-1 / (1 + C/(C+CD) z^-2)
 
-Status: every analog block is first-cut transistors (schematic, estimated wire loads); the section is not
-drawn yet, and the real-number model, the sequencer's own bench and its flow come later. What is not met
-yet is listed, with its figure and reason, in signoff/pending.
+Status: every analog block is first-cut transistors (schematic, estimated wire loads), closed over the
+three sign-off corners and 8 mismatch samples at tt; the section has a first drawing (layout/section.py,
+DRC and LVS clean outside CI, not yet signed off or extracted into the macro's rows); the real-number
+model, the sequencer's own bench and its flow come later. What is not met yet is listed, with its figure
+and reason, in signoff/pending.
+
+![the section's layout, first cut](layout/section.png)
 
 ## Block diagram
 
@@ -88,8 +92,8 @@ samples at tt.
 
 ## Use
 
-Tools the project needs: ngspice, Yosys (with read_slang), Python 3 with pytest and numpy, the SKY130
-kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is
+Tools the project needs: ngspice, Yosys (with read_slang), Python 3 with pytest and numpy (and the
+klayout module for `make layout`), the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its reason.
 
     make demo     # the whole macro's response at tt: prints fc, gain, attenuation and power
@@ -97,17 +101,21 @@ signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its 
 
 `make demo` is one run of 10.2 simulated us (795 s in run B, beside seven other runs); `make check`
 took 50 minutes on this machine with 8 runs in parallel (run B, doc/ci-ledger.md).
-`make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7 (outside CI;
-results in doc/sweeps.md).
+`make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
+crossings` runs each block's shortest bench and the whole macro's response at the crossing corners
+(outside CI; results in doc/sweeps.md and doc/crossings.md). `make layout` draws the section.
 
 ## Files
 
 - cells/: one hand-written SPICE subcircuit a file, the reason for each size beside the device.
 - rtl/seq.sv: the sequencer; scripts/seq_synth.tcl and scripts/seq_spice.py build it into build/seq/.
-- benches/: plain ngspice decks (the bench environment is benches/macro_env.sp) and their post scripts.
+- benches/: plain ngspice decks (the bench environment is benches/macro_env.sp) and their post scripts;
+  benches/crossings.toml adds the crossing corners for `make crossings`.
 - meas/: the measurements (sampled tone, parabola vertex, wake envelope, start time), tested in tests/.
+- layout/: section.py draws the section with klayout.db (`make layout` writes build/layout/section.gds
+  and layout/section.png); capmap.py types out its capacitor map.
 - signoff/: the locked limits (copied unchanged), tyrian.toml (benches and the project's own rows),
   pending (what is not met yet, with reasons).
-- doc/: failures.md (design failures: what, cause, fix), review.md (design review findings R1 to R10
-  and their tests), ci-ledger.md (CI cost), sweeps.md; doc/design_review.rst (cases from a second
-  reading of the plan).
+- doc/: design_review.rst (the one review table: R1 to R10, S1 to S3, V1 to V10, each with its test or
+  run), failures.md (design failures: what, cause, fix), crossings.md (the crossing corners),
+  sweeps.md (the recorded sweeps), ci-ledger.md (what CI costs, bench by bench).

@@ -32,3 +32,5 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 26 | clkgen bench | with the planted ring slip, the clkgen run gave no value at all instead of failing its errors row | the bench printed each failed check as a line starting with "error:", which voids a run | the lines start with "check failed:"; the count goes to errors |
 | 27 | powerup bench | powerup cost about 240 s of wall time a simulated us against about 75 for the other whole-macro benches; at ff_hot it took 18 minutes in one CI run and did not finish within signoff's 30 minutes in another | the clock, the cnt pins and the input tone were held at their full levels while the macro's vdd ramped from 0: they forward-biased the input junctions and left the logic half powered, and the solver crawled through the ramp. The first 1.2 us of the tt deck took 416 s of CPU as it was and 80 s with the clock, the cnt pins and the inputs scaled with the ramping supply (ngspice alone, outside CI) | the logic that drives clk and the cnt pins swings to a rail of its own in benches/macro_env.sp (vlogic), which powerup ties to its ramping supply and the other benches to {vdd}; powerup's input tone scales with the supply as a mixer on the same rail would |
 | 28 | psrr bench | every psrr sample stopped on "Undefined parameter [pi]" and gave no figure | the logic rail's source line had been put between the supply's B-source line and its continuation lines, so the continuations (with the 10.7 MHz tone and its {pi/2}) joined the wrong element | the logic rail sits above the supply's comment and the B-source is whole again; the psrr figures 42.2 to 50.7 dB recorded before were made with the deck before the logic rail was added |
+| 29 | clkgen in the whole macro (pd, psrr) | pd at ff_hot did not finish within signoff's 30 minutes, and psrr's mismatch samples at tt did not either (both had taken 3 to 11 minutes before clkgen's power-down header) | vddd, the rail behind the power-down header, floated in power-down: it sat where the header's leakage met the gates', and the solver took about 40 Newton iterations a timepoint and rejected a quarter of them. The first 0.1 us of pd at ff_hot (all power-down), ngspice alone outside CI: 1884 timepoints, 74187 iterations, 369 s as drawn; 251 timepoints, 906 iterations, 5.4 s with vddd held at vss (339 timepoints, 11438 iterations with the header held on; 251 and 845 with a 1 TOhm shunt on every node) | an nfet that okb turns on holds vddd at vss in power-down (cells/clkgen.sp, XHD), so no node of clkgen floats; the off header's leakage (7 nA at ff and 85 C) is the price |
+| 30 | bench environment (every whole-macro bench) | `make sweep-cnt` read wake 1.50 us at cnt = 8 and 99 (final gain -1.10 dB) at cnt = 16, 26 and 31 at tt; the sequencer's netlist alone, in ngspice, raised ready 3 + cnt edges after its release | the cnt pins' B-sources read `v(vlogic) * {expression}`, and under ngbehavior hsa ngspice takes a brace in a B-source as bare text, so the product bound to the first term only: cnt = 8 drove 01111 with pins at up to 6.4 V (seen on the pins and the counter's bits in a 1.3 us run of the wake deck, outside CI). Every whole-macro run since the logic rail was added ran at cnt = 15 | parentheses round each brace; tests/test_bench_env.py reads the env's own lines in ngspice for seven counts and shows that the bare form fails |

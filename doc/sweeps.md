@@ -26,22 +26,27 @@ A duty-cycle corrector in clkgen is the planned extension for clocks outside the
 
 ## R7: wake against cnt (`make sweep-cnt`)
 
-Run of 2026-12-24, 00:40 to 00:55 UTC, commit e2e1659 (`make sweep-cnt`), with the sequencer as it was
-then: one synchroniser flop before the counter. The sequencer now has two (doc/failures.md, 12), which
-by its RTL releases every point one clk period (46.7 ns) later; the sweep was not run again after that
-change. wake_us is the longest of the three en rises (cold, after 30 ns low, after 1 us low).
+Run of 2026-12-24, 08:14 to 08:31 UTC (`make sweep-cnt`, at tt, no mismatch), on the sequencer with
+two synchroniser flops and its clock gated once ready, after the cnt pins of the bench environment were
+mended (doc/failures.md, 30: the run before it, at 07:37, drove cnt = 8 as 15 and is not a result).
+wake_us is the longest of the three en rises (cold, after 30 ns low ending just before a clk edge,
+after 1 us low); 99 means that the final gain was not settled (spread over 0.1 dB, or final windows
+that start before the envelope's last window outside the band) or was outside 0 +- 1 dB.
 
-| cnt | wake_cold_us | wake_short_us | wake_long_us | wake_us (row: <= 2) | final gain, dB |
+| cnt | wake_cold_us | wake_short_us | wake_long_us | wake_us (row: <= 2) | final gain, dB (three rises) |
 |---|---|---|---|---|---|
-| 0 | 0.735 | 0.741 | 0.746 | 0.746 | -0.179 |
-| 1 | 0.781 | 0.788 | 0.793 | 0.793 | -0.179 |
-| 8 | 1.108 | 1.115 | 1.120 | 1.120 | -0.179 |
-| 16 | 1.482 | 1.489 | 1.494 | 1.494 | -0.182 |
-| 26 | 1.949 | 1.956 | 1.961 | 1.961 | -0.298 |
-| 31 | 2.090 | 2.096 | 2.101 | 2.101 (misses) | -0.759 |
+| 0 | 0.781 | 0.795 | 0.799 | 0.799 | -0.185 |
+| 1 | 0.828 | 0.841 | 0.846 | 0.846 | -0.185 |
+| 8 | 1.155 | 1.168 | 1.173 | 1.173 | -0.184 |
+| 16 | 1.529 | 1.542 | 1.547 | 1.547 | -0.191 |
+| 26 | 99 | 99 | 99 | 99 (misses) | -0.380 |
+| 31 | 99 | 99 | 99 | 99 (misses) | -1.102 |
 
-Each count adds 46.7 ns, as designed; cnt = 31 misses the 2 us row, as design review R7 predicted for
-cnt >= 27; with the second synchroniser flop, cnt = 26 comes to about 2.01 us by that arithmetic (not
-run). The cnt pins' description keeps cnt at most 16 for the 2 us row at every corner (wake at ss_cold
-and cnt = 8: 1.31 us in the signoff run of 2026-12-24 00:36, also with one synchroniser flop). At cnt = 26 and 31 the record after the last rise is short for the
-envelope, so the final gain read is still moving (-0.30 and -0.76 dB).
+Each count adds 46.7 ns (0.846 to 1.173 us over 7 counts), as designed. At cnt = 26 the wake would come
+about 2.01 us after en by that arithmetic (design review R7 predicted a miss for cnt >= 27 with one
+synchroniser flop, one count earlier with two); the bench reads 99 there by its final rule (design review V4):
+the final windows, 2.0 to 2.5 us after each rise, do not hold a settled final when ready comes that late
+(the post's log in the run folder was not broken down further). Either way the 2 us row is missed. The cnt pins' description keeps cnt at most 16 for the 2 us row at every corner.
+
+The run of 2026-12-24 00:40 (commit e2e1659, one synchroniser flop) read 0.746, 0.793, 1.120, 1.494,
+1.961 and 2.101 us at the same counts.
