@@ -1,5 +1,5 @@
 # tyrian-resonator: build, tests, sign-off and the recorded sweeps.
-#   make          build what the benches simulate (the sequencer's netlist of kit cells)
+#   make          build from source: the sequencer's netlist of kit cells and the section's layout
 #   make demo     the whole macro's response at tt: fc, gain, attenuation, power
 #   make check    build, the project's tests, `signoff run` on every configuration, the pending list
 #   make sweep-duty, make sweep-cnt   the recorded sweeps of design review R1 and R7 (outside CI;
@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout
 all: build
-build: build/seq/seq.sp
+build: build/seq/seq.sp build/layout/section.gds
 
 # the sequencer: Yosys on the kit's typical Liberty, then typed into one SPICE subcircuit of kit cells
 build/seq/seq_synth.v: rtl/seq.sv scripts/seq_synth.tcl
