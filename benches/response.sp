@@ -25,10 +25,11 @@ Vsup vsup 0 {vdd}
 Vlogic vlogic 0 {vdd}
 * en low until 0.2 us, then high
 Ven ens 0 pwl(0 0 0.2u 0 {0.2u+tr} {vdd})
-* phase of the tone, continuous across the frequency steps
-Bph ph 0 V = {2*pi} * (time < b1 ? f1*time : time < b2 ? f1*b1 + f2*(time-b1) : time < b3 ? f1*b1 + f2*(b2-b1) + f3*(time-b2) : time < b4 ? f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(time-b3) : f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(b4-b3) + f5*(time-b4))
-Bip sip 0 V = 0.9 + 0.05*sin(v(ph))
-Bin sin 0 V = 0.9 - 0.05*sin(v(ph))
+* the tone, its phase continuous across the frequency steps and taken inside each source: a node that
+* held the phase grew to 600 V over the record, and with it the tt run did not finish in 30 minutes
+* (doc/failures.md, 31)
+Bip sip 0 V = 0.9 + 0.05*sin({2*pi} * (time < b1 ? f1*time : time < b2 ? f1*b1 + f2*(time-b1) : time < b3 ? f1*b1 + f2*(b2-b1) + f3*(time-b2) : time < b4 ? f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(time-b3) : f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(b4-b3) + f5*(time-b4)))
+Bin sin 0 V = 0.9 - 0.05*sin({2*pi} * (time < b1 ? f1*time : time < b2 ? f1*b1 + f2*(time-b1) : time < b3 ? f1*b1 + f2*(b2-b1) + f3*(time-b2) : time < b4 ? f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(time-b3) : f1*b1 + f2*(b2-b1) + f3*(b3-b2) + f4*(b4-b3) + f5*(time-b4)))
 .tran 0.5n {tend}
 .save v(outp) v(outn) i(vsup)
 .control

@@ -34,3 +34,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 28 | psrr bench | every psrr sample stopped on "Undefined parameter [pi]" and gave no figure | the logic rail's source line had been put between the supply's B-source line and its continuation lines, so the continuations (with the 10.7 MHz tone and its {pi/2}) joined the wrong element | the logic rail sits above the supply's comment and the B-source is whole again; the psrr figures 42.2 to 50.7 dB recorded before were made with the deck before the logic rail was added |
 | 29 | clkgen in the whole macro (pd, psrr) | pd at ff_hot did not finish within signoff's 30 minutes, and psrr's mismatch samples at tt did not either (both had taken 3 to 11 minutes before clkgen's power-down header) | vddd, the rail behind the power-down header, floated in power-down: it sat where the header's leakage met the gates', and the solver took about 40 Newton iterations a timepoint and rejected a quarter of them. The first 0.1 us of pd at ff_hot (all power-down), ngspice alone outside CI: 1884 timepoints, 74187 iterations, 369 s as drawn; 251 timepoints, 906 iterations, 5.4 s with vddd held at vss (339 timepoints, 11438 iterations with the header held on; 251 and 845 with a 1 TOhm shunt on every node) | an nfet that okb turns on holds vddd at vss in power-down (cells/clkgen.sp, XHD), so no node of clkgen floats; the off header's leakage (7 nA at ff and 85 C) is the price |
 | 30 | bench environment (every whole-macro bench) | `make sweep-cnt` read wake 1.50 us at cnt = 8 and 99 (final gain -1.10 dB) at cnt = 16, 26 and 31 at tt; the sequencer's netlist alone, in ngspice, raised ready 3 + cnt edges after its release | the cnt pins' B-sources read `v(vlogic) * {expression}`, and under ngbehavior hsa ngspice takes a brace in a B-source as bare text, so the product bound to the first term only: cnt = 8 drove 01111 with pins at up to 6.4 V (seen on the pins and the counter's bits in a 1.3 us run of the wake deck, outside CI). Every whole-macro run since the logic rail was added ran at cnt = 15 | parentheses round each brace; tests/test_bench_env.py reads the env's own lines in ngspice for seven counts and shows that the bare form fails |
+| 31 | response bench | response at tt did not finish within signoff's 30 minutes in a CI run (ss_cold took 14 and ff_hot 20 minutes), nor at the crossings ff_lowv and ff_rchigh | not fully found: a numerical trap of the solver from about 0.36 us on, once clkgen runs. The tone's phase was held on a node (Bph) that grows to 600 V over the record, so its Newton tolerance (0.1% of the value) grows to 0.6 rad. The first 0.6 us at tt, ngspice alone outside CI: not done after 5 minutes as it was; 30.5 s with the phase taken inside the input sources; 24.7 s with clkgen's vddd clamp (row 29) left out | the phase is computed inside each input source, and no node holds it; the clamp stays (it is what keeps power-down from floating) |
