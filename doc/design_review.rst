@@ -17,7 +17,8 @@ Runs named in the last column:
 - run A: `signoff run signoff/tyrian.toml` of 2026-12-24 00:36 UTC (sequencer with one synchroniser flop).
 - run B: the CI run of 2026-12-24 01:11 UTC on commit daa8213 (doc/ci-ledger.md).
 - sim (date, corner): one `signoff sim signoff/tyrian.toml BENCH --corner C` while working, outside CI.
-- run C: `signoff run signoff/tyrian.toml` on the tree of this table (doc/ci-ledger.md).
+- run D: the CI run of 2026-12-24 08:50 UTC on commit bdd5ad1, SIGNOFF FAIL on the response at tt
+  (doc/ci-ledger.md).
 
 Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
 
@@ -66,8 +67,9 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        level shift lost on one side
      - benches/ota_loop.sp; tests/faults/ota_loop_closure_level.patch ([[fault]]
        ota_loop_closure_level, fails spec:ota_op_vod)
-     - vod under 1e-4 mV, vocm 0.58 to 5.30 mV off (sim 2026-12-24, three corners); the planted case:
-       see run C
+     - vod under 1e-4 mV, vocm 0.58 to 5.30 mV off (sim 2026-12-24, three corners); the planted case: in
+       signoff's faults group of every CI run (run D's faults lines were not read before its log was
+       removed)
    * - R6
      - bias_start judged against its own final value
      - high
@@ -89,8 +91,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        ring state (row clk_recover <= 3 edges)
      - benches/powerup.sp, benches/post_powerup.py (test_powerup_known_answer,
        test_powerup_wrong_final_gain_fails); benches/clkgen_states.sp
-     - powerup_wake 1.084 us, ready 778.5 ns after the bias (sim 2026-12-24, ff_hot); clk_recover 3
-       edges (sim 2026-12-24)
+     - powerup not measured on this tree (ended by hand in run D; its last figures were made with the
+       cnt pins driving 15, doc/failures.md 30); clk_recover 3 edges (run D)
    * - R9
      - the burst cycle (short en drops, power-down from active) is never simulated
      - medium
@@ -197,7 +199,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - ota_loop built from the section's own cells, phase lines held for integrate, reset and the gap;
        rows ota_op_vod, ota_op_vocm
      - benches/ota_loop.sp; [[fault]] ota_loop_closure_level fails spec:ota_op_vod
-     - pm >= 80.9, cm_pm >= 79.8 deg (sim 2026-12-24, three corners); the planted case: see run C
+     - pm >= 80.9, cm_pm >= 79.8 deg (sim 2026-12-24, three corners); the planted case: in signoff's faults group of every CI run (run D's faults lines
+       were not read before its log was removed)
    * - V10
      - the OTA's slew at ss_cold not shown
      - medium

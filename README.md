@@ -60,35 +60,47 @@ and reason, in signoff/pending.
 
 ## Results
 
-Every analog block on first-cut transistors (schematic, with estimated wire loads; nothing drawn or
-extracted yet), woken by its own sequencer. Run B is the CI run, `.ci/run` on a clean clone of commit
-daa8213 (2026-12-24 01:11 UTC, `signoff run signoff/tyrian.toml`, SIGNOFF OPEN; doc/ci-ledger.md).
+Every analog block on first-cut transistors (schematic, with estimated wire loads; the section's drawing
+is not yet extracted into these rows), woken by its own sequencer. Runs:
+
+- run D: the CI run of 2026-12-24 08:50 UTC, `.ci/run` on a clean clone of commit bdd5ad1 (`signoff run
+  signoff/tyrian.toml`): SIGNOFF FAIL, because the response at tt did not finish within 30 minutes
+  (doc/failures.md, 31; the deck is mended in the next commit, whose CI run is in doc/ci-ledger.md).
+- sim: `signoff sim signoff/tyrian.toml BENCH --corner C` of 2026-12-24 on the same cells, outside CI.
+
 Worst value over the corners tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch
-samples at tt.
+samples at tt. The crossing corners are in doc/crossings.md.
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|
-| fc (function_tt) | 10.486 to 10.914 MHz | 10.700 MHz | tt | schematic | run B |
-| fc | 10.486 to 10.914 MHz, extracted section | 10.700 to 10.701 MHz | all corners | schematic (extraction pending) | run B |
-| gain | 0 +-1 dB | -0.23 dB | ff_hot | schematic | run B |
-| atten_lo, atten_hi | >= 18 dB | 22.84, 22.90 dB | ss_cold, ff_hot | schematic | run B |
-| psrr_1m | >= 40 dB | 51.2 dB | tt, 8 samples | schematic | run B |
-| psrr_fc | >= 40 dB | 34.1 dB (missed, pending) | tt, 8 samples | schematic | run B |
-| image | <= -40 dBc | -46.8 dBc | tt, 8 samples | schematic | run B |
-| wake | <= 2 us | 1.35 us | ss_cold | schematic | run B |
-| power | <= 6 mW | 2.11 mW | tt | schematic | run B |
-| pd_current (stretch) | <= 2 uA at 85 C | 8.37 uA (missed, pending) | ff_hot | schematic | run B |
-| im3 (stretch) | <= -45 dBc | not built (model) | - | model | - |
-| model_agreement | <= 0.7 dB | not built (model) | - | model | - |
-| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 85.0, 82.9 deg | ff_hot, tt | schematic | run B |
-| bias_start | <= 0.5 us | 0.263 us | ss_cold | schematic | run B |
+| fc | 10.486 to 10.914 MHz | 10.699 to 10.701 MHz | ss_cold, ff_hot (tt: 10.700, sim 06:17) | schematic (extraction pending) | run D, sim |
+| gain | 0 +-1 dB | -0.243 dB | ff_hot | schematic | run D |
+| atten_lo, atten_hi | >= 18 dB | 22.83, 22.90 dB | ss_cold | schematic | run D |
+| power | <= 6 mW | 2.16 mW | tt | schematic | sim 06:17 |
+| response_settled | <= 0.05 dB | 0.037 dB | ss_cold | schematic | run D |
+| psrr_1m | >= 40 dB | 59.9 dB | tt, 8 samples | schematic | run D |
+| psrr_fc | >= 40 dB | 40.15 dB (all 8 met) | tt sample 3 | schematic | run D |
+| image | <= -40 dBc | -48.4 dBc | tt, 8 samples | schematic | run D |
+| wake | <= 2 us | 1.36 us | ss_cold | schematic | run D |
+| pd_current (stretch) | <= 2 uA at 85 C | 0.785 uA | ff_hot | schematic | run D |
+| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | not measured on this tree: ended by hand in run D (the earlier figures were made with the cnt pins driving 15, doc/failures.md 30) | - | schematic | - |
+| im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
-| ota_dc_gain (R2) | >= 57 dB | 58.5 dB | ff_hot | schematic | run B |
-| tgate_ron, nsw_ron (R3) | <= 850 Ohm | 2111 (missed, pending), 824 Ohm | ss_cold | schematic | run B |
-| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.60 ns, 15.4 ps | ff_hot, ss_cold | schematic | run B |
-| clk_recover (R8) | <= 3 edges | 2 | all corners | schematic | run B |
-| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 450.8 ns, 1.32 us | tt, ss_cold | schematic | run B |
-| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 35.6, 32.7 dB | ss_cold, ff_hot | schematic | run B |
+| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 80.9, 79.8 deg | ss_cold | schematic | run D |
+| ota_dc_gain (R2) | >= 57 dB | 58.2 dB | ff_hot | schematic | run D |
+| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 9e-5, 5.30 mV | tt, ff_hot | schematic | run D |
+| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.039 V/ns, 703 uA (missed, pending) | ss_cold, ff_hot | schematic | run D |
+| bias_start | <= 0.5 us | 0.270 us | ss_cold | schematic | run D |
+| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 769, 5031, 824 Ohm | ss_cold | schematic | run D |
+| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.653 ns, 29.1 ps | ff_hot, ss_cold | schematic | run D |
+| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.027 ns, 0.203 ns, 153 uA, 0.017 uA | ff_hot | schematic | run D |
+| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run D |
+| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 35.5, 32.7 dB | ss_cold, ff_hot | schematic | run D |
+| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 27.9, 45.7 dB, 0.256 us | ff_hot, ss_cold | schematic | run D |
+
+signoff/pending holds what is not met or not built: the model and sequencer rows, ota_slew and ota_idd,
+the crossing misses (OTA gain at ff_lowv, nsw at ss_hot, the response at ss_hot and at ff and 85 C),
+the section's layout (drawn, not signed off) with its fault and the extracted fc, and ci_time.
 
 ## Use
 
@@ -99,8 +111,8 @@ signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its 
     make demo     # the whole macro's response at tt: prints fc, gain, attenuation and power
     make check    # build, the project's tests, `signoff run` on each configuration, then signoff/pending
 
-`make demo` is one run of 10.2 simulated us (795 s in run B, beside seven other runs); `make check`
-took 50 minutes on this machine with 8 runs in parallel (run B, doc/ci-ledger.md).
+`make demo` is one run of 9 simulated us (13 minutes at tt beside six other runs); what `make check`
+costs is in doc/ci-ledger.md.
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
 crossings` runs each block's shortest bench and the whole macro's response at the crossing corners
 (outside CI; results in doc/sweeps.md and doc/crossings.md). `make layout` draws the section.

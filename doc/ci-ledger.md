@@ -5,6 +5,27 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-24 08:50 UTC (`.ci/run` on a clean clone of commit bdd5ad1, empty HOME): SIGNOFF FAIL
+
+Seconds from the run folders' timestamps (run.sp written, run.log last written), 8 runs in parallel;
+a crossings run (`signoff sim`, up to 4 runs) shared the machine until 08:58.
+
+| bench | runs | simulated us a run | seconds a run | note |
+|---|---|---|---|---|
+| response | 3 corners | 9.0 | ss_cold 826, ff_hot 1189, tt over 1800 | tt did not finish within signoff's 30 minutes (doc/failures.md, 31) |
+| psrr | 8 samples at tt | 7.8 | 653 to 676 | |
+| image | 8 samples at tt | 3.8 | 295 to 325 | |
+| wake | 3 corners | 8.7 | 655 to 680 | |
+| pd | 3 corners at 85 C | 4.1 | 177 to 221 | |
+| powerup | 3 corners | 4.5 | - | ended by hand about 1 to 6 minutes in, once response at tt had failed the run |
+| clkgen_states | 3 corners | 0.25 (five clkgen copies) | 194 to 202 | |
+| clkgen, ota_loop, bias_start, tgate | 3 corners each | short | 1 to 60 | |
+
+signoff's spec group took 2050 s; the run ended SIGNOFF FAIL on the response rows at tt (and on powerup,
+ended by hand). Every other locked row was met: psrr_fc 40.15 dB worst of 8 (tt sample 3), psrr_1m 59.9,
+image -48.4 dBc, wake 1.36 us (ss_cold), pd 0.785 uA at ff_hot and 85 C (stretch), and the responses
+that finished (ss_cold: fc 10.701 MHz, gain -0.235 dB; ff_hot: 10.699 MHz, -0.243 dB).
+
 ## CI run of 2026-12-24 01:11 UTC (`.ci/run` on a clean clone of commit daa8213, empty HOME)
 
 | bench | runs | simulated us a run | simulated us | measured s (sum of runs) | longest run, s |

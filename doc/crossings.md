@@ -1,0 +1,82 @@
+# Crossings of the supply, temperature and passive ranges (outside CI)
+
+`make crossings` runs each block's shortest bench (tgate, ota_loop, bias_start, clkgen) and the whole
+macro's response at the corners that tyrian.toml's three (tt, ss_cold, ff_hot) do not cover; the
+corners are in benches/crossings.toml. Slow-cold is ss_cold, a corner of every CI run.
+
+| corner | process | vdd | temp | res, cap |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_lowv | ff | 1.62 V | 85 C | low |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ss_rclow | ss | 1.62 V | -40 C | low (passives against slow transistors) |
+| ff_rchigh | ff | 1.98 V | 85 C | high (passives against fast transistors) |
+
+## Blocks
+
+Run of 2026-12-24, 07:53 to 08:13 UTC: `signoff sim benches/crossings.toml tgate ota_loop bias_start
+clkgen --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 4` with the cells committed in b1b336d (the
+make target's first step with 4 cores). Schematic. The table was typed out by scripts/crossings_table.py
+from that run's values.csv.
+
+| row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|
+| ota_pm | deg | 81.78061 | 82.98607 | 82.32013 | 79.8617 | 82.72851 |
+| ota_cm_pm | deg | 80.20729 | 82.15292 | 80.89902 | 80.08092 | 79.5985 |
+| bias_start | us | 0.1596 | 0.1106 | 0.0584 | 0.2023 | 0.14 |
+| ota_dc_gain | dB | 57.73245 | 51.01169 | 62.40975 | 61.16843 | 60.51905 |
+| tgate_ron | Ohm | 417.9161 | 258.51 | 105.2071 | 768.9062 | 123.5276 |
+| tgate_ref_ron | Ohm | 2299.365 | 1342.99 | 696.9973 | 5031.143 | 707.4591 |
+| nsw_ron | Ohm | 940.4161 | 564.0072 | 193.302 | 823.9926 | 284.7293 |
+| clk_nonoverlap | ns | 1.1631 | 0.8226 | 0.562 | 1.2225 | 0.6528 |
+| clk_skew | ps | 26.498 | 3.251 | 34.356 | 24.161 | 3.713 |
+| clk_errors |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| clk_early | ns | 1.746 | 1.4599 | 0.8187 | 1.7062 | 1.028 |
+| clk_t_after_e | ns | 0.3664 | 0.273 | 0.1912 | 0.4114 | 0.2033 |
+| clk_idd | uA | 110.438 | 126.793 | 132.011 | 97.4494 | 152.545 |
+| clk_pd | uA | 0.00886396 | 0.0154295 | 0.00910583 | 0.00821502 | 0.0173904 |
+| ota_op_vod | mV | 5.8358121668e-05 | 7.2887613611e-05 | 4.4860901105e-05 | 8.9690961325e-06 | 3.6267805981e-05 |
+| ota_op_vocm | mV | 4.30747108 | 2.8286519985 | 3.3677928493 | 4.7255858851 | 6.4978584611 |
+| ota_slew | V/ns | 0.049567945323 | 0.068675642719 | 0.06563500177 | 0.058796849834 | 0.054247043994 |
+| ota_idd | uA | 474.14297616 | 660.64798099 | 510.55269987 | 486.85236726 | 494.40588726 |
+| bias_vbp_psr | dB | 37.059250377 | 36.464344379 | 36.088561753 | 33.728620516 | 39.287668213 |
+| bias_vbcp_psr | dB | 34.061698732 | 32.222252959 | 32.47036647 | 31.149324773 | 35.175280415 |
+| vcm_psr | dB | 32.083017211 | 27.891345571 | 27.422192259 | 27.101827128 | 32.371416252 |
+| vrefin_psr | dB | 47.655197377 | 45.283365145 | 45.626583879 | 45.396621074 | 49.103091533 |
+| ref_settle | us | 0.14299260594 | 0.088103137476 | 0.091323119032 | 0.21183917778 | 0.17260922383 |
+
+Misses (each on signoff/pending with its figure):
+
+- ota_dc_gain: 51.0 dB at ff_lowv against 57 (57.7 at ss_hot, 58.2 at ff_hot in CI). Not mended yet;
+  the cause (the folded cascode's headroom at 1.62 V with fast, hot devices is the first suspect) is not
+  analysed.
+- nsw_ron: 940 Ohm at ss_hot against 850 (824 at ss_cold). The lvt nfet at 0.3 to 0.7 V loses more to
+  the hot mobility than it gains from the lower threshold; widening it (about 4.5 um for 840 Ohm) moves
+  charge injection, every bench and the drawn switch columns, and is not done yet.
+- ota_slew misses at every crossing (0.050 V/ns worst, ss_hot) and ota_idd at ff_lowv (661 uA), as at
+  the CI corners (signoff/pending).
+
+Every other block row holds at every crossing: the clock generator's gaps (0.562 ns worst, ff_cold),
+skew (34.4 ps, ff_cold), errors (0), the references' rejection and settling, the bias start and the OTA's
+phase margins.
+
+## Whole macro (response)
+
+Run of 2026-12-24, 08:14 to 08:58 UTC: `signoff sim benches/crossings.toml response --corner
+ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 4` on the tree committed as b1b336d (cnt pins mended,
+doc/failures.md 30). Schematic. Figures read from each run's post.log.
+
+| corner | fc, MHz | gain, dB | atten_lo, dB | atten_hi, dB | power, mW | largest window drift, dB (row: 0.05) |
+|---|---|---|---|---|---|---|
+| ss_hot | 10.696 | -0.653 | 23.11 | 23.08 | 1.85 | 0.126 (misses) |
+| ff_lowv | not measured: did not finish within 30 minutes | | | | | |
+| ff_cold | 10.699 | -0.110 | 22.93 | 23.00 | 2.49 | 0.027 |
+| ss_rclow | 10.700 | -0.172 | 22.87 | 22.93 | 1.90 | 0.034 |
+| ff_rchigh | not measured: did not finish within 30 minutes | | | | | |
+
+fc, gain and attenuation hold wherever the run finished. At ss_hot the centre window still drifts by
+0.126 dB between its halves (drift_c -0.126, drift_lo1 -0.103): a slow tail after the wake at the slow,
+hot, low-supply corner, so response_settled misses there and the -0.65 dB gain is read from a window
+still moving. ff_lowv and ff_rchigh (both ff at 85 C) did not finish: the response deck then held the
+tone's phase on a node that grew to 600 V (doc/failures.md, 31); they are not run again yet with the
+mended deck. All three are on signoff/pending.
