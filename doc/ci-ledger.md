@@ -5,6 +5,14 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-24 10:34 UTC (`.ci/run` on a clean clone of commit 88f8d7c, empty HOME): not finished when recorded
+
+Read at 11:02 while it ran (its verdict is not recorded here): signoff's spec group started 10:35; the
+response runs finished in 12 minutes at tt (fc 10.700 MHz, gain -0.184 dB, drift 0.034 dB, 2.16 mW), 13 at
+ss_cold (10.701 MHz, -0.235 dB) and 12.5 at ff_hot (10.699 MHz, -0.243 dB, 3.36 mW), every response
+row met; psrr's first five samples in 10 to 11 minutes; wake, pd, powerup and the block benches
+were still running or done without their figures read.
+
 ## CI run of 2026-12-24 08:50 UTC (`.ci/run` on a clean clone of commit bdd5ad1, empty HOME): SIGNOFF FAIL
 
 Seconds from the run folders' timestamps (run.sp written, run.log last written), 8 runs in parallel;
