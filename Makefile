@@ -1,5 +1,6 @@
 # tyrian-resonator: build, tests, sign-off and the recorded sweeps.
-#   make          build from source: the sequencer's netlist of kit cells and the section's layout
+#   make          build from source: the sequencer's netlist of kit cells, the section's layout and its
+#                 extraction for simulation
 #   make demo     the whole macro's response at tt: fc, gain, attenuation, power
 #   make check    build, the project's tests, `signoff run` on every configuration, the pending list
 #   make sweep-duty, make sweep-cnt   the recorded sweeps of design review R1 and R7 (outside CI;
@@ -16,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout
 all: build
-build: build/seq/seq.sp build/layout/section.gds
+build: build/seq/seq.sp build/layout/section.gds build/extracted/section_sim.spice
 
 # the sequencer: Yosys on the kit's typical Liberty, then typed into one SPICE subcircuit of kit cells
 build/seq/seq_synth.v: rtl/seq.sv scripts/seq_synth.tcl
@@ -60,11 +61,18 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings.toml response --corner $(CROSSINGS) --out build/crossings/response | tee build/crossings/response.log
 	$(PYTHON) scripts/crossings_table.py build/crossings/blocks/spec/values.csv build/crossings/response/spec/values.csv > build/crossings/table.md
 
-# the section drawn with klayout.db (signed off later by signoff/section.toml; see signoff/pending)
+# the section drawn with klayout.db (signed off by signoff/section.toml)
 layout: build/layout/section.gds
 build/layout/section.gds: layout/section.py
 	mkdir -p build/layout
 	$(PYTHON) layout/section.py
 
+# the section extracted by signoff (Magic, wiring capacitance; signoff/section.toml), then its drawn
+# fingers merged into one instance a device for simulation (the whole macro's benches, signoff/tyrian.toml)
+build/extracted/section.spice: build/layout/section.gds $(wildcard cells/*.sp) signoff/section.toml
+	$(SIGNOFF) extract -D simnet= --out build/extract signoff/section.toml section
+build/extracted/section_sim.spice: build/extracted/section.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py build/extracted/section.spice build/extracted/section_sim.spice
+
 clean:
-	rm -rf build/seq build/signoff
+	rm -rf build/seq build/signoff build/layout build/extracted build/extract

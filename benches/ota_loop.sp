@@ -1,6 +1,7 @@
 ota_loop: OTA loop gain of the section's own cells, each phase configuration, with slew, supply current and settling
-* The network is the section's own: ota, cmfb, the three `array` instances (switches, cap9/cap4 units and
-* array_wires inside) and section_wires, wired as cells/section.sp wires them (Xota sn sp outp outn;
+* The network is the section's own: ota, cmfb, the three `array` instances (switches, cap9/cap4 units), with
+* the wiring of the extracted section as lumped loads (section_wires, and array_wires on each array's
+* plates: cells/wires.sp), wired as cells/section.sp wires them (Xota sn sp outp outn;
 * arrays A, B, C on lines 0, 1, 2). The phase lines are held at DC, one copy of the network for each
 * configuration, each copy with its own bias cell:
 *   Xi  integrate: phase 0, rst low (p0, e0, t0 high): A integrates (C, CD in feedback, CI tracks the
@@ -69,6 +70,10 @@ XA sp sn oyp oyn inp inn vcm vrefin p0 p0b e0 p1 p1b t1 t1b p2 p2b t2 r2 vdd vss
 XB sp sn oyp oyn inp inn vcm vrefin p1 p1b e1 p2 p2b t2 t2b p0 p0b t0 r0 vdd vss array
 XC sp sn oyp oyn inp inn vcm vrefin p2 p2b e2 p0 p0b t0 t0b p1 p1b t1 r1 vdd vss array
 Xw sp sn oyp oyn cmc section_wires
+* the plates' extracted loads (cells/wires.sp), on each array's inner nets
+XwA xa.cs_p xa.co_p xa.ds_p xa.do_p xa.is_p xa.ii_p xa.cs_n xa.co_n xa.ds_n xa.do_n xa.is_n xa.ii_n vss array_wires
+XwB xb.cs_p xb.co_p xb.ds_p xb.do_p xb.is_p xb.ii_p xb.cs_n xb.co_n xb.ds_n xb.do_n xb.is_n xb.ii_n vss array_wires
+XwC xc.cs_p xc.co_p xc.ds_p xc.do_p xc.is_p xc.ii_p xc.cs_n xc.co_n xc.ds_n xc.do_n xc.is_n xc.ii_n vss array_wires
 * the section's input held at vcm (environment)
 Eip inp vss vcm vss 1
 Ein inn vss vcm vss 1
@@ -78,6 +83,9 @@ Eo2 o2 vss vcm vss 1
 X2A s2 s2 o2 o2 oyp oyn vcm vrefin p0 p0b e0 p1 p1b t1 t1b p2 p2b t2 r2 vdd vss array
 X2B s2 s2 o2 o2 oyp oyn vcm vrefin p1 p1b e1 p2 p2b t2 t2b p0 p0b t0 r0 vdd vss array
 X2C s2 s2 o2 o2 oyp oyn vcm vrefin p2 p2b e2 p0 p0b t0 t0b p1 p1b t1 r1 vdd vss array
+Xw2A x2a.cs_p x2a.co_p x2a.ds_p x2a.do_p x2a.is_p x2a.ii_p x2a.cs_n x2a.co_n x2a.ds_n x2a.do_n x2a.is_n x2a.ii_n vss array_wires
+Xw2B x2b.cs_p x2b.co_p x2b.ds_p x2b.do_p x2b.is_p x2b.ii_p x2b.cs_n x2b.co_n x2b.ds_n x2b.do_n x2b.is_n x2b.ii_n vss array_wires
+Xw2C x2c.cs_p x2c.co_p x2c.ds_p x2c.do_p x2c.is_p x2c.ii_p x2c.cs_n x2c.co_n x2c.ds_n x2c.do_n x2c.is_n x2c.ii_n vss array_wires
 * external load of the next stage (environment)
 Clp oyp vss 0.5p
 Cln oyn vss 0.5p

@@ -62,15 +62,15 @@ XMSINJ vpc st sx vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMSEN sx en na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- start-up kicks on the bias lines (only while st is high and en is high) ----
-* The two OTAs put about 1.5 pF of gate on vbcp and vbcn and 0.6 pF on vbn: a 10 uA branch alone would
+* The two OTAs put about 2.5 pF of gate on vbcp and vbcn and 1 pF on vbn: a 10 uA branch alone would
 * take about 0.3 us to slew a cascode line. While the start-up is active, each is driven towards its
-* running side; its diode then settles it (vbp needs no kick: its 20 uA replica slews its 5 pF).
+* running side; its diode then settles it (vbp needs no kick: its 20 uA replica slews its 8.5 pF).
 * vbcp pulled down: kick nfet (gate st) in series with an en switch so it is off in power-down; W 1
-* moves the line's 4 pF in tens of ns.
+* moves the line's 5 pF in tens of ns.
 XMKC1 vbcp st kc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKC2 kc en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbn, vbcn pulled up: nfet followers from st (they stop about a threshold below st, near the running
-* vbcn), fed through a pfet that is on only while en is high; W 1 for vbn (1.4 pF), W 2 for vbcn (1.7 pF).
+* vbcn), fed through a pfet that is on only while en is high; W 1 for vbn (1.8 pF), W 2 for vbcn (3 pF).
 XMKE ke enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKN ke st vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKCN ke st vbcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,24 +91,24 @@ XMP3 vbcp vbcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.3 ad=0.29 as=0.29 pd=
 * 2.5 pF to vdd: holds vdd - vbcp against a 10.7 MHz supply tone (about 32 dB, R4).
 XCBCP vbcp vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* ---- vbn: cascoded replica of the OTA sink (10 uA; each OTA sink = 2 x 12 of it) ----
+* ---- vbn: cascoded replica of the OTA sink (10 uA; each OTA sink = 2 x 20 of it) ----
 * copy of the core PMOS.
 XMRNP vbn vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode replica: one finger of the OTA's nfet cascode (W 60 / 12, L 1).
+* cascode replica: one finger of the OTA's nfet cascode (W 100 / 20, L 1).
 XMRNC vbn vbcn nb2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* sink replica: one finger of the OTA's sink (W 27 / 12, L 0.5).
+* sink replica: one finger of the OTA's sink (W 45 / 20, L 0.5).
 XMRNS nb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * 0.8 pF to vss beside the OTAs' sink gates.
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* ---- vbp: cascoded replica of the OTA's PMOS source (20 uA; PMOS source = 6, tail = 11 of it) ----
-* 20 uA so that the diode's gm (about 0.2 mS) settles the 5 pF of OTA gates on vbp in about 25 ns.
+* ---- vbp: cascoded replica of the OTA's PMOS source (20 uA; PMOS source = 10, tail = 18 of it) ----
+* 20 uA so that the diode's gm (about 0.2 mS) settles the OTA gates on vbp (about 8.3 pF) in tens of ns.
 * sink: two fingers of the vbn replica (same devices, same cascode).
 XMRPN nb4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMRPNC vbp vbcn nb4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode replica: two fingers of the OTA's PMOS cascode (W 80 / 12, L 1).
+* cascode replica: two fingers of the OTA's PMOS cascode (W 133.3 / 20, L 1).
 XMRPC vbp vbcp pb4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=3.866 as=3.866 pd=27.24 ps=27.24
-* source replica: one finger of the OTA's PMOS source (W 150 / 6, L 1).
+* source replica: one finger of the OTA's PMOS source (W 250 / 10, L 1).
 XMRPS pb4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 0.2 pF to vdd; the OTAs' PMOS sources add their own gate-source capacitance to vdd.
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

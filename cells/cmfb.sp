@@ -38,12 +38,14 @@ XMC0NN tn0 p0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145
 XMC0NP tn0 p0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC0NB bn0 p0 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * connect switches (p1): output-side plate to its output (tgate: nfet 2/0.15, pfet 4/0.35), other plate
-* to cmc (nfet 2/0.15)
+* to cmc (nfet 2/0.15). The pfet is drawn as 2 fingers of 2 um (layout/section.py, cmfb_rows: its row no
+* taller than the nfet's), so nf=2; junctions of the folded device: the plate side (drain) the two outer
+* columns (0.34 um), the output side (source) the inner one (0.29 um). The same in every refresh set.
 XMA0PN tp0 p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA0PP tp0 p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA0PP tp0 p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA0PB bp0 p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA0NN tn0 p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA0NP tn0 p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA0NP tn0 p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA0NB bn0 p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- refresh set 1: charged in phase 1, connected in phase 2 (sizes as set 0) ----
@@ -56,10 +58,10 @@ XMC1NN tn1 p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145
 XMC1NP tn1 p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1NB bn1 p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMA1PN tp1 p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA1PP tp1 p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1PP tp1 p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA1PB bp1 p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA1NN tn1 p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA1NP tn1 p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1NP tn1 p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA1NB bn1 p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- refresh set 2: charged in phase 2, connected in phase 0 (sizes as set 0) ----
@@ -72,9 +74,9 @@ XMC2NN tn2 p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145
 XMC2NP tn2 p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2NB bn2 p2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMA2PN tp2 p0 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2PP tp2 p0b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2PP tp2 p0b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA2PB bp2 p0 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA2NN tn2 p0 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2NP tn2 p0b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2NP tn2 p0b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.36 as=0.58 pd=9.36 ps=4.58
 XMA2NB bn2 p0 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cmfb

@@ -34,7 +34,6 @@ Xcmfb outp outn cmc vcm vbn p0 p0b p1 p1b p2 p2b vdd vss cmfb
 XA sp sn outp outn inp inn vcm vrefin p0 p0b e0 p1 p1b t1 t1b p2 p2b t2 r2 vdd vss array
 XB sp sn outp outn inp inn vcm vrefin p1 p1b e1 p2 p2b t2 t2b p0 p0b t0 r0 vdd vss array
 XC sp sn outp outn inp inn vcm vrefin p2 p2b e2 p0 p0b t0 t0b p1 p1b t1 r1 vdd vss array
-Xw sp sn outp outn cmc section_wires
 .ends section
 
 * array: one of the three rotating arrays, both sides. Phase lines: pi/pib/ei integrate (ei early),
@@ -78,8 +77,6 @@ XS13p cs_p vrefin rd vss nsw
 XS11n co_n vcm pd pdb vdd vss tgate_sig
 XS12n cs_n sp td vss nsw
 XS13n cs_n vrefin rd vss nsw
-* estimated wire and bottom-plate loads of the plates (cells/wires.sp)
-Xw cs_p co_p ds_p do_p is_p ii_p cs_n co_n ds_n do_n is_n ii_n vss array_wires
 .ends array
 
 * cap9, cap4: 9 and 4 identical MIM units in parallel, each its own instance (its own mismatch draw);

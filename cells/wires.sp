@@ -1,36 +1,38 @@
-* wires: estimated wire loads of the schematic (hand-written). They stand for the routing that the drawn
-* section and the top level will have, and go when a block is drawn and extracted (its netlist then carries
-* its own parasitics). Estimates: metal 2/3 at about 0.1 fF/um to the substrate and neighbours, plus the
-* MIM bottom plate (metal 3 under 25 um2 and its fringe, about 2 fF a unit), rounded up.
-* They are the environment of the schematic, so plain capacitors stand here.
+* wires: wire loads for the schematic (hand-written). The macro's top level is not drawn yet, so its long
+* nets carry estimates (top_wires: metal 2/3 at about 0.1 fF/um to the substrate and neighbours). The
+* section is drawn and extracted: the whole-macro benches simulate its extraction, which carries its own
+* wiring. section_wires and array_wires stand for that extraction in the block benches that take the
+* section apart into its cells (ota_loop): each net's whole extracted capacitance (build/extracted/
+* section.spice of the layout as committed, the largest of the six copies of each plate, rounded up),
+* to every other net as well as to the rails, lumped here to vss, so a bound above the load that the OTA
+* sees. They are the environment of the schematic, so plain capacitors stand here.
 
-* section_wires: the nets of one section outside its arrays.
+* section_wires: the nets of one section outside its arrays (extracted: sp 127, sn 132, outp 212, outn 213,
+* cmc 81 fF)
 .subckt section_wires sp sn outp outn cmc
-* summing nodes: about 150 um of metal 2 to three arrays and the OTA input pair
-Csp sp 0 15f
-Csn sn 0 15f
-* outputs: about 200 um to three arrays, the CMFB and the next stage
-Cop outp 0 20f
-Con outn 0 20f
-* common-mode control: about 50 um
-Ccmc cmc 0 5f
+Csp sp 0 130f
+Csn sn 0 135f
+Cop outp 0 215f
+Con outn 0 215f
+Ccmc cmc 0 85f
 .ends section_wires
 
-* array_wires: the plates of one array; top plates (summing side) carry wire only, bottom plates also the
-* MIM's plate-to-substrate capacitance (2 fF a unit: 9 units for C, 4 for CD and CI).
+* array_wires: the plates of one array, with their switches' junctions, the MIM bottom plate's own
+* capacitance to the substrate and the plate tracks (extracted, largest copy: cs 169, co 187, ds 132,
+* do 131, is 131, ii 136 fF)
 .subckt array_wires cs_p co_p ds_p do_p is_p ii_p cs_n co_n ds_n do_n is_n ii_n vss
-Ccsp cs_p vss 4f
-Ccop co_p vss 22f
-Cdsp ds_p vss 3f
-Cdop do_p vss 10f
-Cisp is_p vss 3f
-Ciip ii_p vss 10f
-Ccsn cs_n vss 4f
-Ccon co_n vss 22f
-Cdsn ds_n vss 3f
-Cdon do_n vss 10f
-Cisn is_n vss 3f
-Ciin ii_n vss 10f
+Ccsp cs_p vss 170f
+Ccop co_p vss 190f
+Cdsp ds_p vss 135f
+Cdop do_p vss 135f
+Cisp is_p vss 135f
+Ciip ii_p vss 140f
+Ccsn cs_n vss 170f
+Ccon co_n vss 190f
+Cdsn ds_n vss 135f
+Cdon do_n vss 135f
+Cisn is_n vss 135f
+Ciin ii_n vss 140f
 .ends array_wires
 
 * top_wires: the long nets of the macro between its blocks (one instance at the top level).

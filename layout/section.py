@@ -366,15 +366,19 @@ def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False):
     return c, spine, H, W, span
 
 
-# switches folded to fit a column's row, each finger on the 5 nm grid (the switch schematics give
-# one finger each): tgate_sig nfet 10 x 2 um, pfet 10 x 3 um; tgate_ref nfet 3 x 1, pfet 6 x 1;
-# nsw 4 x 1 um (8 x 0.5 um was 4.5 um shorter a column but put 4 fF more on each summing node). A row is as tall as its widest finger plus 2.2 um, so short fingers keep the
-# columns short; the pfet of tgate_sig stays at 3 um (2 um fingers would widen every column by
-# 3.2 um). Same total width, so the same switch; the summing nodes and the outputs (on the odd
-# columns, b) get no more junction than before.
-TGS = (20, 10, 30, 10)
+# switches folded to fit a column's row, each finger on the 5 nm grid; the switch schematics give the
+# same fingers (nf) and the junctions of the folded device: tgate_sig nfet 10 x 3 um, pfet 10 x 3 um;
+# tgate_ref nfet 3 x 1, pfet 6 x 1; nsw 6 x 1 um. A row is as tall as its widest finger plus 2.2 um, so
+# short fingers keep the columns short; the pfet of tgate_sig stays at 3 um (2 um fingers would widen
+# every column by 3.2 um), and its nfet has 3 um fingers as well (20 in 2 um fingers missed tgate_ron at
+# ss_cold: narrow fingers are weaker), which the row's height already allows. nsw: 6 x 1 for nsw_ron at
+# ss_hot (4 x 1 and 5 x 1 missed it); its fingers fit in the width of tgate_sig's nfet, so no column
+# grows, where 4 x 1.5 would add 0.5 um to every nsw row; 8 x 0.5 um was shorter a column but put 4 fF
+# more on each summing node. Even finger counts keep b (the summing nodes and the outputs, on the odd
+# columns) on inner, shared columns only.
+TGS = (30, 10, 30, 10)
 TGR = (3, 3, 6, 6)
-NSW = (4, 4, None, None)
+NSW = (6, 6, None, None)
 
 
 def array_rows(arr, side):
@@ -470,29 +474,32 @@ def cmfb_cell():
 # OTA (cells/ota.sp): rows from the bottom: PMOS sources and tail (vdd well), PMOS cascodes, NMOS
 # cascodes, NMOS sinks (two rows, 2-D common centroid of the vbn and cmc halves), small park
 # nfets, and on top the input pair in its own well (bulk = tail). Pairs are split in halves laid
-# a b b a; every half keeps the schematic's finger width and length (same model bin).
+# a b b a; every half keeps the schematic's finger width and length (same model bin). The rows grow
+# along x (the OTA's width) with the finger counts; the rows' heights are the fingers' widths.
 # Wiring: each row has met3 tracks over it for the nets of its terminals (drops in met2), and
 # nets that span rows rise in met2 in the margins left and right of the rows.
 def ota_cell():
     c = ly.create_cell("ota")
     w = Wiring(c)
-    XL, XR = 0.0, 48.0                    # outer edges; margins of risers inside the rings
+    # outer edges: the widest rows (P1, N2: 40 fingers of L 1, 56.6 um) with 6 um margins for the
+    # risers inside the rings
+    XL, XR = 0.0, 68.64
     RW = 0.41
     dev = {}
 
     def row(y0, specs, width):
-        x0 = (XL + XR) / 2 - width / 2
+        x0 = gs((XL + XR) / 2 - width / 2)
         dev.update(mos_row(c, x0, y0, specs))
 
     def wrow(specs, gap=0.4):
         return sum(2 * SD_END + nf * l + (nf - 1) * SD + .56 + gap for (_, _, _, l, nf, _) in specs) - gap
 
     # ---- vdd well: sources and tail (P2), cascodes (P1) ----
-    P2 = [("M9a", "p", 25, 1, 3, True), ("M10a", "p", 25, 1, 3, True), ("MT", "p", 25, 1, 11, True),
-          ("M10b", "p", 25, 1, 3, True), ("M9b", "p", 25, 1, 3, True)]
-    # M7, M8: W 80 in 12 fingers is 6.667 um a finger, off the 5 nm grid: 6.665 (79.98 in all)
-    P1 = [("M7a", "p", 6.665, 1, 6, True), ("M8a", "p", 6.665, 1, 6, True),
-          ("M8b", "p", 6.665, 1, 6, True), ("M7b", "p", 6.665, 1, 6, True)]
+    P2 = [("M9a", "p", 25, 1, 5, True), ("M10a", "p", 25, 1, 5, True), ("MT", "p", 25, 1, 18, True),
+          ("M10b", "p", 25, 1, 5, True), ("M9b", "p", 25, 1, 5, True)]
+    # M7, M8: W 133.3 in 20 fingers of 6.665 um, as cells/ota.sp gives them (6.667 is off the grid)
+    P1 = [("M7a", "p", 6.665, 1, 10, True), ("M8a", "p", 6.665, 1, 10, True),
+          ("M8b", "p", 6.665, 1, 10, True), ("M7b", "p", 6.665, 1, 10, True)]
     yP2 = 1.5
     row(yP2, P2, wrow(P2))
     yP1 = yP2 + 25 + 2.05 + 1.2
@@ -509,12 +516,12 @@ def ota_cell():
     rect(c, "psdm", dev["M7b"]["x0"] + dev["M7b"]["width"], yP1 - .125, XR - 4.6, yP1 + 1.125)
     # ---- NMOS: cascodes (N2), sinks (N1a, N1b), park switches (N3), in a ptap ring ----
     yb = ytop_n + 1.2                     # ptap ring bottom (nwell to ptap >= 0.34 + margin)
-    N2 = [("M5a", "n", 5, 1, 6, False), ("M6a", "n", 5, 1, 6, False),
-          ("M6b", "n", 5, 1, 6, False), ("M5b", "n", 5, 1, 6, False)]
-    N1a = [("M3A1", "n", 2.25, .5, 6, False), ("M4A1", "n", 2.25, .5, 6, False),
-           ("M3B1", "n", 2.25, .5, 6, False), ("M4B1", "n", 2.25, .5, 6, False)]
-    N1b = [("M4B2", "n", 2.25, .5, 6, False), ("M3B2", "n", 2.25, .5, 6, False),
-           ("M4A2", "n", 2.25, .5, 6, False), ("M3A2", "n", 2.25, .5, 6, False)]
+    N2 = [("M5a", "n", 5, 1, 10, False), ("M6a", "n", 5, 1, 10, False),
+          ("M6b", "n", 5, 1, 10, False), ("M5b", "n", 5, 1, 10, False)]
+    N1a = [("M3A1", "n", 2.25, .5, 10, False), ("M4A1", "n", 2.25, .5, 10, False),
+           ("M3B1", "n", 2.25, .5, 10, False), ("M4B1", "n", 2.25, .5, 10, False)]
+    N1b = [("M4B2", "n", 2.25, .5, 10, False), ("M3B2", "n", 2.25, .5, 10, False),
+           ("M4A2", "n", 2.25, .5, 10, False), ("M3A2", "n", 2.25, .5, 10, False)]
     N3 = [("MIN", "n", .5, .15, 1, False), ("MPKP", "n", 1, .15, 1, False),
           ("MPKN", "n", 1, .15, 1, False), ("MPKC", "n", .42, .15, 1, False),
           ("MPKIP", "n", .42, .15, 1, False), ("MPKIN", "n", .42, .15, 1, False)]
@@ -533,8 +540,8 @@ def ota_cell():
     ring(c, XL, yb, XR, ytop_p, "p")
     # ---- input pair in its own well (bulk = tail) ----
     yw = ytop_p + 1.2                     # ntap ring bottom (its well 0.34 from the ptap ring)
-    P3 = [("M1a", "p", 10, .5, 6, True), ("M2a", "p", 10, .5, 6, True),
-          ("M2b", "p", 10, .5, 6, True), ("M1b", "p", 10, .5, 6, True)]
+    P3 = [("M1a", "p", 10, .5, 10, True), ("M2a", "p", 10, .5, 10, True),
+          ("M2b", "p", 10, .5, 10, True), ("M1b", "p", 10, .5, 10, True)]
     yP3 = yw + 1.5
     row(yP3, P3, wrow(P3))
     ytop = yP3 + 10 + 1.2 + 0.9
@@ -622,7 +629,7 @@ def ota_cell():
     pins = {n: [("met2", x - .14, ytop + .5, x + .14, ytop + 1.0)] for n, x in exits.items()}
     # supply rails for wide straps at the level above: the vdd ring's bottom strip (at y 0.205)
     # and the ptap ring's right strip (at x XR - 0.205, from y yb to ytop_p)
-    rails = {"vdd_y": RW / 2, "vss_x": XR - RW / 2, "vss_span": (yb, ytop_p)}
+    rails = {"vdd_y": RW / 2, "vss_x": XR - RW / 2, "vss_span": (yb, ytop_p), "width": XR}
     return c, exits, ytop + 1.0, pins, rails
 
 
@@ -970,7 +977,7 @@ def section_cell():
     oc, oexits, oh, _, rails = ota_cell()
     xleft = min(x0 for (x0, _) in colx.values())
     dx = xleft + 1.0
-    dy = yot - 48.2 - .5
+    dy = yot - rails["width"] - .2 - .5          # the OTA's width runs down from the bus
     top.insert(db.CellInstArray(oc.cell_index(), db.Trans(db.Trans.M45, g(dx), g(dy))))
     omap = {"inp": "sn", "inn": "sp"}
 
@@ -1004,7 +1011,7 @@ def section_cell():
     # straps from its ptap ring up to the bus (the 0.5 mA of the OTA)
     xv = dx + rails["vdd_y"]
     rect(top, "met2", xv - .9, dy + .5, xv + .3, ybb["vdd"] + .5)
-    for k in range(40):
+    for k in range(int((rails["width"] - 2.0) / 1.15) + 1):
         yv = dy + 1.0 + k * 1.15
         rect(top, "via", xv - .075, yv - .075, xv + .075, yv + .075)
     strap_vias = []

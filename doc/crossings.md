@@ -51,14 +51,29 @@ Misses (each on signoff/pending with its figure):
   the cause (the folded cascode's headroom at 1.62 V with fast, hot devices is the first suspect) is not
   analysed.
 - nsw_ron: 940 Ohm at ss_hot against 850 (824 at ss_cold). The lvt nfet at 0.3 to 0.7 V loses more to
-  the hot mobility than it gains from the lower threshold; widening it (about 4.5 um for 840 Ohm) moves
-  charge injection, every bench and the drawn switch columns, and is not done yet.
+  the hot mobility than it gains from the lower threshold. Mended: 6 x 1 um (below, "Switches as drawn").
 - ota_slew misses at every crossing (0.050 V/ns worst, ss_hot) and ota_idd at ff_lowv (661 uA), as at
   the CI corners (signoff/pending).
 
 Every other block row holds at every crossing: the clock generator's gaps (0.562 ns worst, ff_cold),
 skew (34.4 ps, ff_cold), errors (0), the references' rejection and settling, the bias start and the OTA's
 phase margins.
+
+## Switches as drawn
+
+Run of 2026-12-24, 15:32 UTC: `signoff sim benches/crossings.toml tgate --corner
+ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh` with the switch schematics given the drawn fingers (nf and
+the folded devices' junctions), tgate_sig's nfet 10 x 3 um and nsw 6 x 1 um (doc/failures.md, 32).
+Schematic.
+
+| row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|
+| tgate_ron | Ohm | 436.6 | 271.8 | 118.3 | 802.5 | 106.6 |
+| tgate_ref_ron | Ohm | 2580 | 1441 | 773.9 | 4815 | 755.7 |
+| nsw_ron | Ohm | 767.6 | 410.6 | 139.6 | 727.2 | 201.3 |
+
+nsw_ron is met at every crossing (768 Ohm at ss_hot, the miss of the run above mended), and so are
+tgate_ron and tgate_ref_ron.
 
 ## Whole macro (response)
 

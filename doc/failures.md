@@ -35,3 +35,6 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 29 | clkgen in the whole macro (pd, psrr) | pd at ff_hot did not finish within signoff's 30 minutes, and psrr's mismatch samples at tt did not either (both had taken 3 to 11 minutes before clkgen's power-down header) | vddd, the rail behind the power-down header, floated in power-down: it sat where the header's leakage met the gates', and the solver took about 40 Newton iterations a timepoint and rejected a quarter of them. The first 0.1 us of pd at ff_hot (all power-down), ngspice alone outside CI: 1884 timepoints, 74187 iterations, 369 s as drawn; 251 timepoints, 906 iterations, 5.4 s with vddd held at vss (339 timepoints, 11438 iterations with the header held on; 251 and 845 with a 1 TOhm shunt on every node) | an nfet that okb turns on holds vddd at vss in power-down (cells/clkgen.sp, XHD), so no node of clkgen floats; the off header's leakage (7 nA at ff and 85 C) is the price |
 | 30 | bench environment (every whole-macro bench) | `make sweep-cnt` read wake 1.50 us at cnt = 8 and 99 (final gain -1.10 dB) at cnt = 16, 26 and 31 at tt; the sequencer's netlist alone, in ngspice, raised ready 3 + cnt edges after its release | the cnt pins' B-sources read `v(vlogic) * {expression}`, and under ngbehavior hsa ngspice takes a brace in a B-source as bare text, so the product bound to the first term only: cnt = 8 drove 01111 with pins at up to 6.4 V (seen on the pins and the counter's bits in a 1.3 us run of the wake deck, outside CI). Every whole-macro run since the logic rail was added ran at cnt = 15 | parentheses round each brace; tests/test_bench_env.py reads the env's own lines in ngspice for seven counts and shows that the bare form fails |
 | 31 | response bench | response at tt did not finish within signoff's 30 minutes in a CI run (ss_cold took 14 and ff_hot 20 minutes), nor at the crossings ff_lowv and ff_rchigh | not fully found: a numerical trap of the solver from about 0.36 us on, once clkgen runs. The tone's phase was held on a node (Bph) that grows to 600 V over the record, so its Newton tolerance (0.1% of the value) grows to 0.6 rad. The first 0.6 us at tt, ngspice alone outside CI: not done after 5 minutes as it was; 30.5 s with the phase taken inside the input sources; 24.7 s with clkgen's vddd clamp (row 29) left out | the phase is computed inside each input source, and no node holds it; the clamp stays (it is what keeps power-down from floating) |
+| 32 | switches as drawn | folded as drawn, tgate_sig's nfet (10 fingers of 2 um) read 887 Ohm at ss_cold and nsw (4 of 1 um) 1159 Ohm at ss_hot, against 769 and 940 as the schematics' single fingers, and nsw_ron missed at ss_hot (ss, 1.62 V, 85 C) even as one finger | the schematics gave each switch one finger where the drawing folds it, and the model's narrow fingers are weaker; at ss_hot the lvt nfet loses more to the hot mobility than it gains from the lower threshold | the schematics carry nf and the folded devices' junctions; tgate_sig's nfet 10 x 3 um (803 Ohm at ss_cold), nsw 6 x 1 um (768 at ss_hot, 727 at ss_cold; benches/tgate.sp at the corners and crossings) |
+| 33 | extracted section in the whole macro | response at tt on the section as extracted did not finish within signoff's 30 minutes (12 minutes on the schematic) | Magic extracts each drawn finger as a MOSFET of its own: 996 in a section where the schematic has its devices as one instance each, and ngspice's device evaluation grew with them (the section bench's first 0.6 us: 52.9 s against 14.1 s on the schematic, ngspice alone with rusage, outside CI) | the whole macro simulates signoff's extraction with each device's parallel fingers merged into one instance of nf fingers (scripts/merge_fingers.py, `make`): 14.6 s for the same 0.6 us; the section bench reads the same gain on both netlists within 0.01 dB |
+| 34 | OTA in the extracted section | on the extracted section the section alone read -0.49 dB at tt and -0.66 at ss_cold (section_gain: -0.5 to +0.5), and the whole macro -1.13 dB and fc 10.609 MHz at tt, with window drifts up to 0.16 dB | the extracted wiring (about 190 fF an output, 130 to 190 fF a capacitor plate, against 20 and 3 to 22 fF estimated) slowed the OTA's loop, so it no longer settled in a 23.36 ns phase (about 41 ns to 0.2% at tt in ota_loop); grounding every coupling capacitor of the extraction moved the section's gain by 0.07 dB only, so the load and not the coupling was the cause | every OTA device 5/3 as wide, in whole fingers at the same current density (about 820 uA at tt): the section alone -0.12, -0.16, -0.11 dB at tt, ss_cold, ff_hot, drift under 0.05 dB (`signoff sim signoff/section.toml section`, 2026-12-24); ota_idd, the plan's 500 uA, now misses at every corner (signoff/pending) |
