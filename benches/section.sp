@@ -31,7 +31,8 @@ Rip sip inp 1k
 Cip inp 0 1p
 Rin sin inn 1k
 Cin inn 0 1p
-* the macro's own bias and clock generator (cells/tyrian.sp)
+* the macro's own bias and clock generator (cells/tyrian.sp), from their schematics: the drive of this bench
+* (signoff/section.toml judges the section alone; bias and clkgen are judged in signoff/tyrian.toml)
 Xbias en vdd 0 vbn vbcn vbp vbcp vcm vrefin bias_ok bias
 Xclk clk en bias_ok rst vdd 0 clkg
 + p0 p0b p1 p1b p2 p2b e0 e0b e1 e1b e2 e2b t0 t0b t1 t1b t2 t2b r0 r0b r1 r1b r2 r2b clkgen
