@@ -16,14 +16,16 @@
 * once the start-up has let go.
 * vcm = vdd/2 and vrefin = 0.28 vdd from one res_high_po string (10 uA), decoupled to vss only: the
 * string's own source resistance and the MIM make a pole that holds a 10.7 MHz supply tone off both
-* references (bias_start: vcm 29.9, 31.6, 27.9 dB and vrefin 48.0, 49.1, 45.7 dB below the tone on vdd at
-* tt, ss_cold, ff_hot). A fast charge path (a second string with the same ratios, about 100 uA, joined
-* to both references by nfets) is on for a timed pulse after en rises (an RC timer reset by power-down:
-* 0.29, 0.36, 0.25 us), so both are within 0.5% of their final values 0.12, 0.26, 0.10 us after en
-* (bias_start, the latest of three en rises); it draws nothing in power-down and nothing once the pulse
-* is over. Power-down: nfets hold vcm and vrefin at vss.
-* Supply current at tt: core 20, vbn 10, vbp 20, vbcn 10, vbcp 10, bias_ok 10, divider 10: 90 uA
-* (bias_start: 92.5 uA at tt, 65.8 at ss_cold, 136.8 at ff_hot).
+* taps, and a unit-gain buffer of each tap drives the reference itself, since the sections draw a DC
+* current from both (bias_start: vcm 28.6, 22.6, 28.0 dB and vrefin 47.5, 47.5, 42.4 dB below the tone
+* on vdd at tt, ss_cold, ff_hot). A fast charge path (a second string with the same ratios, about
+* 100 uA, joined to the taps and to the references by nfets) is on for a timed pulse after en rises (an
+* RC timer reset by power-down: 0.29, 0.36, 0.25 us), so both are within 0.5% of their final values
+* 0.31, 0.38, 0.44 us after en (bias_start, the latest of three en rises); it draws nothing in
+* power-down and nothing once the pulse is over. Power-down: nfets hold the taps and the references at
+* vss, and the buffers' tails are off with the bias lines.
+* Supply current at tt: core 20, vbn 10, vbp 20, vbcn 10, vbcp 10, bias_ok 10, divider 10, the two
+* reference buffers 80: 170 uA (bias_start: 176 uA at tt, 123 at ss_cold, 255 at ff_hot).
 * Pins: en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 .subckt bias en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 
@@ -158,14 +160,49 @@ XMO2N3 bias_ok st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * top switch: off in power-down, so the string and both references fall to vss; L 0.35 (W 20 for a
 * 3.5 mV drop at tt) because an L 0.15 pfet leaks about 57 nA a um with vdd across it at ff_hot.
 XMDIV dt enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRD1 dt vcm vss sky130_fd_pr__res_high_po w=0.69 l=193.57
-XRD2 vcm vrefin vss sky130_fd_pr__res_high_po w=0.69 l=84.72
-XRD3 vrefin vss vss sky130_fd_pr__res_high_po w=0.69 l=107.68
-* vcm: 5 pF to vss (50 x 50 um) against the string's 46 kOhm: the pole that holds the supply tone off it
-* (4 pF gave 26.4 dB at ff_hot in an .ac of a w 0.35 string alone, 5 pF 28.3); vrefin sits one more RC
+XRD1 dt vcmd vss sky130_fd_pr__res_high_po w=0.69 l=193.57
+XRD2 vcmd vrefd vss sky130_fd_pr__res_high_po w=0.69 l=84.72
+XRD3 vrefd vss vss sky130_fd_pr__res_high_po w=0.69 l=107.68
+* vcmd: 5 pF to vss (50 x 50 um) against the string's 46 kOhm: the pole that holds the supply tone off it
+* (4 pF gave 26.4 dB at ff_hot in an .ac of a w 0.35 string alone, 5 pF 28.3); vrefd sits one more RC
 * down the string, so 1.8 pF to vss keeps it quieter still.
-XCVC vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCVR vrefin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVC vcmd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCVR vrefd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* power-down: the string's taps held at vss (W 1: under 6 mV 30 ns after en falls, bias_start).
+XMDVCD vcmd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVRD vrefd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- reference buffers: vcm and vrefin follow the string's taps ----
+* The sections draw a net DC current from their references: each switch that opens leaves its channel
+* charge on the plates, which the next phase hands to vcm or vrefin (about 3.5 uA from each reference
+* for one extracted section at tt). Against the string's 46 kOhm that took vcm from 0.91 to 0.75 V and
+* vrefin from 0.51 to 0.42 V within 2 us, and the outputs' common mode with them (doc/failures.md, 35).
+* Each reference is now a unit-gain five-transistor buffer of its tap: closed-loop output resistance
+* about 1/gm (3 kOhm), so a few uA move it by some mV; a 5 pF and a 1.8 pF reservoir at the outputs
+* take each phase's charge packets, and the buffers' bandwidth (about 10 MHz into them) leaves the
+* taps' RC to hold the supply tone off. Tails from the OTA bias lines, so both draw nothing in
+* power-down (vbn at vss, vbp at vdd).
+* vcm: lvt nfet pair (its gate at 0.81 V at ss_cold and 1.62 V leaves the tail about 0.3 V), W 8 L 0.5
+* in 2 fingers for about 0.35 mS at 20 uA; pfet mirror W 4 L 1; tail 4 fingers of the vbn replica
+* (W 2.25, L 0.5: 40 uA at tt).
+XMBC1 bcd vcmd bct vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBC2 vcm vcm bct vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBC3 bcd bcd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBC4 vcm bcd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBCT bct vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* vrefin: lvt pfet pair (its gate at 0.45 V at ss_cold), W 8 L 0.5 in 2 fingers; nfet mirror W 2 L 1;
+* tail 2 fingers of the vbp replica (W 25, L 1: 40 uA at tt). The mirror's diode sits above the output,
+* so vrefin settles 19, 31 and 77 mV above its tap at ss_cold, tt and ff_hot (bias_start): it only sets
+* the summing nodes' level, the OTA's input common mode. A W 8 mirror (lvt or not) took the offset
+* under 15 mV but settled the references 0.56 to 0.63 us after en at ss_cold, against ref_settle's 0.5.
+XMBR1 brd vrefd brt brt sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBR2 vrefin vrefin brt brt sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBR3 brd brd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBR4 vrefin brd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBRT brt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* the reservoirs: the sections' switched load sees these, as it saw the taps' caps before
+XCVCO vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCVRO vrefin vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * power-down: both references held at vss (W 1: vcm is under 6 mV 30 ns after en falls, bias_start).
 XMDVC vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDVR vrefin enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -191,8 +228,12 @@ XMFB fz fcd vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58
 * enough for its 1.8 pF and small, since W 4 took 0.3 to 0.6% off vrefin at the end of the pulse. No
 * pfet: an lvt pfet (L 0.35) off leaks about 240 nA a um with 1 V across it at ff_hot; with a W 4 one
 * beside the nfet, vcm sat 2% high at ff_hot (bias_start).
-XMTC fa fc vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMTR fb fc vrefin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMTC fa fc vcmd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTR fb fc vrefd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* the same taps onto the buffers' outputs, so that the reservoirs charge with the taps (the buffers'
+* tails start only with the bias lines); at the end of the pulse the buffers take over
+XMTCO fa fc vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTRO fb fc vrefin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---- fast-charge timer: a pulse from en's rise while tm is below the inverter's threshold ----
 * tm charges from vss through 360 kOhm (w 0.35, l 360) into 1.5 pF once en is high: a pulse of 0.29 us

@@ -68,6 +68,7 @@ XS9p is_p sp th vss nsw
 XS7n ds_n vrefin ph vss nsw
 XS8n do_n vcm ph phb vdd vss tgate_ref
 XS9n is_n sn th vss nsw
+* (drawn as two halves of 5 fingers in parallel, one in each side's switch column, so both sides' columns are alike)
 XS10 ii_p ii_n th thb vdd vss tgate_sig
 * ---- dump: C's output plate to vcm, its summing plate to the other side's summing node (or, in reset,
 *      to vrefin)

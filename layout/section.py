@@ -290,19 +290,23 @@ def mid_key(n):
     return (2, 0, n)
 
 
-def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False):
+def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False, last=(), vdd_up=False):
     """returns (cell, spine x by net, height, width, spine span by net). Phase spines run from
     their lowest landing to the top, the others (down=True) from the bottom to their highest
     landing; plates and the CMFB's inner nets run the whole height (at least hmin: the columns
     of both sides of one array get one height, so their plates' spines are alike), or with
     plates_up from their lowest landing to the top. order: the spines of the switched nodes
-    other than plates, left to right (each signal between quiet lines)."""
+    other than plates, left to right (each signal between quiet lines); last: spines after the
+    plates ("" an empty slot). vdd_up: vdd's spine from its lowest landing to the top, as the
+    phases'."""
     c = ly.create_cell(name)
     true_ph = sorted({r[6] for r in rows})
     comp_ph = sorted({r[7] for r in rows if r[7]})
     nets = {r[4] for r in rows} | {r[5] for r in rows} | {"vss"}
     assert all(n in order or mid_key(n)[0] == 1 for n in nets), (name, nets)
-    mids = [n for n in order if n in nets or n == ""] + sorted({n for n in nets if n not in order}, key=mid_key)
+    assert all(n in nets or n == "" for n in last), (name, last)
+    mids = [n for n in order if n in nets or n == ""] + \
+        sorted({n for n in nets if n not in order and n not in last}, key=mid_key) + list(last)
     xn = .3 + .42 * len(true_ph) + .36
     maxn = max(fw(r[0], r[1], .15) for r in rows)
     maxp = max([fw(r[2], r[3], .35) for r in rows if r[2]] or [0])
@@ -310,7 +314,10 @@ def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False):
     spine.update({n: xn + .1 + .42 * k for k, n in enumerate(mids) if n})
     xv = xn + .1 + .42 * len(mids)
     xp = max(xn + maxn + 1.3, xv - .3)
-    spine["vdd"] = max(xv, xp + .3)
+    # vdd (the ntaps) right of the pfets, between their gate pads and the complements' spines:
+    # the a and b bars, which run to the pfets' far end, pass under no vdd, nor do the pfets'
+    # source and drain strips
+    spine["vdd"] = xp + maxp + .94 if maxp else xv
     xc = max(xp + maxp + .86 + .5, spine["vdd"] + .42)
     spine.update({n: xc + .42 * k for k, n in enumerate(comp_ph)})
     W = xc + .42 * len(comp_ph) + .2
@@ -352,7 +359,7 @@ def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False):
             span[n] = (min(ys_) - .2, H)
         elif mid_key(n)[0] == 1:
             span[n] = (min(ys_) - .2 if plates_up else -.5, H)
-        elif down:
+        elif down and not (n == "vdd" and vdd_up):
             span[n] = (-.5, max(ys_) + .2)
         else:
             span[n] = (min(ys_) - .2, H)
@@ -377,6 +384,7 @@ def switch_column(name, rows, order, down=True, hmin=0.0, plates_up=False):
 # more on each summing node. Even finger counts keep b (the summing nodes and the outputs, on the odd
 # columns) on inner, shared columns only.
 TGS = (30, 10, 30, 10)
+TGS_HALF = (15, 5, 15, 5)      # half of one tgate_sig (two halves in parallel: one switch)
 TGR = (3, 3, 6, 6)
 NSW = (6, 6, None, None)
 
@@ -389,17 +397,30 @@ def array_rows(arr, side):
     s_own, s_oth = "s" + side, "s" + o
     out, inp = "out" + side, "in" + side
     # summing-node switches at the bottom, next to the bus, then the output switches (the
-    # shortest spines for the summing nodes and the outputs), then the references and the input
+    # shortest spines for the summing nodes and the outputs), then the references and the input.
+    # The switch between the two inputs' plates (ii of p to ii of n, cells/section.sp XS10) is
+    # drawn in halves, one in each side's column, from its own plate to the other's: the two
+    # columns hold the same rows and spines, and the two plates the same junctions and the same
+    # bars by the tap under the last row. The input's switch last, with no tap above it: its b
+    # bar, the input's, lies by no vdd ntap
     rows = [NSW + (pl("cs"), s_own, "ei", None), NSW + (pl("ds"), s_own, "ei", None),
             NSW + (pl("is"), s_own, "th", None), NSW + (pl("cs"), s_oth, "td", None),
             TGS + (pl("co"), out, "pi", "pib"), TGS + (pl("do"), out, "pi", "pib"),
             NSW + (pl("is"), "vrefin", "ei", None), NSW + (pl("ds"), "vrefin", "ph", None),
             NSW + (pl("cs"), "vrefin", "rd", None),
-            TGR + (pl("do"), "vcm", "ph", "phb"),
-            TGS + (pl("co"), "vcm", "pd", "pdb"), TGS + (pl("ii"), inp, "pi", "pib")]
-    if side == "p":
-        rows.append(TGS + (pl("ii"), "%s_ii_n" % arr, "th", "thb"))
+            TGR + (pl("do"), "vcm", "ph", "phb"), TGS + (pl("co"), "vcm", "pd", "pdb"),
+            TGS_HALF + (pl("ii"), "%s_ii_%s" % (arr, o), "th", "thb"), TGS + (pl("ii"), inp, "pi", "pib")]
     return rows
+
+
+def array_column(arr, side, hmin=0.0, plates_up=False):
+    """the switch column of one array and side; the other side's input plate (ii) last among the
+    spines (so that the two sides' columns lie alike, drawn mirrored). Its vdd leaves at the top
+    (to the section's line of the columns' vdd over them), not down across the bus of the
+    switched nodes."""
+    last = ["%s_ii_%s" % (arr, "n" if side == "p" else "p")]
+    return switch_column("sw_%s_%s" % (arr, side), array_rows(arr, side), ORDER_P if side == "p" else ORDER_N,
+                         hmin=hmin, plates_up=plates_up, last=last, vdd_up=True)
 
 
 def cmfb_rows(sets, sides):
@@ -455,8 +476,10 @@ def cmfb_cell():
     xs2 = xs + 6.28 + 1.2 + 1.45 + 1.0   # stack B (to column 2)
     xb = xs2 + 6.28 + 2.0 + .3           # column 2
     c.insert(db.CellInstArray(ca.cell_index(), db.Trans(0, 0)))
-    c.insert(db.CellInstArray(cb.cell_index(), db.Trans(g(xb), 0)))
-    sb = {n: x + xb for n, x in sb.items()}
+    # column 2 drawn mirrored: both columns turn their pfets' side (vdd, the complements) to their
+    # stack, so that outp's capacitor's stubs cross column 1 as outn's cross column 2
+    c.insert(db.CellInstArray(cb.cell_index(), db.Trans(db.Trans.M90, g(xb + wb), 0)))
+    sb = {n: xb + wb - x for n, x in sb.items()}
     y = 2.0
     for (top, bot, size) in (("bp0p", "tp0p", 5), ("bp0n", "tp0n", 5), ("bp1p", "tp1p", 5),
                              ("cmc", "outp", 6)):
@@ -558,10 +581,14 @@ def ota_cell():
             "MIN": ("vss", "enb", "en"), "MPKP": ("vss", "outp", "enb"), "MPKN": ("vss", "outn", "enb"),
             "MPKC": ("vss", "cmc", "enb"), "MPKIP": ("vss", "inp", "enb"), "MPKIN": ("vss", "inn", "enb"),
             "M1": ("tail", "foldn", "inp"), "M2": ("tail", "foldp", "inn")}
-    # tracks of each row: (net, height above the row's y0)
-    rows = [(yP2, 25, ["vbp", "tail", "srcp", "srcn"], 21.5),
-            (yP1, 6.665, ["outp", "srcp", "vbcp", "en", "enb", "srcn", "outn"], 1.0),
-            (yN2, 5, ["outp", "foldp", "vbcn", "foldn", "outn"], 0.6),
+    # tracks of each row: (net, height above the row's y0). M7 and M8's sources drop to srcp and
+    # srcn in P2, their drains rise to N2: in P1 only vbcp (on top, its gate drops cross no track)
+    # beside the enable's. In N2 vbcn lies nearest the PMOS rows and outp on top; srcn's track in
+    # P2 first (in signoff's extraction these orders bring p and n alike to vdd, vbp and vbcp;
+    # N2's track nearest the PMOS rows takes about 0.7 fF more of them than its top one)
+    rows = [(yP2, 25, ["srcn", "srcp", "tail", "vbp"], 21.5),
+            (yP1, 6.665, ["enb", "en", "vbcp"], 1.0),
+            (yN2, 5, ["vbcn", "outn", "foldn", "foldp", "outp"], 0.6),
             (yN1a, 2.25, ["vss", "foldp", "foldn", "vbn", "cmc"], -0.3),
             (yN1b, 2.25, ["vss", "foldp", "foldn", "vbn", "cmc"], -0.3),
             (yN3, 1, ["vss", "outp", "en", "inn", "cmc", "inp", "enb", "outn"], -0.4),
@@ -591,12 +618,14 @@ def ota_cell():
             xg = pt(m["g"])[0]
         rect(c, "met1", xg - .16, m["gy"] - .16, xg + .16, m["gy"] + .16)
         w.drop(gn, xg, m["gy"])
-    # risers in the margins for the nets with tracks in several rows
+    # risers in the margins for the nets with tracks in several rows (srcp and srcn have one, in
+    # P2: they keep their places on the right)
+    RISE_R = ["outp", "srcp", "foldp", "cmc", "foldn", "srcn", "outn"]
     for k, n in enumerate(["en", "inp", "tail", "inn", "vss", "enb", "vbn"]):
         ys_ = sorted(t[0] for t in w.tracks[n])
         for a, b in zip(ys_, ys_[1:]):
             w.riser(n, XL + 1.0 + .42 * k, a, b)
-    for k, n in enumerate(["outp", "srcp", "foldp", "cmc", "foldn", "srcn", "outn"]):
+    for k, n in enumerate(RISE_R):
         ys_ = sorted(t[0] for t in w.tracks[n])
         for a, b in zip(ys_, ys_[1:]):
             w.riser(n, XR - 1.0 - .42 * k, a, b)
@@ -607,26 +636,32 @@ def ota_cell():
     exits = {}
     for k, n in enumerate(["en", "inp", "tail", "inn", "vss", "enb", "vbn"]):
         exits[n] = XL + 1.0 + .42 * k
-    for k, n in enumerate(["outp", "srcp", "foldp", "cmc", "foldn", "srcn", "outn"]):
+    for k, n in enumerate(RISE_R):
         exits[n] = XR - 1.0 - .42 * k
     for n in ("tail", "enb", "srcp", "srcn", "foldp", "foldn"):
         del exits[n]
     for n, x in exits.items():
         y_ = max(t[0] for t in w.tracks[n])
         rect(c, "met2", x - .14, y_, x + .14, ytop + 1.0)
-    for k, n in enumerate(["vbcn", "vbp", "vbcp"]):
+    # the bias ports: vbcn the highest, so that in the section its spine, not a PMOS bias's,
+    # is the next one after the outputs'
+    for k, n in enumerate(["vbp", "vbcp", "vbcn"]):
         x = XL + 1.0 + .42 * (7 + k)
         y_ = w.tracks[n][0][0]
         rect(c, "met2", x - .14, y_ - .185, x + .14, ytop + 1.0)
         rect(c, "via2", x - .1, y_ - .1, x + .1, y_ + .1)
         w.hit(n, y_, x)
         exits[n] = x
-    x = XL + 1.0 + .42 * 10
-    rect(c, "met2", x - .14, ytop_n - RW / 2 - .16, x + .14, ytop + 1.0)
-    rect(c, "via", x - .075, ytop_n - RW / 2 - .075, x + .075, ytop_n - RW / 2 + .075)
-    exits["vdd"] = x
+    # srcn's track in P2 as long as srcp's (whose halves lie outermost): the two cross as many of
+    # the P2 sources' vdd strips
+    (yp_, _, _), (yn_, _, _) = w.tracks["srcp"][0], w.tracks["srcn"][0]
+    for x in (min(w.hits[("srcp", yp_)]), max(w.hits[("srcp", yp_)])):
+        w.hit("srcn", yn_, x)
     w.finish()
     pins = {n: [("met2", x - .14, ytop + .5, x + .14, ytop + 1.0)] for n, x in exits.items()}
+    # vdd has no port among these: the section takes it by a strap along the ring's bottom strip
+    # (a vdd exit here ran on in the section beside the outputs'); alone, its pin is that strip
+    pins["vdd"] = [("met1", XL + 1.0, .06, XL + 2.0, .35)]
     # supply rails for wide straps at the level above: the vdd ring's bottom strip (at y 0.205)
     # and the ptap ring's right strip (at x XR - 0.205, from y yb to ytop_p)
     rails = {"vdd_y": RW / 2, "vss_x": XR - RW / 2, "vss_span": (yb, ytop_p), "width": XR}
@@ -831,8 +866,11 @@ PORTS = ("inp inn outp outn p0 p0b p1 p1b p2 p2b e0 e0b e1 e1b e2 e2b t0 t0b t1 
          "r0 r0b r1 r1b r2 r2b vcm vrefin vbn vbcn vbp vbcp en vdd vss").split()
 # phase lines (in met3 over the switch columns' top rows; the first six also to the CMFB)
 TOP_BUS = ("p0 p0b p1 p1b p2 p2b e0 e1 e2 t0 t0b t1 t1b t2 t2b r0 r1 r2").split()
-# bottom bus: each summing node, output and input between quiet lines
-BOT_BUS = ("vss sp vrefin sn vdd outp en outn vcm inp vbcn inn vbn cmc vbp vbcp").split()
+# bottom bus: each summing node, output and input between quiet lines, p and n alike; vdd and the
+# PMOS biases (vbp, vbcp: decoupled to vdd) at the bottom, beside none of them, where the OTA's
+# strap and the CMFB's vdd reach vdd across no line (the columns' vdd comes from above, by a line
+# of its own)
+BOT_BUS = ("vss sp vrefin sn en outp vcm outn vbcn inp cmc inn vbn vbcp vbp vdd").split()
 
 
 def section_cell():
@@ -890,6 +928,10 @@ def section_cell():
     # nodes under the columns
     ycol_top = band_bot - 1.0
     ytb = {n: ycol_top - 1.0 - .67 * k for k, n in enumerate(TOP_BUS)}
+    # the columns' vdd (their ntaps: no current) on a line of its own over the phases, joined to
+    # the bottom bus's vdd left of every line's end: no vdd crosses a line of the bottom bus, and
+    # none a switched node's spine
+    yvc = ycol_top - 1.0 + .67
     # switch columns under the array, side p left (a innermost) and side n mirrored right, both
     # columns of one array as tall as the taller; each column placed as far left as it goes with
     # every plate spine clear of the bottom plates' drops in the lower band and of the risers
@@ -903,9 +945,7 @@ def section_cell():
     for arr_ in "abc":
         hp = 0.0
         for side in "pn":
-            cols[arr_ + side] = switch_column("sw_%s_%s" % (arr_, side), array_rows(arr_, side),
-                                              ORDER_P if side == "p" else ORDER_N, hmin=hp,
-                                              plates_up=True)
+            cols[arr_ + side] = array_column(arr_, side, hmin=hp, plates_up=True)
             hp = cols[arr_ + side][2]
     colx = {}
     xnext = ab.left - 10.0
@@ -941,7 +981,7 @@ def section_cell():
                     rect(top, "via", xs_ - .075, yc - .075, xs_ + .075, yc + .075)
                 segs.append((nn, xs_, ycol + span[n][0], yc + .2))
             else:
-                spines.append((nn, xmap(x), ycol + span[n][0], ycol + span[n][1]))
+                spines.append(("vdd_col" if nn == "vdd" else nn, xmap(x), ycol + span[n][0], ycol + span[n][1]))
     assert colx["c_n"][1] < ab.right + 10.0
     ycol = ycol_top - hp
     # the outermost vss risers down to the bus of the supplies, outside the columns (a met3 jog
@@ -1061,13 +1101,25 @@ def section_cell():
             yt = ytb[n]
         elif n in ybb:
             yt = ybb[n]
+        elif n == "vdd_col":
+            yt = yvc
         else:
             continue
         rect(top, "met2", x - .14, min(yt, ylo) - .2, x + .14, max(yt, yhi) + .2)
         if not any(abs(x - xx) < .4 and abs(yt - yy) < .4 for (xx, yy) in strap_vias):
             rect(top, "via2", x - .1, yt - .1, x + .1, yt + .1)     # (none where a strap's is)
         tracks.setdefault((n, yt), []).append(x)
-        segs.append((n.replace("cmfb_", ""), x, min(yt, ylo) - .2, max(yt, yhi) + .2))
+        segs.append((n.replace("cmfb_", "").replace("vdd_col", "vdd"), x, min(yt, ylo) - .2, max(yt, yhi) + .2))
+    # the columns' vdd line down to the bottom bus's vdd, left of the lines' ends at xport; the
+    # line as far beyond side n's outer column as beyond side p's (their plates' spines cross it
+    # alike)
+    xj = xport - .4
+    rect(top, "met2", xj - .14, ybb["vdd"] - .2, xj + .14, yvc + .2)
+    for (n, yt) in (("vdd_col", yvc), ("vdd", ybb["vdd"])):
+        rect(top, "via2", xj - .1, yt - .1, xj + .1, yt + .1)
+        tracks[(n, yt)].append(xj)
+    tracks[("vdd_col", yvc)].append(colx["c_n"][1] + colx["c_p"][0] - xj)
+    segs.append(("vdd", xj, ybb["vdd"] - .2, yvc + .2))
     # no two met2 verticals of different nets closer than 0.42 um where they overlap (the wide
     # supply straps counted as their edges)
     segs += [("vdd", xv - .9 + .14, dy, ybb["vdd"]), ("vdd", xv + .3 - .14, dy, ybb["vdd"])]
@@ -1110,7 +1162,7 @@ for _a in "abc":
     for _s in "pn":
         CELLS["sw_%s_%s" % (_a, _s)] = (lambda a, s: lambda: (lambda r: (r[0], {
             n: [("met2", x - .14, r[4][n][0], x + .14, r[4][n][0] + .3)] for n, x in r[1].items()}))(
-            switch_column("sw_%s_%s" % (a, s), array_rows(a, s), ORDER_P if s == "p" else ORDER_N)))(_a, _s)
+            array_column(a, s)))(_a, _s)
 
 
 def write_one(name, out):

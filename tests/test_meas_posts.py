@@ -141,6 +141,52 @@ def test_response_runs_from_another_folder(tmp_path):
     assert abs(fig["fc_mhz"] - 10.7) < 0.005
 
 
+# ---- section (one section alone) ----
+
+def section_folder(d, gain_db, tail=0.0):
+    """one tone at fc of gain gain_db, its amplitude growing by the fraction tail across the window"""
+    t0, t1 = 1.2e-6, 1.8e-6
+    app = VIN * 10 ** (gain_db / 20)
+
+    def value(t):
+        return 0.5 * app * (1.0 + tail * (t - t0) / (t1 - t0)) * math.cos(2 * math.pi * 10.7e6 * t + 0.4)
+
+    write_wave(d, held_output(value, t1 + 0.1e-6))
+    keys = clock_keys()
+    keys.update({"f_c": "1.07e7", "win_c_t0": f"{t0:.6e}", "win_c_t1": f"{t1:.6e}"})
+    write_plan(d, keys)
+
+
+@pytest.mark.parametrize("gain", [-0.3, 0.2])
+def test_section_known_answer(tmp_path, gain):
+    section_folder(tmp_path, gain)
+    fig = figures(run_post("post_section.py", tmp_path))
+    assert fig["gain_db"] == pytest.approx(gain, abs=0.01)     # a factor of 2 would read 6 dB off
+    assert abs(fig["drift_db"]) < 0.005
+
+
+@pytest.mark.parametrize("tail", [0.02, -0.02])
+def test_section_drift_signed(tmp_path, tail):
+    section_folder(tmp_path, 0.0, tail=tail)
+    fig = figures(run_post("post_section.py", tmp_path))
+    assert abs(fig["drift_db"]) == pytest.approx(20 * math.log10(1.01), abs=0.01)
+    assert (fig["drift_db"] > 0) == (tail > 0)
+
+
+def test_section_missing_window_fails(tmp_path):
+    section_folder(tmp_path, 0.0)
+    (tmp_path / "plan.txt").write_text((tmp_path / "plan.txt").read_text().replace("win_c_t1", "win_x_t1"))
+    res = run_post("post_section.py", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+
+
+def test_section_missing_wave_fails(tmp_path):
+    section_folder(tmp_path, 0.0)
+    (tmp_path / "wave.dat").unlink()
+    res = run_post("post_section.py", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+
+
 # ---- wake ----
 
 FC = 10.7e6

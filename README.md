@@ -9,13 +9,15 @@ of it, 10.7 MHz, with no tuning. Capacitor ratios set gain (CI/CD = 1) and selec
 
     (C + CD) v(n) = -C v(n-2) + CI u(n-1)   =>   H(z) = CI/(C+CD) z^-1 / (1 + C/(C+CD) z^-2)
 
-Status: every analog block is first-cut transistors (schematic, estimated wire loads), closed over the
-three sign-off corners and 8 mismatch samples at tt; the section has a first drawing (layout/section.py,
-DRC and LVS clean outside CI, not yet signed off or extracted into the macro's rows); the real-number
-model, the sequencer's own bench and its flow come later. What is not met yet is listed, with its figure
-and reason, in signoff/pending.
+Status: every analog block is first-cut transistors, closed over the three sign-off corners and 8
+mismatch samples at tt. The section is drawn (layout/section.py), DRC and LVS clean and extracted with
+its wiring capacitance, and every whole-macro row is judged on that extracted section
+(signoff/section.toml signs the drawing off; signoff/tyrian.toml simulates the macro with it). The bias,
+clock generator, sequencer and the top level are not drawn yet. The real-number model, the sequencer's
+own bench and its flow come later. What is not met yet is listed, with its figure and reason, in
+signoff/pending.
 
-![the section's layout, first cut](layout/section.png)
+![the section's layout](layout/section.png)
 
 ## Block diagram
 
@@ -44,7 +46,7 @@ and reason, in signoff/pending.
 | section | cells/section.sp | one OTA + CMFB + three arrays of identical 5 x 5 um MIM units, switches per the phase table |
 | clkgen | cells/clkgen.sp | en/bias_ok gate, mod-3 ring on both clk edges (self-correcting), non-overlap, early and reset phases, drivers |
 | seq | rtl/seq.sv | wake-up sequencer; synthesised by Yosys to sky130_fd_sc_hd and typed into SPICE at build time (scripts/seq_spice.py, generated under build/) |
-| tyrian | cells/tyrian.sp | the top: bias, clkgen, seq, two sections, decoupling; cells/wires.sp holds the estimated wire loads |
+| tyrian | cells/tyrian.sp | the top: bias, clkgen, seq, two sections, decoupling; cells/wires.sp holds the estimated wire loads of the undrawn top level |
 
 ## Pins
 
@@ -104,12 +106,14 @@ the section's layout (drawn, not signed off) with its fault and the extracted fc
 
 ## Use
 
-Tools the project needs: ngspice, Yosys (with read_slang), Python 3 with pytest and numpy (and the
-klayout module for `make layout`), the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is
-signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its reason.
+Tools the project needs: ngspice, Yosys (with read_slang), Python 3 with pytest, numpy and the klayout
+module (the layout), the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which
+also extracts the drawn section in the build (Magic and netgen behind it). Only a last line of SIGNOFF
+PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending with its reason.
 
     make demo     # the whole macro's response at tt: prints fc, gain, attenuation and power
-    make check    # build, the project's tests, `signoff run` on each configuration, then signoff/pending
+    make check    # build, the project's tests (`python3 -m pytest -q tests`), `signoff run` on each
+                  # configuration, then signoff/pending
 
 `make demo` is one run of 9 simulated us (13 minutes at tt beside six other runs); what `make check`
 costs is in doc/ci-ledger.md.
@@ -125,9 +129,12 @@ crossings` runs each block's shortest bench and the whole macro's response at th
   benches/crossings.toml adds the crossing corners for `make crossings`.
 - meas/: the measurements (sampled tone, parabola vertex, wake envelope, start time), tested in tests/.
 - layout/: section.py draws the section with klayout.db (`make layout` writes build/layout/section.gds
-  and layout/section.png); capmap.py types out its capacitor map.
-- signoff/: the locked limits (copied unchanged), tyrian.toml (benches and the project's own rows),
-  pending (what is not met yet, with reasons).
+  and layout/section.png); capmap.py types out its capacitor map. `make` then has signoff extract the
+  section and scripts/merge_fingers.py merge each device's drawn fingers into one instance
+  (build/extracted/section_sim.spice, the netlist that both configurations simulate).
+- signoff/: the locked limits (copied unchanged), section.toml (the drawn section: DRC, LVS, extraction,
+  its own gain row, a planted layout fault), tyrian.toml (the whole macro: benches and the project's own
+  rows), pending (what is not met yet, with reasons).
 - doc/: design_review.rst (the one review table: R1 to R10, S1 to S3, V1 to V10, each with its test or
   run), failures.md (design failures: what, cause, fix), crossings.md (the crossing corners),
   sweeps.md (the recorded sweeps), ci-ledger.md (what CI costs, bench by bench).

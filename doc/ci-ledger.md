@@ -5,9 +5,21 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
-## CI run of 2026-12-24 10:34 UTC (`.ci/run` on a clean clone of commit 88f8d7c, empty HOME): not finished when recorded
+## CI run of 2026-12-24 16:34 UTC (`.ci/run` on a clean clone of commit 2c79f75, empty HOME): ended by hand
 
-Read at 11:02 while it ran (its verdict is not recorded here): signoff's spec group started 10:35; the
+The first run with the section drawn and extracted (the whole macro on build/extracted/section_sim.spice).
+signoff/section.toml passed whole in about 2 minutes (drc, lvs, pex, its three section runs, the layout
+fault caught). In signoff/tyrian.toml the response runs finished in 12 to 13 minutes (tt: fc 10.608 MHz,
+gain -0.28 dB; ss_cold 10.630 MHz, -0.37 dB; ff_hot 10.618 MHz, -0.67 dB; window drifts up to 1.6 dB)
+and five psrr samples in 11 to 13 minutes, with psrr_fc 25.1 to 26.6 dB. Read at 16:55 and ended by hand
+(22 minutes in): the outputs' common mode had sunk to 0.50 V with the references (doc/failures.md, 35),
+so the run could only fail. No verdict.
+
+## CI run of 2026-12-24 10:34 UTC (`.ci/run` on a clean clone of commit 88f8d7c, empty HOME)
+
+Its verdict was not read before its log was removed. The landing of that work (up to commit 545e7e0,
+which changed only this ledger after 88f8d7c) is on the issue tracker's record as CI passed in 2764 s
+(46 minutes). Read at 11:02 while it ran (its verdict is not recorded here): signoff's spec group started 10:35; the
 response runs finished in 12 minutes at tt (fc 10.700 MHz, gain -0.184 dB, drift 0.034 dB, 2.16 mW), 13 at
 ss_cold (10.701 MHz, -0.235 dB) and 12.5 at ff_hot (10.699 MHz, -0.243 dB, 3.36 mW), every response
 row met; psrr's first five samples in 10 to 11 minutes; wake, pd, powerup and the block benches

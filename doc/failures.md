@@ -38,3 +38,5 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 32 | switches as drawn | folded as drawn, tgate_sig's nfet (10 fingers of 2 um) read 887 Ohm at ss_cold and nsw (4 of 1 um) 1159 Ohm at ss_hot, against 769 and 940 as the schematics' single fingers, and nsw_ron missed at ss_hot (ss, 1.62 V, 85 C) even as one finger | the schematics gave each switch one finger where the drawing folds it, and the model's narrow fingers are weaker; at ss_hot the lvt nfet loses more to the hot mobility than it gains from the lower threshold | the schematics carry nf and the folded devices' junctions; tgate_sig's nfet 10 x 3 um (803 Ohm at ss_cold), nsw 6 x 1 um (768 at ss_hot, 727 at ss_cold; benches/tgate.sp at the corners and crossings) |
 | 33 | extracted section in the whole macro | response at tt on the section as extracted did not finish within signoff's 30 minutes (12 minutes on the schematic) | Magic extracts each drawn finger as a MOSFET of its own: 996 in a section where the schematic has its devices as one instance each, and ngspice's device evaluation grew with them (the section bench's first 0.6 us: 52.9 s against 14.1 s on the schematic, ngspice alone with rusage, outside CI) | the whole macro simulates signoff's extraction with each device's parallel fingers merged into one instance of nf fingers (scripts/merge_fingers.py, `make`): 14.6 s for the same 0.6 us; the section bench reads the same gain on both netlists within 0.01 dB |
 | 34 | OTA in the extracted section | on the extracted section the section alone read -0.49 dB at tt and -0.66 at ss_cold (section_gain: -0.5 to +0.5), and the whole macro -1.13 dB and fc 10.609 MHz at tt, with window drifts up to 0.16 dB | the extracted wiring (about 190 fF an output, 130 to 190 fF a capacitor plate, against 20 and 3 to 22 fF estimated) slowed the OTA's loop, so it no longer settled in a 23.36 ns phase (about 41 ns to 0.2% at tt in ota_loop); grounding every coupling capacitor of the extraction moved the section's gain by 0.07 dB only, so the load and not the coupling was the cause | every OTA device 5/3 as wide, in whole fingers at the same current density (about 820 uA at tt): the section alone -0.12, -0.16, -0.11 dB at tt, ss_cold, ff_hot, drift under 0.05 dB (`signoff sim signoff/section.toml section`, 2026-12-24); ota_idd, the plan's 500 uA, now misses at every corner (signoff/pending) |
+| 35 | references in the running macro | on the extracted section, psrr_fc read 25 to 27 dB on all 8 samples, the passband gain in psrr's last window -0.25 to -3.2 dB from sample to sample, and the response's windows drifted by up to 1.6 dB (CI run of 2026-12-24 16:34, ended by hand once these were read) | the outputs' common mode sank from 0.85 to 0.50 V over the record: vcm and vrefin themselves fell (one section alone: vcm 0.91 to 0.75 V, vrefin 0.51 to 0.42 V in 2 us), because the sections draw a net DC current from them (each opening switch leaves its channel charge on the plates, which the next phase hands to a reference: about 3.5 uA a section), and the string's 46 kOhm could not hold them; the schematic showed the start of the same droop (0.85 to 0.79 V in 1.5 us), which the whole-macro rows had not caught | a unit-gain five-transistor buffer for each reference after the string's tap, with a reservoir at each output and the fast-charge taps on both (cells/bias.sp): vcm holds at 0.879 V and vrefin at 0.533 V from 0.5 us on in the section bench at tt; every bias_start row met |
+| 36 | supply coupling of the drawn section | with the references mended, psrr_fc was still short on the first extraction; the extraction gave the summing node sn 7.2 fF to vdd against sp's 1.0, and outp 17.7 fF against outn's 11.2 | the section's bottom bus ran sn and outp beside vdd, and vdd came down across the bus to the switch columns; inside the OTA srcp ran beside vbcp and srcn did not (62.7 against 54.0 fF to the supply lines), so a supply tone reached the two sides unequally and turned differential | the bottom bus reordered (sp and sn between quiet lines, vdd, vbp and vbcp at the edge), the columns' vdd on a line of its own above them, the input-plate joining switch drawn as two halves, one in each side's column, the CMFB's second column mirrored, the OTA's source tracks alike: every p/n difference of coupling to the supply lines under 0.13 fF; psrr_fc 36.9 dB worst of 8 (signoff/pending) |
