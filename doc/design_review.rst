@@ -19,6 +19,8 @@ Runs named in the last column:
 - sim (date, corner): one `signoff sim signoff/tyrian.toml BENCH --corner C` while working, outside CI.
 - run D: the CI run of 2026-12-24 08:50 UTC on commit bdd5ad1, SIGNOFF FAIL on the response at tt
   (doc/ci-ledger.md).
+- run E: the CI run of 2026-12-24 17:58 UTC on commit b5436db, the first on the drawn and extracted
+  section, SIGNOFF FAIL on image's eighth sample (a solver time step), listed since (doc/ci-ledger.md).
 
 Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
 
@@ -134,11 +136,11 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        doc/failures.md, 18); vcm and vrefin made quiet against vss with a timed fast charge at en; own
        rows vcm_psr, vrefin_psr, ref_settle
      - benches/bias_start.sp (rows vcm_psr, vrefin_psr, ref_settle); benches/psrr.sp with 8 samples
-     - vcm_psr >= 27.9, vrefin_psr >= 45.7 dB, ref_settle <= 0.256 us (sim 2026-12-24, three corners);
-       psrr_fc 40.7 to 45.6 dB over the 8 samples, met on all (sim 2026-12-24 07:22, tt); with the supply
-       tone off, the two lowest samples read 52.5 and 55.8 dB (the bench's floor, 11.7 and 15.1 dB under
-       their readings; ngspice alone on copies of the two samples' decks with the tone set to 0, outside
-       CI)
+     - on the schematic: psrr_fc 40.7 to 45.6 dB over the 8 samples, met on all (sim 2026-12-24 07:22,
+       tt; with the supply tone off the two lowest read 52.5 and 55.8 dB). On the extracted section
+       (run E), with the references buffered against the sections' DC load (doc/failures.md, 35) and
+       the supply coupled alike into both sides (36): vcm_psr >= 22.6, vrefin_psr >= 42.4 dB,
+       ref_settle <= 0.440 us; psrr_fc 36.9 to 48.5 dB, 3 of 8 under 40: missed, on signoff/pending
    * - V2
      - psrr_1m read the input tone's ring-down (the window opened 0.63 us after a 0 dB tone at fc)
      - medium
@@ -161,7 +163,9 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - test_wake_final_still_moving_is_99, test_wake_final_overlapping_the_last_window_outside_is_99,
        test_response_settled_reads_no_drift, test_response_drift_largest_in_any_place; row
        response_settled; `make sweep-cnt`, doc/sweeps.md
-     - tests pass; row response_settled 0.034 dB at tt (sim 2026-12-24 06:17); sweep: 46.7 ns a count,
+     - tests pass; row response_settled 0.034 dB at tt on the schematic (sim 2026-12-24 06:17); 0.25 to
+       1.18 dB on the extracted section (run E: a fixed pattern at fs/3 beside the fc+5 MHz tone;
+       signoff/pending); wake 1.36 us at ss_cold (run E); sweep: 46.7 ns a count,
        1.173 us at cnt = 8, 1.547 at 16, 99 (missed) at 26 and 31 (`make sweep-cnt`, 2026-12-24 08:14,
        doc/sweeps.md)
    * - V5
@@ -192,20 +196,22 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - the lvt nfet widened first, the pfet as the top of the swing needs, the phase drivers resized;
        own row for tgate_ref
      - benches/tgate.sp (rows tgate_ron, tgate_ref_ron)
-     - 769 Ohm worst (ss_cold); tgate_ref 5031 Ohm (sim 2026-12-24, three corners)
+     - with the drawn fingers in the schematics (doc/failures.md, 32): 803 Ohm worst (ss_cold); tgate_ref
+       4815 Ohm; nsw 727 Ohm (run E), 768 at ss_hot (doc/crossings.md)
    * - V9
      - ota_loop's network a hand copy; R5's planted case failed only by voiding the run
      - high
      - ota_loop built from the section's own cells, phase lines held for integrate, reset and the gap;
        rows ota_op_vod, ota_op_vocm
      - benches/ota_loop.sp; [[fault]] ota_loop_closure_level fails spec:ota_op_vod
-     - pm >= 80.9, cm_pm >= 79.8 deg (sim 2026-12-24, three corners); the planted case: in signoff's faults group of every CI run (run D's faults lines
-       were not read before its log was removed)
+     - pm >= 81.8, cm_pm >= 81.8 deg (run E, three corners); the planted case caught in run E's faults
+       group (3 of 3 faults caught)
    * - V10
      - the OTA's slew at ss_cold not shown
      - medium
      - slew and supply current printed at every corner, rows ota_slew and ota_idd against the plan's
        budgets
      - benches/ota_loop.sp (rows ota_slew, ota_idd)
-     - slew 0.039 V/ns at ss_cold, current 703 uA at ff_hot: both missed, on signoff/pending (attempt
-       1); the locked gain rows that the slew serves are met
+     - slew 0.046 V/ns at ss_cold, current 1157 uA at ff_hot (run E, the OTA 5/3 as wide for the
+       extracted section, doc/failures.md 34): both missed, on signoff/pending (attempt 2); the locked
+       gain rows that the slew serves are met

@@ -62,47 +62,45 @@ signoff/pending.
 
 ## Results
 
-Every analog block on first-cut transistors (schematic, with estimated wire loads; the section's drawing
-is not yet extracted into these rows), woken by its own sequencer. Runs:
-
-- run D: the CI run of 2026-12-24 08:50 UTC, `.ci/run` on a clean clone of commit bdd5ad1 (`signoff run
-  signoff/tyrian.toml`): SIGNOFF FAIL, because the response at tt did not finish within 30 minutes
-  (doc/failures.md, 31; the deck is mended in the next commit, whose CI run is in doc/ci-ledger.md).
-- sim: `signoff sim signoff/tyrian.toml BENCH --corner C` of 2026-12-24 on the same cells, outside CI.
-
-Worst value over the corners tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch
-samples at tt. The crossing corners are in doc/crossings.md.
+Run E: the CI run of 2026-12-24 17:58 UTC, `.ci/run` on a clean clone of commit b5436db (doc/ci-ledger.md).
+The view: the section as drawn and extracted (wiring capacitance, signoff/section.toml), inside the
+macro whose bias, clock generator, sequencer and top level are still schematics (signoff labels such a
+row's view "schematic", since not every cell is drawn). Worst value over the corners tt, ss_cold (1.62 V,
+-40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch samples at tt. Run E ended SIGNOFF FAIL on one
+item not then on the pending list (image's eighth sample, below); signoff/section.toml: SIGNOFF PASS.
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|
-| fc | 10.486 to 10.914 MHz | 10.699 to 10.701 MHz | ss_cold, ff_hot (tt: 10.700, sim 06:17) | schematic (extraction pending) | run D, sim |
-| gain | 0 +-1 dB | -0.243 dB | ff_hot | schematic | run D |
-| atten_lo, atten_hi | >= 18 dB | 22.83, 22.90 dB | ss_cold | schematic | run D |
-| power | <= 6 mW | 2.16 mW | tt | schematic | sim 06:17 |
-| response_settled | <= 0.05 dB | 0.037 dB | ss_cold | schematic | run D |
-| psrr_1m | >= 40 dB | 59.9 dB | tt, 8 samples | schematic | run D |
-| psrr_fc | >= 40 dB | 40.15 dB (all 8 met) | tt sample 3 | schematic | run D |
-| image | <= -40 dBc | -48.4 dBc | tt, 8 samples | schematic | run D |
-| wake | <= 2 us | 1.36 us | ss_cold | schematic | run D |
-| pd_current (stretch) | <= 2 uA at 85 C | 0.785 uA | ff_hot | schematic | run D |
-| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | not measured on this tree: ended by hand in run D (the earlier figures were made with the cnt pins driving 15, doc/failures.md 30) | - | schematic | - |
+| fc | 10.486 to 10.914 MHz | 10.646 to 10.662 MHz | ss_cold, tt | extracted section | run E |
+| gain | 0 +-1 dB | -0.336 dB | ss_cold | extracted section | run E |
+| atten_lo, atten_hi | >= 18 dB | 22.76, 22.76 dB | ss_cold, tt | extracted section | run E |
+| power | <= 6 mW | 3.64 mW | tt | extracted section | run E |
+| response_settled | <= 0.05 dB | 1.18 dB (missed, pending: a fixed pattern at fs/3 in the fc+5 MHz window) | ss_cold | extracted section | run E |
+| psrr_1m | >= 40 dB | 48.2 dB | tt, 8 samples | extracted section | run E |
+| psrr_fc | >= 40 dB | 36.9 dB (missed on 3 of 8, pending) | tt sample 4 | extracted section | run E |
+| image | <= -40 dBc | -48.4 dBc on 7 samples; sample 8 stopped on a solver time step (pending) | tt | extracted section | run E |
+| wake | <= 2 us | 1.36 us | ss_cold | extracted section | run E |
+| pd_current (stretch) | <= 2 uA at 85 C | 1.13 uA | ff_hot | extracted section | run E |
+| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 451 ns, 1.32 us | tt, ss_cold | extracted section | run E |
+| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | -0.138 dB, 0.023 dB | ss_cold | extracted section | run E |
 | im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
-| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 80.9, 79.8 deg | ss_cold | schematic | run D |
-| ota_dc_gain (R2) | >= 57 dB | 58.2 dB | ff_hot | schematic | run D |
-| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 9e-5, 5.30 mV | tt, ff_hot | schematic | run D |
-| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.039 V/ns, 703 uA (missed, pending) | ss_cold, ff_hot | schematic | run D |
-| bias_start | <= 0.5 us | 0.270 us | ss_cold | schematic | run D |
-| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 769, 5031, 824 Ohm | ss_cold | schematic | run D |
-| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.653 ns, 29.1 ps | ff_hot, ss_cold | schematic | run D |
-| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.027 ns, 0.203 ns, 153 uA, 0.017 uA | ff_hot | schematic | run D |
-| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run D |
-| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 35.5, 32.7 dB | ss_cold, ff_hot | schematic | run D |
-| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 27.9, 45.7 dB, 0.256 us | ff_hot, ss_cold | schematic | run D |
+| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.8, 81.8 deg | ss_cold | schematic cells, extracted loads lumped | run E |
+| ota_dc_gain (R2) | >= 57 dB | 58.7 dB | ff_hot | schematic | run E |
+| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 1e-4, 4.22 mV | ss_cold | schematic | run E |
+| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1157 uA (missed, pending) | ss_cold, ff_hot | schematic | run E |
+| bias_start | <= 0.5 us | 0.398 us | ss_cold | schematic | run E |
+| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run E |
+| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run E |
+| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run E |
+| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run E |
+| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.0, 32.3 dB | ss_cold, ff_hot | schematic | run E |
+| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 22.6, 42.4 dB, 0.440 us | ss_cold, ff_hot | schematic | run E |
 
-signoff/pending holds what is not met or not built: the model and sequencer rows, ota_slew and ota_idd,
-the crossing misses (OTA gain at ff_lowv, nsw at ss_hot, the response at ss_hot and at ff and 85 C),
-the section's layout (drawn, not signed off) with its fault and the extracted fc, and ci_time.
+signoff/pending holds what is not met or not built: the model and sequencer rows, psrr_fc,
+response_settled and image's eighth sample on the extracted section, ota_slew and ota_idd, the crossing
+misses (OTA gain at ff_lowv; the response at the crossings not run again on the extracted section), the
+section's open layout items, and ci_time.
 
 ## Use
 
@@ -115,7 +113,7 @@ PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending w
     make check    # build, the project's tests (`python3 -m pytest -q tests`), `signoff run` on each
                   # configuration, then signoff/pending
 
-`make demo` is one run of 9 simulated us (13 minutes at tt beside six other runs); what `make check`
+`make demo` is one run of 9 simulated us (18 minutes at tt in run E, beside seven other runs); what `make check`
 costs is in doc/ci-ledger.md.
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
 crossings` runs each block's shortest bench and the whole macro's response at the crossing corners

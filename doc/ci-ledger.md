@@ -5,6 +5,34 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-24 17:58 UTC (`.ci/run` on a clean clone of commit b5436db, empty HOME): SIGNOFF FAIL (run E)
+
+The section drawn and extracted, the whole macro simulating it (build/extracted/section_sim.spice), the
+OTA 5/3 as wide, the references buffered. Nothing else ran on the machine. .ci/run took 2646 s (44.1
+minutes): pip, the build (sequencer, layout, extraction) and pytest (289 passed) first; then
+signoff/section.toml, SIGNOFF PASS (drc 7 s, lvs 4 s, pex 4 s, its three section runs 95 s, the layout
+fault caught by lvs in 7 s); then signoff/tyrian.toml, spec group 2374 s and faults 131 s (its three
+planted faults caught).
+
+| bench | runs | simulated us a run | seconds a run |
+|---|---|---|---|
+| response | 3 corners | 9.0 | 1059 to 1115 |
+| psrr | 8 samples at tt | 7.8 | 773 to 968 |
+| image | 8 samples at tt | 3.8 | 383 to 429 (sample 8 stopped at 120 s, below) |
+| wake | 3 corners | 8.7 | 767 to 810 |
+| powerup | 3 corners | 4.5 | 326 to 356 |
+| pd | 3 corners at 85 C | 4.1 | 219 to 267 |
+| clkgen_states | 3 corners | 0.25 (five clkgen copies) | 126 to 154 |
+| clkgen, ota_loop, bias_start, tgate | 3 corners each | short | 0 to 67 |
+| section (signoff/section.toml) | 3 corners | 2.6 | within its 95 s group |
+
+The whole CI is inside the 45 minutes asked of it here, but over R10's 30, and the response, psrr and
+wake runs take 13 to 19 minutes, over a third of signoff's 30-minute time-out (signoff/pending,
+ci_time). The verdict: SIGNOFF FAIL, because image's sample 8 stopped on "Timestep too small" at 1.40
+us and gave no value, which was not on the pending list; every other failed row was (psrr_fc 36.9 dB
+worst of 8, response_settled, ota_slew, ota_idd, and the rows of the model and the sequencer not built).
+The next commit lists it; its CI run follows.
+
 ## CI run of 2026-12-24 16:34 UTC (`.ci/run` on a clean clone of commit 2c79f75, empty HOME): ended by hand
 
 The first run with the section drawn and extracted (the whole macro on build/extracted/section_sim.spice).
