@@ -67,7 +67,8 @@ The view: the section as drawn and extracted (wiring capacitance, signoff/sectio
 macro whose bias, clock generator, sequencer and top level are still schematics (signoff labels such a
 row's view "schematic", since not every cell is drawn). Worst value over the corners tt, ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch samples at tt. Run E ended SIGNOFF FAIL on one
-item not then on the pending list (image's eighth sample, below); signoff/section.toml: SIGNOFF PASS.
+item not then on the pending list (image's eighth sample, below); run F, the CI run of 18:45 on commit
+5ec998c with it listed, gave the same figures and SIGNOFF OPEN; signoff/section.toml: SIGNOFF PASS.
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|

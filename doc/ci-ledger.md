@@ -5,6 +5,13 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-24 18:45 UTC (`.ci/run` on a clean clone of commit 5ec998c, empty HOME): SIGNOFF OPEN (run F)
+
+The tree of run E with image's eighth sample on the pending list. .ci/run took 2220 s (37.0 minutes),
+exit 0: signoff/section.toml SIGNOFF PASS (its spec group 87 s, the layout fault caught); signoff/tyrian.toml
+SIGNOFF OPEN (spec group 1983 s, faults 115 s, 3 of 3 caught), every failed item on the pending list.
+The same seeds gave the same figures as run E, and image's eighth sample stopped again at 1.40 us.
+
 ## CI run of 2026-12-24 17:58 UTC (`.ci/run` on a clean clone of commit b5436db, empty HOME): SIGNOFF FAIL (run E)
 
 The section drawn and extracted, the whole macro simulating it (build/extracted/section_sim.spice), the
