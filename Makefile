@@ -69,7 +69,7 @@ build/layout/section.gds: layout/section.py
 
 # the section extracted by signoff (Magic, wiring capacitance; signoff/section.toml), then its drawn
 # fingers merged into one instance a device for simulation (the whole macro's benches, signoff/tyrian.toml)
-build/extracted/section.spice: build/layout/section.gds $(wildcard cells/*.sp) signoff/section.toml
+build/extracted/section.spice: build/layout/section.gds $(addprefix cells/,$(addsuffix .sp,section ota cmfb tgate_sig tgate_ref nsw)) signoff/section.toml
 	$(SIGNOFF) extract -D simnet= --out build/extract signoff/section.toml section
 build/extracted/section_sim.spice: build/extracted/section.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py build/extracted/section.spice build/extracted/section_sim.spice
