@@ -274,7 +274,7 @@ def fw(w, nf, l):
 # CMFB's columns cmc between two quiet lines, as far from outp as from outn
 ORDER_P = ["inp", "vcm", "", "outp", "", "vss", "sp", "vrefin", "sn"]      # "": an empty slot
 ORDER_N = ["inn", "vcm", "", "outn", "", "vss", "sn", "vrefin", "sp"]
-ORDER_CMFB = ["outp", "vcm", "cmc", "vbn", "outn", "vss"]
+ORDER_CMFB = ["vss", "outp", "vcm", "cmc", "vbn", "outn", ""]
 MID_ORDER = ["vss", "sp", "vrefin", "sn", "vcm", "outp", "outn", "inp", "inn", "vbn", "cmc"]  # not plates
 PLATE_ORDER = ["cs", "ds", "is", "co", "do", "ii", "tp", "bp"]
 
@@ -671,33 +671,36 @@ def ota_cell():
 # ---------------------------------------------------------------------------------------------
 # capacitor array: 5 x 5 um MIM units (sky130_fd_pr__cap_mim_m3_1 w=5 l=5) on an 8 x 13 grid,
 # one ring of dummy units around it. Symbols: array a/b/c (XA, XB, XC), capacitor C (9 units),
-# D (CD, 4), I (CI, 4), side p/n; xx a spare unit tied to vss. The grid is point-symmetric
-# about its centre ((r, c) and (7 - r, 12 - c) hold the same capacitor), so every 4-unit
-# capacitor has its centroid at the centre; each 9-unit C has one odd unit in the six cells
-# next to the centre, its p and n copies opposite each other (centroid 0.06 row and 0.11
-# column of a pitch off the centre). Each unit's plates run to the band of its half through
-# its column's channel, over as many rows as it lies from that band (1 to 4); the units of
-# every C lie 24 rows from their bands in all, of every D 10 and of every I 8, so the six
-# copies of each capacitor (arrays a, b, c, sides p, n) carry the same length of channel wire;
-# no unit's track runs beside a track of its own capacitor, and the copies of C, of I and (on
-# each side) of D run as far beside other nets' tracks (D lies 1 and 4 rows out on side p, 2 and
-# 3 on side n: the rows' capacities leave no one pattern for all six). The grid was typed out by
-# layout/capmap.py (seed 1), a seeded local search under those rules, scored also against two units
-# of one capacitor side by side or in one column. Top row first.
+# D (CD, 4), I (CI, 4), side p/n; xx a spare unit tied to vss. Each unit's plates run to the band
+# of its half through its column's channel (top plate in met4, bottom plate in met2 under the
+# column's plates), over as many rows as it lies from that band, so the tracks of a column half lie
+# side by side. Every column half but the centre column's holds four units of one array, and every
+# array has the same four patterns of column half, so each array's tracks meet only its own, and all
+# three arrays meet the same wiring (the coupling is the same for every rotation a -> b -> c of the
+# arrays; a map that mixed the arrays in a column half made a fixed tone at fs/3, doc/failures.md
+# 37); sides p and n carry the same patterns with the sides swapped. The lower half of column j is
+# the upper half of column 12 - j turned about the centre (each pair of units about the centre is one
+# capacitor: C's 8 paired units, D's and I's 4 have their centroid at the centre). The centre column
+# holds the ninth unit of each C (side p above the centre, n below; 0.06 to 0.28 of a row pitch off
+# it) and a spare unit next to each band; its three arrays' tracks run between vss shields in a
+# wider channel. The map was typed out by layout/capmap.py, which asserts these rules. Top row first.
 MAP = """
-aIn bCp bIp bDp bCn aIp cDp aDp cIp aCn cCp aCp cCn
-bCn bIn aCp cIn cCp aCn bDn bIn cCn bCp cDn aDn cIn
-aCn cCn bCp aDn bDn bIp aIp cDn aCp cCp aIn bCn cIp
-aCp cDp aCn aDp xx  cCn aCn bCn bDp bCn cCn cCp bCp
-bCp cCp cCn bCn bDp bCp aCp cCp xx  aDp aCn cDp aCp
-cIp bCn aIn cCp aCp cDn aIp bIp bDn aDn bCp cCn aCn
-cIn aDn cDn bCp cCn bIn bDn aCn cCp cIn aCp bIn bCn
-cCn aCp cCp aCn cIp aDp cDp aIp bCn bDp bIp bCp aIn
+aDn bDp cDn aCn bCp cCp xx  aDp cDp bCn aCp cCn bDn
+aCn bCp cCn aIn bIp cIp cCp aCp cCp bIn aIp cIn bCn
+aIn bIp cIn aCp bCn cCn aCp aIp cIp bCp aCn cCp bIn
+aCp bCn cCp aDn bDp cDp bCp aCn cCn bDn aDp cDn bCp
+bCp cDn aDp bDn cCn aCn bCn cDp bDp aDn cCp bCn aCp
+bIn cCp aCn bCp cIp aIp aCn cCn bCn aCp cIn bIp aIn
+bCn cIn aIp bIn cCp aCp cCn cIp bIp aIn cCn bCp aCn
+bDn cCn aCp bCn cDp aDp xx  cCp bCp aCn cDn bDp aDn
 """
 NR, NC = 8, 13
 PL = 5.28          # bottom plate (met3): capm 5 x 5 with 0.14 of met3 around it
 GAP = 1.2          # between separate bottom plates
 CH = 2.4           # routing channel right of each active column: 4 met4 tracks
+CHC = 4.3          # the centre column's: its 4 tracks at twice the pitch, vss shields between the
+                   # three odd units' tracks (one of each array)
+CTR = 6            # the centre column
 RING = 0.6         # the dummy ring's met3 beyond its plates, for its via3 and via2 landings
 BP = 0.64          # pitch of the bands' slots: met3 tracks 0.34 wide 0.3 apart (via2, via3 enclosed
                    # by 0.07), a met1 track 0.26 wide half a pitch further out
@@ -736,7 +739,9 @@ def array_cell():
     lower band (the switch columns' spines keep clear of them)."""
     c = ly.create_cell("caparray")
     rows = [r.split() for r in MAP.strip().splitlines()][::-1]     # rows[0] is the bottom row
-    xs = [0.0, PL + GAP] + [PL + GAP + j * (PL + CH) for j in range(1, NC + 1)]   # plates' x
+    xs = [0.0, PL + GAP]                                              # plates' x
+    for j in range(NC):
+        xs.append(xs[-1] + PL + (CHC if j == CTR else CH))
     ys = [i * (PL + GAP) for i in range(NR + 2)]
     xr = xs[-1] + PL                       # right edge of the right dummy column
     yt = ys[-1] + PL                       # top edge of the top dummy row
@@ -761,6 +766,8 @@ def array_cell():
                 rect(c, "via3", xo - .1, yv - .1, xo + .1, yv + .1)
     # active units and their channel tracks
     tracks = []                             # (x, y_from, band 'top'/'bot', net, layer)
+    shields = []                            # centre channel: (x, y_from, upper) of each met4 shield
+    RP = PL + GAP
     del BAND_M2[:]
     for i in range(1, NR + 1):
         for j in range(1, NC + 1):
@@ -772,8 +779,10 @@ def array_cell():
             t = (NR - i) if upper else (i - 1)          # track 0 for the row next to the band
             xe = x + PL                                 # plate's right edge: the channel starts
             # top plate: met4 strap at the row to met4 track t
-            x4 = xe + .25 + .63 * t
+            x4 = xe + .25 + (1.26 if j - 1 == CTR else .63) * t
             ys4 = y + PL / 2 + (0.6 if upper else -0.6)
+            if j - 1 == CTR and t >= 2:
+                shields.append((x4 - .63, ys4 + (-.165 if upper else .165) + (RP if upper else -RP), upper))
             rect(c, "met4", xv - .165, ys4 - .165, x4 + .165, ys4 + .165)
             # bottom plate: a short met3 tab, via2 0.1 clear of the capm, met2 back under the
             # plate to met2 track t (under the column's plates, shielded from the met4 tracks)
@@ -804,6 +813,7 @@ def array_cell():
         y0 = yt + RING + GAP + .17 if upper else -RING - GAP - .17
         sgn = 1 if upper else -1
         ytr = {}
+        vss_y = []
         # the upper band in the reverse order: each net as deep in the two bands together
         for k, n in enumerate(slots[::-1] if upper else slots):
             yy = y0 + sgn * k * BP
@@ -811,6 +821,7 @@ def array_cell():
             rect(c, "met3", xl, yy - .17, xh + .25, yy + .17)
             rect(c, "met1", xl, yb_ - .13, xh + .16, yb_ + .13)
             if n == "vss":
+                vss_y.append(yy)
                 for (lay, y_, h) in (("met3", yy, .17), ("met1", yb_, .13)):
                     pins["vss_shield"] += [(lay, xl, y_ - h, xl + .5, y_ + h), (lay, xh - .5, y_ - h, xh, y_ + h)]
                 continue
@@ -843,6 +854,18 @@ def array_cell():
                 rect(c, "via", x - .075, yy - .075, x + .075, yy + .075)
                 if not upper:
                     BAND_M2.append((x, min(yf, yy) - .185, max(yf, yy) + .185))
+        # the centre channel's shields: from the nearer unit's strap through the band to the first
+        # vss slot beyond the deeper of their two tracks' slots, via3 down to it
+        for (x, yf, up) in shields:
+            if up != upper:
+                continue
+            deep = [ytr[(n, "met4")] for (xt, _, u, n, lay) in tracks
+                    if lay == "met4" and u == upper and n != "vss" and abs(abs(xt - x) - .63) < .01]
+            assert len(deep) == 2, deep
+            yd = max(deep) if upper else min(deep)
+            yv = min(v for v in vss_y if v > yd) if upper else max(v for v in vss_y if v < yd)
+            rect(c, "met4", x - .165, min(yf, yv) - .165 * (not upper), x + .165, max(yf, yv) + .165 * upper)
+            rect(c, "via3", x - .1, yv - .1, x + .1, yv + .1)
     pins["vss"] = [("met3", -RING, -RING, PL, PL)]
     return c, pins
 

@@ -40,3 +40,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 34 | OTA in the extracted section | on the extracted section the section alone read -0.49 dB at tt and -0.66 at ss_cold (section_gain: -0.5 to +0.5), and the whole macro -1.13 dB and fc 10.609 MHz at tt, with window drifts up to 0.16 dB | the extracted wiring (about 190 fF an output, 130 to 190 fF a capacitor plate, against 20 and 3 to 22 fF estimated) slowed the OTA's loop, so it no longer settled in a 23.36 ns phase (about 41 ns to 0.2% at tt in ota_loop); grounding every coupling capacitor of the extraction moved the section's gain by 0.07 dB only, so the load and not the coupling was the cause | every OTA device 5/3 as wide, in whole fingers at the same current density (about 820 uA at tt): the section alone -0.12, -0.16, -0.11 dB at tt, ss_cold, ff_hot, drift under 0.05 dB (`signoff sim signoff/section.toml section`, 2026-12-24); ota_idd, the plan's 500 uA, now misses at every corner (signoff/pending) |
 | 35 | references in the running macro | on the extracted section, psrr_fc read 25 to 27 dB on all 8 samples, the passband gain in psrr's last window -0.25 to -3.2 dB from sample to sample, and the response's windows drifted by up to 1.6 dB (CI run of 2026-12-24 16:34, ended by hand once these were read) | the outputs' common mode sank from 0.85 to 0.50 V over the record: vcm and vrefin themselves fell (one section alone: vcm 0.91 to 0.75 V, vrefin 0.51 to 0.42 V in 2 us), because the sections draw a net DC current from them (each opening switch leaves its channel charge on the plates, which the next phase hands to a reference: about 3.5 uA a section), and the string's 46 kOhm could not hold them; the schematic showed the start of the same droop (0.85 to 0.79 V in 1.5 us), which the whole-macro rows had not caught | a unit-gain five-transistor buffer for each reference after the string's tap, with a reservoir at each output and the fast-charge taps on both (cells/bias.sp): vcm holds at 0.879 V and vrefin at 0.533 V from 0.5 us on in the section bench at tt; every bias_start row met |
 | 36 | supply coupling of the drawn section | with the references mended, psrr_fc was still short on the first extraction; the extraction gave the summing node sn 7.2 fF to vdd against sp's 1.0, and outp 17.7 fF against outn's 11.2 | the section's bottom bus ran sn and outp beside vdd, and vdd came down across the bus to the switch columns; inside the OTA srcp ran beside vbcp and srcn did not (62.7 against 54.0 fF to the supply lines), so a supply tone reached the two sides unequally and turned differential | the bottom bus reordered (sp and sn between quiet lines, vdd, vbp and vbcp at the edge), the columns' vdd on a line of its own above them, the input-plate joining switch drawn as two halves, one in each side's column, the CMFB's second column mirrored, the OTA's source tracks alike: every p/n difference of coupling to the supply lines under 0.13 fF; psrr_fc 36.9 dB worst of 8 (signoff/pending) |
+| 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
