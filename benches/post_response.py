@@ -1,5 +1,8 @@
 """Post of the response bench: the gain of the sampled differential output at fc-5, fc-1, fc, fc+1 and
-fc+5 MHz (Hann-windowed single-bin DFT over each tone's settled window), the centre frequency as the
+fc+5 MHz (over each tone's settled window, Hann-weighted, the tone fitted together with the fixed tone
+at fs/3 that the three rotating paths' mismatch leaves at the output, so that this tone, 1.4 MHz from
+fc+5 MHz, adds nothing to the reading: each window's halves must hold a bin between the two, which the
+deck's window lengths give), the centre frequency as the
 vertex of the parabola through 1/|gain| (linear) at fc-1, fc, fc+1, and the attenuations at fc+-5 MHz.
 Each window prints its drift (its second half against its first, dB) and drift_db is the largest in
 size: a tone still settling (a slow tail after the wake, from the references or the CMFB) reads as gain.
@@ -27,8 +30,8 @@ def figures():
     for x in TONES:
         f[x] = key(plan, f"f_{x}")
         tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{x}_t0"), key(plan, f"win_{x}_t1"), duty)
-        g[x] = gain_db(amplitude(tk, xk, f[x], "hann"), vin_pp)
-        dr[x] = drift_db(tk, xk, f[x], "hann")
+        g[x] = gain_db(amplitude(tk, xk, f[x], "hann", [1.0 / (3.0 * ts)]), vin_pp)
+        dr[x] = drift_db(tk, xk, f[x], "hann", [1.0 / (3.0 * ts)])
     fc = vertex([f["lo1"], f["c"], f["hi1"]], [inverse_gain(g[x]) for x in ("lo1", "c", "hi1")])
     return ([("fc_mhz", fc / 1e6), ("gain_db", g["c"]), ("atten_lo_db", g["c"] - g["lo5"]),
              ("atten_hi_db", g["c"] - g["hi5"])] + [(f"gain_{x}_db", g[x]) for x in TONES]

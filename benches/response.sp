@@ -1,13 +1,17 @@
 response: the whole macro's gain at fc-5, fc-1, fc, fc+1, fc+5 MHz, its centre and its power
 * Tones of 200 mVpp differential, one after the other with continuous phase: fc first (its first 2 us hold
-* the wake-up from en at 0.2 us), then fc-1, fc+1, fc-5, fc+5, each 1.6 us: 1 us to settle (the cascade's
-* envelope after a change, (1 + t/tau) exp(-t/tau) with tau = 127 ns, is then 0.3% of the tone before: under
-* the 0.05 dB that each window's drift may show), then a 0.6 us window of 25 or 26 samples
-* (benches/post_response.py). Power from the mean supply current over the steady part.
+* the wake-up from en at 0.2 us), then fc-1, fc+1, fc-5, fc+5. Each settles before its window opens: the
+* cascade's envelope after a change, (1 + t/tau) exp(-t/tau) with tau = 127 ns, is 0.3% of the tone before
+* after 1 us, and 0.04% after 1.3 us; fc-5 follows fc+1, whose output is 8 times its own, so it settles
+* 1.3 us (0.3% of it), the others 1 us. Each window is fitted with the paths' fixed tone at fs/3 beside
+* its tone (benches/post_response.py), which needs each half of a window a bin from fs/3: 0.6 us windows
+* at fc-5, fc-1 and fc (25 or 26 samples), 0.8 us at fc+1 (2.6 MHz from fs/3), 1.5 us at fc+5 (1.4 MHz
+* from it; a 0.6 us window there read the two tones' beat as a drift of 0.3 dB). Power from the mean
+* supply current over the steady part.
 .include $ROOT/benches/macro_env.sp
 .param fc = 10.7meg
 .param f1 = {fc} f2 = {fc-1meg} f3 = {fc+1meg} f4 = {fc-5meg} f5 = {fc+5meg}
-.param b1 = 2.6u b2 = 4.2u b3 = 5.8u b4 = 7.4u tend = 9u tset = 1u
+.param b1 = 2.6u b2 = 4.2u b3 = 6u b4 = 7.9u tend = 10.4u tset = 1u tset5 = 1.3u
 .csparam f1 = {f1}
 .csparam f2 = {f2}
 .csparam f3 = {f3}
@@ -19,6 +23,7 @@ response: the whole macro's gain at fc-5, fc-1, fc, fc+1, fc+5 MHz, its centre a
 .csparam b4 = {b4}
 .csparam tend = {tend}
 .csparam tset = {tset}
+.csparam tset5 = {tset5}
 .csparam vddv = {vdd}
 Vsup vsup 0 {vdd}
 * the logic that drives clk and the cnt pins, on a quiet rail of its own
@@ -37,7 +42,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.dat v(outp) v(outn)
-meas tran isup avg i(vsup) from=2u to=9u
+meas tran isup avg i(vsup) from=2u to=10.4u
 let power_mw = -isup * vddv * 1e3
 print power_mw
 echo "ts $&ts" > plan.txt
@@ -59,7 +64,7 @@ echo "win_lo1_t1 $&b2" >> plan.txt
 let w = b2 + tset
 echo "win_hi1_t0 $&w" >> plan.txt
 echo "win_hi1_t1 $&b3" >> plan.txt
-let w = b3 + tset
+let w = b3 + tset5
 echo "win_lo5_t0 $&w" >> plan.txt
 echo "win_lo5_t1 $&b4" >> plan.txt
 let w = b4 + tset

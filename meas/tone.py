@@ -89,8 +89,11 @@ def tones(t, x, freqs, window="hann"):
     return [2.0 * float(np.hypot(coef[1 + 2 * i], coef[2 + 2 * i])) for i in range(len(freqs))]
 
 
-def amplitude(t, x, f, window="hann"):
-    """Peak-to-peak amplitude of the component at f (see tone)."""
+def amplitude(t, x, f, window="hann", beside=()):
+    """Peak-to-peak amplitude of the component at f (see tone); with beside, fitted together with those
+    frequencies (see tones), so that a known tone near f (the paths' fixed tone at fs/3) adds nothing."""
+    if beside:
+        return tones(t, x, [f] + list(beside), window)[0]
     return tone(t, x, f, window)[0]
 
 
@@ -101,11 +104,12 @@ def gain_db(app, ref_pp):
     return 20.0 * float(np.log10(app / ref_pp))
 
 
-def drift_db(t, x, f, window="hann"):
+def drift_db(t, x, f, window="hann", beside=()):
     """How far a window's tone moved while it was measured: the amplitude at f over the second half of
     the samples against the first half, in dB (positive: still growing). An odd sample is left out of
-    both halves. A settled tone reads 0; each half needs what tone() needs (8 samples, f a bin from 0)."""
+    both halves. A settled tone reads 0; each half needs what tone() needs (8 samples, f a bin from 0),
+    and with beside what tones() needs (each frequency a bin from the others in a half)."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     h = t.size // 2
-    return gain_db(amplitude(t[-h:], x[-h:], f, window), amplitude(t[:h], x[:h], f, window))
+    return gain_db(amplitude(t[-h:], x[-h:], f, window, beside), amplitude(t[:h], x[:h], f, window, beside))

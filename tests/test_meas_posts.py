@@ -66,6 +66,8 @@ def clock_keys():
 
 # ---- response ----
 
+F3 = 1.0 / (3 * TS)   # fs/3, where the three rotating paths' mismatch puts a fixed tone
+
 FREQ = {"lo5": 5.7e6, "lo1": 9.7e6, "c": 10.7e6, "hi1": 11.7e6, "hi5": 15.7e6}
 
 
@@ -74,27 +76,29 @@ def two_section_db(f, centre, peak_db):
     return peak_db - 20.0 * math.log10(1.0 + d * d / 1.63)
 
 
-def response_folder(d, centre, peak_db=0.3, tails=None):
+def response_folder(d, centre, peak_db=0.3, tails=None, spur=0.0, short=None):
     """tails: {tone: k}, that tone's amplitude growing as 1 + k (t - window start)/window length, a tone
-    still settling (k < 0: still falling)."""
-    seg = 2.0e-6
+    still settling (k < 0: still falling). spur: a fixed tone at fs/3 of that amplitude (V peak)
+    throughout. short: a tone whose window is 0.6 us long."""
+    seg = 2.2e-6
     start = {x: 0.5e-6 + i * seg for i, x in enumerate(FREQ)}
     gains = {x: two_section_db(FREQ[x], centre, peak_db) for x in FREQ}
     tails = tails or {}
 
     def value(t):
+        v = spur * math.cos(2 * math.pi * F3 * t + 2.1)
         for i, x in enumerate(FREQ):
             if start[x] <= t < start[x] + seg:
                 app = VIN * 10 ** (gains[x] / 20)
                 app *= 1.0 + tails.get(x, 0.0) * (t - start[x] - 0.5e-6) / (seg - 0.6e-6)
-                return 0.5 * app * math.cos(2 * math.pi * FREQ[x] * t + 0.7 * i)
-        return 0.0
+                return v + 0.5 * app * math.cos(2 * math.pi * FREQ[x] * t + 0.7 * i)
+        return v
 
     write_wave(d, held_output(value, 0.5e-6 + 5 * seg + 0.2e-6))
     keys = clock_keys()
     keys.update({"f_lo5": "5.7meg", "f_lo1": "9.7E+06", "f_c": "1.07e7", "f_hi1": "11.7meg", "f_hi5": "15.7e6"})
     for x in FREQ:
-        keys[f"win_{x}_t0"] = f"{start[x] + 0.5e-6:.6e}"
+        keys[f"win_{x}_t0"] = f"{start[x] + (seg - 0.7e-6 if x == short else 0.5e-6):.6e}"
         keys[f"win_{x}_t1"] = f"{start[x] + seg - 0.1e-6:.6e}"
     write_plan(d, keys)
     return gains
@@ -125,6 +129,24 @@ def test_response_drift_largest_in_any_place(tmp_path, tails):
     small = next(x for x in tails if x != big)
     assert fig[f"drift_{small}_db"] < 0               # falling reads negative
     assert abs(fig["drift_c_db"]) < 0.005             # a settled tone reads none
+
+
+def test_response_ignores_the_paths_fixed_tone(tmp_path):
+    # a fixed tone at fs/3 of 0.5 mV, 1.4 MHz from fc+5 MHz, whose output there is about 7 mV: fitted
+    # beside each tone, it moves no gain and no drift (a lone Hann fit read 0.1 to 0.3 dB here)
+    g = response_folder(tmp_path, 10.7e6, spur=0.5e-3)
+    fig = figures(run_post("post_response.py", tmp_path))
+    for x in FREQ:
+        assert fig[f"gain_{x}_db"] == pytest.approx(g[x], abs=0.01)
+    assert fig["drift_db"] < 0.005
+
+
+def test_response_window_too_short_for_the_fit_fails(tmp_path):
+    # fc+5 MHz in a 0.6 us window: its halves hold less than a bin between it and fs/3
+    response_folder(tmp_path, 10.7e6, short="hi5")
+    res = run_post("post_response.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    assert "less than one bin apart" in res.stderr
 
 
 def test_response_settled_reads_no_drift(tmp_path):
@@ -241,34 +263,38 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 
 # ---- psrr ----
 
-PSRR_SEGS = {"s1": (0.6e-6, 3.6e-6), "s2a": (3.6e-6, 5.0e-6), "s2b": (5.0e-6, 6.4e-6), "g": (6.4e-6, 7.8e-6)}
-PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (4.5e-6, 5.0e-6), "s2b": (5.9e-6, 6.4e-6), "g": (7.3e-6, 7.8e-6)}
+PSRR_SEGS = {"s1": (0.6e-6, 3.6e-6), "s2a": (3.6e-6, 5.05e-6), "s2b": (5.05e-6, 6.5e-6), "g": (6.5e-6, 7.95e-6)}
+PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (5.05e-6 - 24 * TS, 5.05e-6), "s2b": (6.5e-6 - 24 * TS, 6.5e-6),
+            "g": (7.95e-6 - 24 * TS, 7.95e-6)}
 TAU = 127e-9   # the cascade's envelope time constant
 
 
-def psrr_folder(d, gain_db, out_1m_db, out_a_db, out_b_db, burst=0.0):
+def psrr_folder(d, gain_db, out_1m_db, out_a_db, out_b_db, burst=0.0, spur=0.0, win=None):
     """Segments as benches/psrr.sp: the output of a supply tone at 1 MHz, at 10.7 MHz in two phases,
     out_X_db against vsup_pp, then an input tone at fc (gain_db). burst: a decaying tone at fc, that
-    fraction of 200 mVpp, from the start of the 1 MHz window (an input tone's ring-down, design review V2)."""
+    fraction of 200 mVpp, from the start of the 1 MHz window (an input tone's ring-down, design review V2).
+    spur: a fixed tone at fs/3 of that amplitude (V peak) throughout, with products at fc - fs/3 and
+    fc + fs/3 of half of it. win: windows other than the deck's."""
     vsup = 0.05
     amp = {"s1": (1e6, out_1m_db, -1.1), "s2a": (FC, out_a_db, 2.0), "s2b": (FC, out_b_db, 0.4)}
 
     def value(t):
-        v = 0.0
+        v = spur * (math.cos(2 * math.pi * F3 * t + 0.7) + 0.5 * math.cos(2 * math.pi * (F3 - FC) * t - 0.4)
+                    + 0.5 * math.cos(2 * math.pi * (F3 + FC) * t + 1.9))
         for seg, (f, db, ph) in amp.items():
             if PSRR_SEGS[seg][0] <= t < PSRR_SEGS[seg][1]:
-                v = 0.5 * vsup * 10 ** (db / 20) * math.cos(2 * math.pi * f * t + ph)
+                v += 0.5 * vsup * 10 ** (db / 20) * math.cos(2 * math.pi * f * t + ph)
         if PSRR_SEGS["g"][0] <= t:
-            v = 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
+            v += 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
         t_b = PSRR_WIN["s1"][0]
         if t >= t_b:
             v += burst * 0.5 * VIN * math.exp(-(t - t_b) / TAU) * math.cos(2 * math.pi * FC * (t - t_b))
         return v
 
-    write_wave(d, held_output(value, 7.8e-6 + TS))
+    write_wave(d, held_output(value, 7.95e-6 + TS))
     keys = clock_keys()
     keys.update({"f_c": "10.7meg", "vsup_pp": "50m", "f_s1": "1e6", "f_s2": "10.7e6"})
-    for seg, (t0, t1) in PSRR_WIN.items():
+    for seg, (t0, t1) in (win or PSRR_WIN).items():
         keys[f"win_{seg}_t0"] = f"{t0:.6e}"
         keys[f"win_{seg}_t1"] = f"{t1:.6e}"
     write_plan(d, keys)
@@ -300,6 +326,26 @@ def test_psrr_1m_ignores_a_ring_down_at_its_window_start(tmp_path):
     psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, burst=0.045)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.02)
+
+
+def test_psrr_fc_ignores_the_paths_fixed_tone(tmp_path):
+    # a fixed tone at fs/3 of 1 mV with its products at fc -+ fs/3, ten times the 10.7 MHz output of
+    # -50 dB (0.08 mV): the rectangular windows of 24 samples read through it, each half as well
+    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, spur=1e-3)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert fig["psrr_fc_a_db"] == pytest.approx(50.0, abs=0.05)
+    assert fig["psrr_fc_b_db"] == pytest.approx(50.0, abs=0.05)
+    assert abs(fig["drift_s2a_db"]) < 0.05 and abs(fig["drift_s2b_db"]) < 0.05
+
+
+@pytest.mark.parametrize("n", [21, 23, 25, 36])
+def test_psrr_fc_window_not_whole_fails(tmp_path, n):
+    # a window at fc that is not a whole number of 24 samples fails the post (0.5 us held 21 or 22)
+    win = dict(PSRR_WIN, s2b=(6.5e-6 - n * TS, 6.5e-6))
+    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, win=win)
+    res = run_post("post_psrr.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    assert "not a whole number of 24" in res.stderr
 
 
 def test_psrr_window_drift_is_seen(tmp_path):

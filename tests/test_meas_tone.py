@@ -256,3 +256,18 @@ def test_tones_refuses_what_it_cannot_tell_apart():
     bad[10] = np.nan
     with pytest.raises(MeasError):
         tones(t, bad, [11.2e6, 10.2e6])
+
+
+@pytest.mark.parametrize("ratio", [0.1, 0.03])
+def test_beside_takes_a_near_tone_out_of_amplitude_and_drift(ratio):
+    # 15.7 MHz and a fixed tone at fs/3 (14.27 MHz) that ratio of it, in 64 samples (halves 1.07 bins
+    # apart): fitted beside, the reading and its drift hold; alone, the near tone moves both
+    ts = 23.364e-9
+    f, f3 = 15.7e6, 1.0 / (3 * ts)
+    t = np.arange(64) * ts
+    x = 0.01 * np.cos(2 * np.pi * f * t + 0.4) + ratio * 0.01 * np.cos(2 * np.pi * f3 * t - 1.1)
+    assert amplitude(t, x, f, "hann", [f3]) == pytest.approx(0.02, rel=1e-6)
+    assert abs(drift_db(t, x, f, "hann", [f3])) < 1e-6
+    assert abs(drift_db(t, x, f, "hann")) > 0.1 * ratio / 0.1
+    with pytest.raises(MeasError):
+        drift_db(t[:40], x[:40], f, "hann", [f3])     # halves of 20: 0.67 bin apart

@@ -41,3 +41,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 35 | references in the running macro | on the extracted section, psrr_fc read 25 to 27 dB on all 8 samples, the passband gain in psrr's last window -0.25 to -3.2 dB from sample to sample, and the response's windows drifted by up to 1.6 dB (CI run of 2026-12-24 16:34, ended by hand once these were read) | the outputs' common mode sank from 0.85 to 0.50 V over the record: vcm and vrefin themselves fell (one section alone: vcm 0.91 to 0.75 V, vrefin 0.51 to 0.42 V in 2 us), because the sections draw a net DC current from them (each opening switch leaves its channel charge on the plates, which the next phase hands to a reference: about 3.5 uA a section), and the string's 46 kOhm could not hold them; the schematic showed the start of the same droop (0.85 to 0.79 V in 1.5 us), which the whole-macro rows had not caught | a unit-gain five-transistor buffer for each reference after the string's tap, with a reservoir at each output and the fast-charge taps on both (cells/bias.sp): vcm holds at 0.879 V and vrefin at 0.533 V from 0.5 us on in the section bench at tt; every bias_start row met |
 | 36 | supply coupling of the drawn section | with the references mended, psrr_fc was still short on the first extraction; the extraction gave the summing node sn 7.2 fF to vdd against sp's 1.0, and outp 17.7 fF against outn's 11.2 | the section's bottom bus ran sn and outp beside vdd, and vdd came down across the bus to the switch columns; inside the OTA srcp ran beside vbcp and srcn did not (62.7 against 54.0 fF to the supply lines), so a supply tone reached the two sides unequally and turned differential | the bottom bus reordered (sp and sn between quiet lines, vdd, vbp and vbcp at the edge), the columns' vdd on a line of its own above them, the input-plate joining switch drawn as two halves, one in each side's column, the CMFB's second column mirrored, the OTA's source tracks alike: every p/n difference of coupling to the supply lines under 0.13 fF; psrr_fc 36.9 dB worst of 8 (signoff/pending) |
 | 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
+| 38 | psrr and response benches | with the arrays' fixed tone at fs/3 made small (37), a run of psrr on the extraction with its coupling made alike over the three arrays by hand (outside CI) still read psrr_fc 37.9 dB, and the response's fc+5 MHz window drifted 0.31 dB at tt | psrr's 0.5 us Hann windows at 10.7 MHz (1.8 bins from 14.27 MHz) and the response's 0.6 us window at 15.7 MHz (under a bin from it) took in whatever the three paths leave at fs/3 and at fc +- fs/3, which mismatch makes on every sample; at fc+5 MHz the two tones' beat read as the window's drift | psrr's windows at fc are 24 samples long and rectangular, so fc = fs/4 and every product of the three paths (multiples of fs/12) lie on whole periods of each half; the response fits each tone together with the tone at fs/3, in windows whose halves hold a bin between the two (0.8 us at fc+1, 1.5 us at fc+5), and fc-5, which follows the 8 times larger fc+1, settles 1.3 us. The post scripts refuse a window too short for this. With the new map (37): psrr_fc 48.5 to 50.8 dB on the first 4 samples at tt, response_settled 0.030 dB at tt (`signoff sim`, 2026-12-24, outside CI) |
