@@ -21,6 +21,8 @@ Runs named in the last column:
   (doc/ci-ledger.md).
 - run E: the CI run of 2026-12-24 17:58 UTC on commit b5436db, the first on the drawn and extracted
   section, SIGNOFF FAIL on image's eighth sample (a solver time step), listed since (doc/ci-ledger.md).
+- run G: the CI run of 2026-12-24 23:23 UTC on commit 1e8dce6, the capacitor map that gives the three
+  arrays the same wiring, SIGNOFF OPEN (doc/ci-ledger.md).
 
 Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
 
@@ -140,7 +142,10 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        tt; with the supply tone off the two lowest read 52.5 and 55.8 dB). On the extracted section
        (run E), with the references buffered against the sections' DC load (doc/failures.md, 35) and
        the supply coupled alike into both sides (36): vcm_psr >= 22.6, vrefin_psr >= 42.4 dB,
-       ref_settle <= 0.440 us; psrr_fc 36.9 to 48.5 dB, 3 of 8 under 40: missed, on signoff/pending
+       ref_settle <= 0.440 us; psrr_fc 36.9 to 48.5 dB, 3 of 8 under 40 (run E). With the capacitor
+       map that gives the three arrays the same wiring (37) and psrr's windows at fc of 24 samples,
+       rectangular (38): psrr_fc 43.8 to 51.4 dB over the 8 samples, met on all; psrr_1m 62.2 dB worst
+       (run G)
    * - V2
      - psrr_1m read the input tone's ring-down (the window opened 0.63 us after a 0 dB tone at fc)
      - medium
@@ -164,8 +169,11 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        test_response_settled_reads_no_drift, test_response_drift_largest_in_any_place; row
        response_settled; `make sweep-cnt`, doc/sweeps.md
      - tests pass; row response_settled 0.034 dB at tt on the schematic (sim 2026-12-24 06:17); 0.25 to
-       1.18 dB on the extracted section (run E: a fixed pattern at fs/3 beside the fc+5 MHz tone;
-       signoff/pending); wake 1.36 us at ss_cold (run E); sweep: 46.7 ns a count,
+       1.18 dB on the extracted section (run E: a fixed pattern at fs/3 beside the fc+5 MHz tone);
+       with the new map (doc/failures.md, 37) and each tone fitted beside the tone at fs/3 (38,
+       test_response_ignores_the_paths_fixed_tone): 0.030, 0.036 and 0.068 dB at tt, ss_cold and
+       ff_hot (run G; the fc-5 MHz window at ff_hot misses, signoff/pending); wake 1.36 us at ss_cold
+       (run G); sweep: 46.7 ns a count,
        1.173 us at cnt = 8, 1.547 at 16, 99 (missed) at 26 and 31 (`make sweep-cnt`, 2026-12-24 08:14,
        doc/sweeps.md)
    * - V5

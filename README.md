@@ -62,46 +62,44 @@ signoff/pending.
 
 ## Results
 
-Run E: the CI run of 2026-12-24 17:58 UTC, `.ci/run` on a clean clone of commit b5436db (doc/ci-ledger.md).
-The view: the section as drawn and extracted (wiring capacitance, signoff/section.toml), inside the
-macro whose bias, clock generator, sequencer and top level are still schematics (signoff labels such a
-row's view "schematic", since not every cell is drawn). Worst value over the corners tt, ss_cold (1.62 V,
--40 C) and ff_hot (1.98 V, 85 C), or over 8 mismatch samples at tt. Run E ended SIGNOFF FAIL on one
-item not then on the pending list (image's eighth sample, below); run F, the CI run of 18:45 on commit
-5ec998c with it listed, gave the same figures and SIGNOFF OPEN; signoff/section.toml: SIGNOFF PASS.
+Run G: the CI run of 2026-12-24 23:23 UTC, `.ci/run` on a clean clone of commit 1e8dce6 (doc/ci-ledger.md):
+signoff/section.toml SIGNOFF PASS, signoff/tyrian.toml SIGNOFF OPEN. The view: the section as drawn and
+extracted (wiring capacitance, signoff/section.toml), inside the macro whose bias, clock generator,
+sequencer and top level are still schematics (signoff labels such a row's view "schematic", since not
+every cell is drawn). Worst value over the corners tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C),
+or over 8 mismatch samples at tt.
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|
-| fc | 10.486 to 10.914 MHz | 10.646 to 10.662 MHz | ss_cold, tt | extracted section | run E |
-| gain | 0 +-1 dB | -0.336 dB | ss_cold | extracted section | run E |
-| atten_lo, atten_hi | >= 18 dB | 22.76, 22.76 dB | ss_cold, tt | extracted section | run E |
-| power | <= 6 mW | 3.64 mW | tt | extracted section | run E |
-| response_settled | <= 0.05 dB | 1.18 dB (missed, pending: a fixed pattern at fs/3 in the fc+5 MHz window) | ss_cold | extracted section | run E |
-| psrr_1m | >= 40 dB | 48.2 dB | tt, 8 samples | extracted section | run E |
-| psrr_fc | >= 40 dB | 36.9 dB (missed on 3 of 8, pending) | tt sample 4 | extracted section | run E |
-| image | <= -40 dBc | -48.4 dBc on 7 samples; sample 8 stopped on a solver time step (pending) | tt | extracted section | run E |
-| wake | <= 2 us | 1.36 us | ss_cold | extracted section | run E |
-| pd_current (stretch) | <= 2 uA at 85 C | 1.13 uA | ff_hot | extracted section | run E |
-| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 451 ns, 1.32 us | tt, ss_cold | extracted section | run E |
-| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | -0.138 dB, 0.023 dB | ss_cold | extracted section | run E |
+| fc | 10.486 to 10.914 MHz | 10.647 to 10.661 MHz | ss_cold, tt | extracted section | run G |
+| gain | 0 +-1 dB | -0.342 dB | ss_cold | extracted section | run G |
+| atten_lo, atten_hi | >= 18 dB | 22.80, 23.01 dB | ss_cold | extracted section | run G |
+| power | <= 6 mW | 3.65 mW | tt | extracted section | run G |
+| response_settled | <= 0.05 dB | 0.068 dB (missed at ff_hot in the fc-5 MHz window, pending; 0.036 at ss_cold, 0.030 at tt) | ff_hot | extracted section | run G |
+| psrr_1m | >= 40 dB | 62.2 dB | tt, 8 samples | extracted section | run G |
+| psrr_fc | >= 40 dB | 43.8 dB (43.8 to 51.4 over the 8 samples) | tt sample 8 | extracted section | run G |
+| image | <= -40 dBc | -48.2 dBc | tt sample 5 | extracted section | run G |
+| wake | <= 2 us | 1.36 us | ss_cold | extracted section | run G |
+| pd_current (stretch) | <= 2 uA at 85 C | 1.13 uA | ff_hot | extracted section | run G |
+| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 451 ns, 1.32 us | tt, ss_cold | extracted section | run G |
+| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | -0.139 dB, 0.012 dB | ss_cold, ff_hot | extracted section | run G |
 | im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
-| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.8, 81.8 deg | ss_cold | schematic cells, extracted loads lumped | run E |
-| ota_dc_gain (R2) | >= 57 dB | 58.7 dB | ff_hot | schematic | run E |
-| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 1e-4, 4.22 mV | ss_cold | schematic | run E |
-| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1157 uA (missed, pending) | ss_cold, ff_hot | schematic | run E |
-| bias_start | <= 0.5 us | 0.398 us | ss_cold | schematic | run E |
-| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run E |
-| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run E |
-| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run E |
-| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run E |
-| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.0, 32.3 dB | ss_cold, ff_hot | schematic | run E |
-| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 22.6, 42.4 dB, 0.440 us | ss_cold, ff_hot | schematic | run E |
+| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.8, 81.8 deg | ss_cold | schematic cells, extracted loads lumped | run G |
+| ota_dc_gain (R2) | >= 57 dB | 58.7 dB | ff_hot | schematic | run G |
+| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 1e-4, 4.22 mV | ss_cold | schematic | run G |
+| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1157 uA (missed, pending) | ss_cold, ff_hot | schematic | run G |
+| bias_start | <= 0.5 us | 0.398 us | ss_cold | schematic | run G |
+| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run G |
+| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run G |
+| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run G |
+| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run G |
+| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.0, 32.3 dB | ss_cold, ff_hot | schematic | run G |
+| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 22.6, 42.4 dB, 0.440 us | ss_cold, ff_hot | schematic | run G |
 
-signoff/pending holds what is not met or not built: the model and sequencer rows, psrr_fc,
-response_settled and image's eighth sample on the extracted section, ota_slew and ota_idd, the crossing
-misses (OTA gain at ff_lowv; the response at the crossings not run again on the extracted section), the
-section's open layout items, and ci_time.
+signoff/pending holds what is not met or not built: the model and sequencer rows, response_settled at
+ff_hot, ota_slew and ota_idd, the crossing misses (OTA gain at ff_lowv; the response at the crossings
+not run again on the extracted section), the section's open layout items, and ci_time (45.4 minutes).
 
 ## Use
 
@@ -114,7 +112,7 @@ PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending w
     make check    # build, the project's tests (`python3 -m pytest -q tests`), `signoff run` on each
                   # configuration, then signoff/pending
 
-`make demo` is one run of 9 simulated us (18 minutes at tt in run E, beside seven other runs); what `make check`
+`make demo` is one run of 10.4 simulated us (about 20 minutes at tt beside seven other runs); what `make check`
 costs is in doc/ci-ledger.md.
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
 crossings` runs each block's shortest bench and the whole macro's response at the crossing corners
@@ -128,7 +126,8 @@ crossings` runs each block's shortest bench and the whole macro's response at th
   benches/crossings.toml adds the crossing corners for `make crossings`.
 - meas/: the measurements (sampled tone, parabola vertex, wake envelope, start time), tested in tests/.
 - layout/: section.py draws the section with klayout.db (`make layout` writes build/layout/section.gds
-  and layout/section.png); capmap.py types out its capacitor map. `make` then has signoff extract the
+  and layout/section.png); capmap.py types out its capacitor map (each column half one array, every
+  array the same patterns, so that the three arrays meet the same wiring) and asserts its rules. `make` then has signoff extract the
   section and scripts/merge_fingers.py merge each device's drawn fingers into one instance
   (build/extracted/section_sim.spice, the netlist that both configurations simulate).
 - signoff/: the locked limits (copied unchanged), section.toml (the drawn section: DRC, LVS, extraction,

@@ -5,6 +5,32 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-24 23:23 UTC (`.ci/run` on a clean clone of commit 1e8dce6, empty HOME): SIGNOFF OPEN (run G)
+
+The capacitor map built so that the three arrays meet the same wiring (doc/failures.md, 37), psrr's
+windows at fc of 24 samples and the response's fits beside the tone at fs/3 (38). Nothing else ran on the
+machine. .ci/run took 2726 s (45.4 minutes), exit 0: pip, the build and pytest (302 passed) first;
+signoff/section.toml SIGNOFF PASS (drc 8 s, lvs 4 s, pex 4 s, its three section runs 97 s, the layout
+fault caught); signoff/tyrian.toml SIGNOFF OPEN (spec group 2460 s, faults 124 s, 3 of 3 caught), every
+failed item on the pending list.
+
+| bench | runs | simulated us a run | seconds a run |
+|---|---|---|---|
+| response | 3 corners | 10.4 | 1112 to 1138 |
+| psrr | 8 samples at tt | 7.95 | 810 to 882 |
+| image | 8 samples at tt | 3.8 | 375 to 413 |
+| wake | 3 corners | 8.7 | 769 to 824 |
+| powerup | 3 corners | 4.5 | 313 to 358 |
+| pd | 3 corners at 85 C | 4.1 | 233 to 267 |
+| clkgen_states | 3 corners | 0.25 (five clkgen copies) | 122 to 173 |
+| clkgen, ota_loop, bias_start, tgate | 3 corners each | short | 0 to 59 |
+| section (signoff/section.toml) | 3 corners | 2.6 | within its 97 s group |
+
+The whole CI took 45.4 minutes, just over the 45 asked of it here and over R10's 30; the response, psrr
+and wake runs take 13 to 19 minutes, over a third of signoff's 30-minute time-out (signoff/pending,
+ci_time). The response's record grew from 9.0 to 10.4 us (the 1.5 us window at fc+5 MHz), psrr's from
+7.8 to 7.95 us.
+
 ## CI run of 2026-12-24 18:45 UTC (`.ci/run` on a clean clone of commit 5ec998c, empty HOME): SIGNOFF OPEN (run F)
 
 The tree of run E with image's eighth sample on the pending list. .ci/run took 2220 s (37.0 minutes),
