@@ -27,11 +27,12 @@ def figures():
     vin_pp = key(plan, "vin_pp")
     vd = differential(wave)
     f, g, dr = {}, {}, {}
+    f3 = 1.0 / (3.0 * ts)          # the paths' fixed tone at fs/3
     for x in TONES:
         f[x] = key(plan, f"f_{x}")
         tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{x}_t0"), key(plan, f"win_{x}_t1"), duty)
-        g[x] = gain_db(amplitude(tk, xk, f[x], "hann", [1.0 / (3.0 * ts)]), vin_pp)
-        dr[x] = drift_db(tk, xk, f[x], "hann", [1.0 / (3.0 * ts)])
+        g[x] = gain_db(amplitude(tk, xk, f[x], "hann", [f3]), vin_pp)
+        dr[x] = drift_db(tk, xk, f[x], "hann", [f3])
     fc = vertex([f["lo1"], f["c"], f["hi1"]], [inverse_gain(g[x]) for x in ("lo1", "c", "hi1")])
     return ([("fc_mhz", fc / 1e6), ("gain_db", g["c"]), ("atten_lo_db", g["c"] - g["lo5"]),
              ("atten_hi_db", g["c"] - g["hi5"])] + [(f"gain_{x}_db", g[x]) for x in TONES]

@@ -29,7 +29,10 @@ failed item on the pending list.
 The whole CI took 45.4 minutes, just over the 45 asked of it here and over R10's 30; the response, psrr
 and wake runs take 13 to 19 minutes, over a third of signoff's 30-minute time-out (signoff/pending,
 ci_time). The response's record grew from 9.0 to 10.4 us (the 1.5 us window at fc+5 MHz), psrr's from
-7.8 to 7.95 us.
+7.8 to 7.95 us. psrr's windows print their drift between halves as before, and it is not small: -2.7
+to 2.3 dB at 1 MHz and -3.7 to 5.3 dB at 10.7 MHz over the 8 samples, on outputs 44 to 73 dB under the
+passband. No row gates it, and its cause is not found (a tighter solver tolerance was tried outside CI,
+but those runs lacked signoff's ngspice settings and were discarded).
 
 ## CI run of 2026-12-24 18:45 UTC (`.ci/run` on a clean clone of commit 5ec998c, empty HOME): SIGNOFF OPEN (run F)
 
