@@ -1,8 +1,9 @@
 """Post of the response bench: the gain of the sampled differential output at fc-5, fc-1, fc, fc+1 and
-fc+5 MHz (over each tone's settled window, Hann-weighted, the tone fitted together with the fixed tone
-at fs/3 that the three rotating paths' mismatch leaves at the output, so that this tone, 1.4 MHz from
-fc+5 MHz, adds nothing to the reading: each window's halves must hold a bin between the two, which the
-deck's window lengths give), the centre frequency as the
+fc+5 MHz (over each tone's settled window, Hann-weighted). Tones whose windows are the same ran together
+in one segment: each is fitted together with the others of its window and with the fixed tone at fs/3
+that the three rotating paths' mismatch leaves at the output, so that neither adds to its reading (this
+tone is 1.4 MHz from fc+5 MHz): each window's halves must hold a bin between any two of them, which the
+deck's window lengths give. The centre frequency is the
 vertex of the parabola through 1/|gain| (linear) at fc-1, fc, fc+1, and the attenuations at fc+-5 MHz.
 Each window prints its drift (its second half against its first, dB) and drift_db is the largest in
 size: a tone still settling (a slow tail after the wake, from the references or the CMFB) reads as gain.
@@ -28,11 +29,16 @@ def figures():
     vd = differential(wave)
     f, g, dr = {}, {}, {}
     f3 = 1.0 / (3.0 * ts)          # the paths' fixed tone at fs/3
+    win = {}
     for x in TONES:
         f[x] = key(plan, f"f_{x}")
-        tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{x}_t0"), key(plan, f"win_{x}_t1"), duty)
-        g[x] = gain_db(amplitude(tk, xk, f[x], "hann", [f3]), vin_pp)
-        dr[x] = drift_db(tk, xk, f[x], "hann", [f3])
+        win[x] = (key(plan, f"win_{x}_t0"), key(plan, f"win_{x}_t1"))
+    for x in TONES:
+        # the other tones of the same segment (the same window), and the paths' tone at fs/3
+        beside = [f[y] for y in TONES if y != x and win[y] == win[x]] + [f3]
+        tk, xk = window(wave["time"], vd, t_clk0, ts, lead, win[x][0], win[x][1], duty)
+        g[x] = gain_db(amplitude(tk, xk, f[x], "hann", beside), vin_pp)
+        dr[x] = drift_db(tk, xk, f[x], "hann", beside)
     fc = vertex([f["lo1"], f["c"], f["hi1"]], [inverse_gain(g[x]) for x in ("lo1", "c", "hi1")])
     return ([("fc_mhz", fc / 1e6), ("gain_db", g["c"]), ("atten_lo_db", g["c"] - g["lo5"]),
              ("atten_hi_db", g["c"] - g["hi5"])] + [(f"gain_{x}_db", g[x]) for x in TONES]

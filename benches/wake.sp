@@ -28,7 +28,10 @@ Ven ens 0 pwl(0 0 {ton1} 0 {ton1+tr} {vdd} {toff1} {vdd} {toff1+tr} 0 {ton2} 0 {
 + {toff2} {vdd} {toff2+tr} 0 {ton3} 0 {ton3+tr} {vdd})
 Vip sip 0 sin(0.9 0.05 {fc})
 Vin sin 0 sin(0.9 -0.05 {fc})
-.tran 0.5n {tend}
+* A 2 ns step limit: the clock's edges set the time points, and the wake rows read a 1 dB band and a
+* 0.1 dB spread; at ss_cold 2 ns and 0.5 ns gave the same wake times (1.342, 1.355, 1.360 us) and finals
+* 0.04 dB apart, in 17% less time (doc/failures.md, 39)
+.tran 2n {tend}
 .save v(outp) v(outn)
 .control
 run

@@ -76,30 +76,37 @@ def two_section_db(f, centre, peak_db):
     return peak_db - 20.0 * math.log10(1.0 + d * d / 1.63)
 
 
+# the response bench's segments: fc alone, then two tones at a time (their windows the same)
+SEGMENTS = (("c",), ("lo1", "hi5"), ("hi1", "lo5"))
+
+
 def response_folder(d, centre, peak_db=0.3, tails=None, spur=0.0, short=None):
     """tails: {tone: k}, that tone's amplitude growing as 1 + k (t - window start)/window length, a tone
     still settling (k < 0: still falling). spur: a fixed tone at fs/3 of that amplitude (V peak)
-    throughout. short: a tone whose window is 0.6 us long."""
-    seg = 2.2e-6
-    start = {x: 0.5e-6 + i * seg for i, x in enumerate(FREQ)}
+    throughout. short: a tone whose segment's window is 0.6 us long. Tones of one segment sound together."""
+    seg = 2.8e-6
+    start = {x: 0.5e-6 + i * seg for i, xs in enumerate(SEGMENTS) for x in xs}
+    phase = {x: 0.7 * i for i, x in enumerate(FREQ)}
     gains = {x: two_section_db(FREQ[x], centre, peak_db) for x in FREQ}
     tails = tails or {}
 
     def value(t):
         v = spur * math.cos(2 * math.pi * F3 * t + 2.1)
-        for i, x in enumerate(FREQ):
+        for x in FREQ:
             if start[x] <= t < start[x] + seg:
                 app = VIN * 10 ** (gains[x] / 20)
                 app *= 1.0 + tails.get(x, 0.0) * (t - start[x] - 0.5e-6) / (seg - 0.6e-6)
-                return v + 0.5 * app * math.cos(2 * math.pi * FREQ[x] * t + 0.7 * i)
+                v += 0.5 * app * math.cos(2 * math.pi * FREQ[x] * t + phase[x])
         return v
 
-    write_wave(d, held_output(value, 0.5e-6 + 5 * seg + 0.2e-6))
+    write_wave(d, held_output(value, 0.5e-6 + len(SEGMENTS) * seg + 0.2e-6))
     keys = clock_keys()
     keys.update({"f_lo5": "5.7meg", "f_lo1": "9.7E+06", "f_c": "1.07e7", "f_hi1": "11.7meg", "f_hi5": "15.7e6"})
-    for x in FREQ:
-        keys[f"win_{x}_t0"] = f"{start[x] + (seg - 0.7e-6 if x == short else 0.5e-6):.6e}"
-        keys[f"win_{x}_t1"] = f"{start[x] + seg - 0.1e-6:.6e}"
+    for xs in SEGMENTS:
+        is_short = short in xs
+        for x in xs:
+            keys[f"win_{x}_t0"] = f"{start[x] + (seg - 0.7e-6 if is_short else 0.5e-6):.6e}"
+            keys[f"win_{x}_t1"] = f"{start[x] + seg - 0.1e-6:.6e}"
     write_plan(d, keys)
     return gains
 
@@ -139,6 +146,17 @@ def test_response_ignores_the_paths_fixed_tone(tmp_path):
     for x in FREQ:
         assert fig[f"gain_{x}_db"] == pytest.approx(g[x], abs=0.01)
     assert fig["drift_db"] < 0.005
+
+
+def test_response_pair_each_reads_its_own_gain(tmp_path):
+    # fc-1 (about -3.6 dB) and fc+5 (about -23 dB) sound together: fc+5 reads its own gain only if fc-1 is
+    # fitted beside it (a lone Hann fit of the small tone beside the large one reads it off by more than
+    # 0.01 dB here); a centre moved off fc makes the two sides' readings unequal
+    g = response_folder(tmp_path, 10.95e6)
+    fig = figures(run_post("post_response.py", tmp_path))
+    for x in ("lo1", "hi5", "hi1", "lo5"):
+        assert fig[f"gain_{x}_db"] == pytest.approx(g[x], abs=0.005)
+    assert fig["gain_hi5_db"] - fig["gain_lo5_db"] == pytest.approx(g["hi5"] - g["lo5"], abs=0.01)
 
 
 def test_response_window_too_short_for_the_fit_fails(tmp_path):

@@ -42,3 +42,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 36 | supply coupling of the drawn section | with the references mended, psrr_fc was still short on the first extraction; the extraction gave the summing node sn 7.2 fF to vdd against sp's 1.0, and outp 17.7 fF against outn's 11.2 | the section's bottom bus ran sn and outp beside vdd, and vdd came down across the bus to the switch columns; inside the OTA srcp ran beside vbcp and srcn did not (62.7 against 54.0 fF to the supply lines), so a supply tone reached the two sides unequally and turned differential | the bottom bus reordered (sp and sn between quiet lines, vdd, vbp and vbcp at the edge), the columns' vdd on a line of its own above them, the input-plate joining switch drawn as two halves, one in each side's column, the CMFB's second column mirrored, the OTA's source tracks alike: every p/n difference of coupling to the supply lines under 0.13 fF; psrr_fc 36.9 dB worst of 8 (signoff/pending) |
 | 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
 | 38 | psrr and response benches | with the arrays' fixed tone at fs/3 made small (37), a run of psrr on the extraction with its coupling made alike over the three arrays by hand (outside CI) still read psrr_fc 37.9 dB, and the response's fc+5 MHz window drifted 0.31 dB at tt | psrr's 0.5 us Hann windows at 10.7 MHz (1.8 bins from 14.27 MHz) and the response's 0.6 us window at 15.7 MHz (under a bin from it) took in whatever the three paths leave at fs/3 and at fc +- fs/3, which mismatch makes on every sample; at fc+5 MHz the two tones' beat read as the window's drift | psrr's windows at fc are 24 samples long and rectangular, so fc = fs/4 and every product of the three paths (multiples of fs/12) lie on whole periods of each half; the response fits each tone together with the tone at fs/3, in windows whose halves hold a bin between the two (0.8 us at fc+1, 1.5 us at fc+5), and fc-5, which follows the 8 times larger fc+1, settles 1.3 us. The post scripts refuse a window too short for this. With the new map (37): psrr_fc 48.5 to 50.8 dB on the first 4 samples at tt, response_settled 0.030 dB at tt (`signoff sim`, 2026-12-24, outside CI) |
+| 39 | response and wake benches (CI time) | in the CI run of 2026-12-24 23:23 (run G, 8 runs side by side) the response took 1112 to 1138 s a corner for 10.4 us and wake 769 to 824 s for 8.7 us; on a machine 1.5 times slower the response took 1705 s, 95% of signoff's 30-minute time-out | the response played its five tones one after the other, each with its own settling (1 to 1.3 us) and window; wake ran at a 0.5 ns step limit though its rows read a 1 dB band and a 0.1 dB spread | the response plays fc alone through the wake-up, then two pairs, fc-1 with fc+5 and fc+1 with fc-5, chosen so that no tone's image (fs/2 - f: fc+-1 mirror onto each other, as do fc+-5), no product of the three paths (f +- fs/3) and no second- or third-order product of the pair lands on the other tone; each tone is fitted beside its partner and the paths' tone at fs/3, and each window opens 1.0 us after its step (the ring-down about fc at 3.4e-3 of the output before, under 0.6% of fc+-1's output). At tt the five-tone deck and the new one agree within 0.01 dB on every gain (fc 10.661 and 10.661 MHz, gain -0.117 and -0.117 dB, atten_lo 23.058 and 23.048, atten_hi 23.183 and 23.182; 963 s against 584 s, `signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25, other runs sharing the machine), and at ff_hot the fc-5 window's drift fell from 0.068 dB (run G) to 0.0002 (largest 0.016 dB, at fc+5). A 2 ns step limit was tried on both: on the response (at tt, with 1.3 us settling) it moved the gain by 0.020 dB for 12% less time and is not used; on wake at ss_cold it gave the same wake times (1.342, 1.355, 1.360 us) and finals 0.04 dB apart in 17% less time, and is used |
