@@ -9,7 +9,12 @@ on that netlist. Fingers in parallel (one model, one length, one gate and bulk, 
 source and drain, either way round) become one instance with nf = their count, w = their summed width,
 and their junction areas and perimeters summed per net (a finger turned round gives its source's to the
 merged drain). Every other line (MIM units, the wiring capacitors, the subcircuit's pins) is copied as
-it is. A MOSFET line that does not read as one fails, as does a file with no subcircuit."""
+it is. A MOSFET line that does not read as one fails, as does a file with no subcircuit.
+
+The kit's models are binned, and under ngbehavior=hsa (the kit's spinit) ngspice picks the bin of a
+merged instance by w/nf: that is each finger's width only if the fingers are of one width. Fingers of
+unequal width in one device would merge into a device of another bin and other junctions without a
+word, so they are refused (exit 1, with the device's fingers named), never merged."""
 import re
 import sys
 
@@ -55,10 +60,16 @@ def merge(lines):
             key = (model, p["l"], g, b, frozenset((d, s)))
             if key not in groups:
                 groups[key] = {"name": tok[0], "d": d, "s": s, "g": g, "b": b, "model": model, "l": p["l"],
-                               "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "nf": 0}
+                               "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "nf": 0,
+                               "wf": p["w"], "first": tok[0]}
                 order.append(key)
                 out.append(key)
             m = groups[key]
+            # one finger width a device: the bin is chosen by w/nf (ngbehavior=hsa)
+            if abs(p["w"] - m["wf"]) > 1e-9 * max(abs(m["wf"]), 1.0):
+                raise MergeError(f"fingers of unequal width in one device: {m['first']} w={fmt(m['wf'])} and "
+                                 f"{tok[0]} w={fmt(p['w'])} ({model}, gate {g}, {d}/{s}); the bin of a merged "
+                                 f"instance is chosen by w/nf, so these are not merged")
             same = d == m["d"]
             m["w"] += p["w"]
             m["nf"] += 1
