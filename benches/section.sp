@@ -6,13 +6,17 @@ section: one section alone, its gain at fc, driven by the macro's own bias and c
 * sequencer's flop releases it. The 200 mVpp tone at fc runs throughout; a section's envelope settles with
 * tau = 127 ns (r^2 = 9/13 a phase), so 1.1 us after the release it is exp(-8.7) = 2e-4 of its step, under
 * the 0.05 dB that the window's drift may show; the window is 0.6 us, 25 or 26 samples
-* (benches/post_section.py). The ideal section peaks at CI/CD = 1 (0 dB) at fc.
+* (benches/post_section.py). The ideal section peaks at CI/CD = 1 (0 dB) at fc. The ring-down after the
+* release (24 samples from the third after it, 0.56 us, over before the window opens) gives the residue
+* of the previous sample a phase: the fitted a1 of v(n) = a1 v(n-1) + a2 v(n-2) + b u(n-1), ideal 0,
+* with the settled window's steady state taken out (meas/residue.py).
 .param tclk = {1/21.4meg} ts = {tclk/2} tr = 200p duty = 0.5 t_clk0 = 0.3n
 .param fc = 10.7meg trel = {t_clk0 + 16*tclk + 1n} t0 = {trel + 1.1u} tend = {t0 + 0.6u}
 .csparam ts = {ts}
 .csparam t_clk0 = {t_clk0}
 .csparam duty = {duty}
 .csparam fc = {fc}
+.csparam trel = {trel}
 .csparam t0 = {t0}
 .csparam tend = {tend}
 Vsup vsup 0 {vdd}
@@ -58,6 +62,7 @@ echo "lead 0.3e-9" >> plan.txt
 echo "duty $&duty" >> plan.txt
 echo "vin_pp 0.2" >> plan.txt
 echo "f_c $&fc" >> plan.txt
+echo "t_rel $&trel" >> plan.txt
 echo "win_c_t0 $&t0" >> plan.txt
 echo "win_c_t1 $&tend" >> plan.txt
 .endc

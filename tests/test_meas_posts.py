@@ -165,17 +165,34 @@ def test_response_runs_from_another_folder(tmp_path):
 
 # ---- section (one section alone) ----
 
-def section_folder(d, gain_db, tail=0.0):
-    """one tone at fc of gain gain_db, its amplitude growing by the fraction tail across the window"""
-    t0, t1 = 1.2e-6, 1.8e-6
-    app = VIN * 10 ** (gain_db / 20)
+K_REL = 32                       # the section bench's release: sample 32 is the first after it
+
+
+def section_folder(d, gain_db, tail=0.0, a1=0.01, with_rel=True):
+    """one section's output by its difference equation v(k) = a1 v(k-1) + a2 v(k-2) + b u(k-1)
+    (a2 = -9/13, b set for a gain of gain_db at fc), reset up to sample K_REL and released into a 200 mVpp
+    tone at fc; its amplitude grows by the fraction tail across the window"""
+    a2 = -9.0 / 13.0
+    t_rel = T_CLK0 + (K_REL - 0.5) * TS
+    t0, t1 = t_rel + 1.1e-6, t_rel + 1.7e-6
+    b = 10 ** (gain_db / 20) * abs(complex(1 + a2, a1))      # |V/U| at fc = b / |1 + a2 + j a1|
+    n = int((t1 + 0.2e-6 - T_CLK0) / TS)
+    tk = T_CLK0 + np.arange(n) * TS - LEAD
+    u = 0.5 * VIN * np.cos(2 * math.pi * 10.7e6 * tk + 0.4)
+    v = np.zeros(n)
+    for k in range(K_REL + 1, n):
+        v[k] = a1 * v[k - 1] + a2 * v[k - 2] + b * u[k - 1]
+    grow = np.where(tk >= t0, 1.0 + tail * (tk - t0) / (t1 - t0), 1.0)
+    v = v * grow
 
     def value(t):
-        return 0.5 * app * (1.0 + tail * (t - t0) / (t1 - t0)) * math.cos(2 * math.pi * 10.7e6 * t + 0.4)
+        return v[int(round((t - T_CLK0 + LEAD) / TS))]
 
     write_wave(d, held_output(value, t1 + 0.1e-6))
     keys = clock_keys()
     keys.update({"f_c": "1.07e7", "win_c_t0": f"{t0:.6e}", "win_c_t1": f"{t1:.6e}"})
+    if with_rel:
+        keys["t_rel"] = f"{t_rel:.6e}"
     write_plan(d, keys)
 
 
@@ -185,6 +202,20 @@ def test_section_known_answer(tmp_path, gain):
     fig = figures(run_post("post_section.py", tmp_path))
     assert fig["gain_db"] == pytest.approx(gain, abs=0.01)     # a factor of 2 would read 6 dB off
     assert abs(fig["drift_db"]) < 0.005
+    assert fig["residue_pct"] == pytest.approx(1.0, abs=0.01)
+    assert abs(fig["residue_drift_pct"]) < 0.01
+
+
+@pytest.mark.parametrize("a1", [0.013, 0.0065, -0.01])
+def test_section_residue_known_answer(tmp_path, a1):
+    section_folder(tmp_path, 0.0, a1=a1)
+    fig = figures(run_post("post_section.py", tmp_path))
+    assert fig["residue_pct"] == pytest.approx(100 * a1, abs=0.01)     # a factor of 2 and the sign
+    assert fig["pole_r2"] == pytest.approx(9 / 13, abs=1e-4)
+    fs = 1 / 23.364e-9
+    f = math.atan2(math.sqrt(9 / 13 - a1 * a1 / 4), a1 / 2) / (2 * math.pi) * fs / 1e6
+    assert fig["pole_mhz"] == pytest.approx(f, abs=2e-4)
+    assert (fig["pole_mhz"] < fs / 4e6) == (a1 > 0)
 
 
 @pytest.mark.parametrize("tail", [0.02, -0.02])
@@ -193,6 +224,12 @@ def test_section_drift_signed(tmp_path, tail):
     fig = figures(run_post("post_section.py", tmp_path))
     assert abs(fig["drift_db"]) == pytest.approx(20 * math.log10(1.01), abs=0.01)
     assert (fig["drift_db"] > 0) == (tail > 0)
+
+
+def test_section_missing_release_fails(tmp_path):
+    section_folder(tmp_path, 0.0, with_rel=False)
+    res = run_post("post_section.py", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
 
 
 def test_section_missing_window_fails(tmp_path):
