@@ -19,12 +19,19 @@ clkgen --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 4` with the cells c
 make target's first step with 4 cores). Schematic. The table was typed out by scripts/crossings_table.py
 from that run's values.csv.
 
+The ota_* rows (ota_pm to ota_idd) are of a later run: 2026-12-25, 04:56 to 04:59 UTC, `signoff sim
+benches/crossings.toml ota_loop --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 1` (one corner at
+a time) on the OTA 5/3 as wide (doc/failures.md, 34) and the bias cell with its buffered references
+(doc/failures.md, 35), as committed in 69e7484; schematic cells with the extracted section's wiring as
+lumped loads (cells/wires.sp). scripts/crossings_table.py typed those seven rows from that run's
+values.csv, and they stand here in place of the first-cut OTA's.
+
 | row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|
-| ota_pm | deg | 81.78061 | 82.98607 | 82.32013 | 79.8617 | 82.72851 |
-| ota_cm_pm | deg | 80.20729 | 82.15292 | 80.89902 | 80.08092 | 79.5985 |
+| ota_pm | deg | 82.93306 | 84.6256 | 84.51374 | 82.13741 | 84.28463 |
+| ota_cm_pm | deg | 82.35649 | 85.31455 | 83.41947 | 82.48384 | 81.9356 |
 | bias_start | us | 0.1596 | 0.1106 | 0.0584 | 0.2023 | 0.14 |
-| ota_dc_gain | dB | 57.73245 | 51.01169 | 62.40975 | 61.16843 | 60.51905 |
+| ota_dc_gain | dB | 57.79833 | 52.53621 | 62.38932 | 61.10981 | 60.66851 |
 | tgate_ron | Ohm | 417.9161 | 258.51 | 105.2071 | 768.9062 | 123.5276 |
 | tgate_ref_ron | Ohm | 2299.365 | 1342.99 | 696.9973 | 5031.143 | 707.4591 |
 | nsw_ron | Ohm | 940.4161 | 564.0072 | 193.302 | 823.9926 | 284.7293 |
@@ -35,10 +42,10 @@ from that run's values.csv.
 | clk_t_after_e | ns | 0.3664 | 0.273 | 0.1912 | 0.4114 | 0.2033 |
 | clk_idd | uA | 110.438 | 126.793 | 132.011 | 97.4494 | 152.545 |
 | clk_pd | uA | 0.00886396 | 0.0154295 | 0.00910583 | 0.00821502 | 0.0173904 |
-| ota_op_vod | mV | 5.8358121668e-05 | 7.2887613611e-05 | 4.4860901105e-05 | 8.9690961325e-06 | 3.6267805981e-05 |
-| ota_op_vocm | mV | 4.30747108 | 2.8286519985 | 3.3677928493 | 4.7255858851 | 6.4978584611 |
-| ota_slew | V/ns | 0.049567945323 | 0.068675642719 | 0.06563500177 | 0.058796849834 | 0.054247043994 |
-| ota_idd | uA | 474.14297616 | 660.64798099 | 510.55269987 | 486.85236726 | 494.40588726 |
+| ota_op_vod | mV | 0.00012100447788 | 5.9031946553e-05 | 6.8119390462e-05 | 9.9318695934e-05 | 6.1206524293e-05 |
+| ota_op_vocm | mV | 6.6863416771 | 0.14541411666 | 2.097032767 | 6.4350888181 | 4.5597691102 |
+| ota_slew | V/ns | 0.056431210539 | 0.075298938639 | 0.074151417629 | 0.066738425113 | 0.062867504745 |
+| ota_idd | uA | 780.69352649 | 1084.4474419 | 841.91910863 | 802.76024164 | 813.79932787 |
 | bias_vbp_psr | dB | 37.059250377 | 36.464344379 | 36.088561753 | 33.728620516 | 39.287668213 |
 | bias_vbcp_psr | dB | 34.061698732 | 32.222252959 | 32.47036647 | 31.149324773 | 35.175280415 |
 | vcm_psr | dB | 32.083017211 | 27.891345571 | 27.422192259 | 27.101827128 | 32.371416252 |
@@ -47,17 +54,16 @@ from that run's values.csv.
 
 Misses (each on signoff/pending with its figure):
 
-- ota_dc_gain: 51.0 dB at ff_lowv against 57 (57.7 at ss_hot, 58.2 at ff_hot in CI). Not mended yet;
-  the cause (the folded cascode's headroom at 1.62 V with fast, hot devices is the first suspect) is not
-  analysed.
+- ota_dc_gain: 52.5 dB at ff_lowv against 57 (57.8 at ss_hot; 51.0 with the first-cut OTA). Not
+  mended; signoff/pending (crossing_ota_dc_gain) has the cause found on the first cut and the lever.
 - nsw_ron: 940 Ohm at ss_hot against 850 (824 at ss_cold). The lvt nfet at 0.3 to 0.7 V loses more to
   the hot mobility than it gains from the lower threshold. Mended: 6 x 1 um (below, "Switches as drawn").
-- ota_slew misses at every crossing (0.050 V/ns worst, ss_hot) and ota_idd at ff_lowv (661 uA), as at
-  the CI corners (signoff/pending).
+- ota_slew misses at every crossing (0.056 V/ns worst, ss_hot; 0.075 best, ff_lowv) and ota_idd at
+  every crossing (781 uA at ss_hot to 1084 at ff_lowv), as at the CI corners (signoff/pending).
 
 Every other block row holds at every crossing: the clock generator's gaps (0.562 ns worst, ff_cold),
 skew (34.4 ps, ff_cold), errors (0), the references' rejection and settling, the bias start and the OTA's
-phase margins.
+phase margins (82.1 deg worst, ss_rclow) and operating point (6.7 mV of common mode, ss_hot).
 
 ## Switches as drawn
 
