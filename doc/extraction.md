@@ -54,7 +54,7 @@ the missing key and gave no figure. The table holds the second pair.
 
 The residue (doc/failures.md, 61) is the fitted a1 of v(n) = a1 v(n-1) + a2 v(n-2) + b u(n-1) on the
 section's ring-down after the release from reset, with the settled window's steady state taken out
-(meas/residue.py; ideal a1 = 0, a2 = -9/13). Three runs of 2026-12-25 beside the table above:
+(meas/residue.py; ideal a1 = 0, a2 = -9/13). Runs of 2026-12-25 beside the table above:
 
 | run | residue_pct | pole_mhz | gain_db |
 |---|---|---|---|
@@ -63,6 +63,7 @@ section's ring-down after the release from reset, with the settled window's stea
 | extraction, every OTA current device 1.7 times the fingers, ss_cold | 1.3685 | 10.644 | -0.0549 |
 | extraction, every OTA current device 1.7 times the fingers, tt | 1.0237 | 10.658 | -0.0198 |
 | extraction, tt, the couplings of outp, outn and the CD output plates to the summing-side nets moved to vss | 0.3102 | 10.687 | 0.1678 |
+| the same at ss_cold | 0.7780 | 10.668 | 0.0776 |
 
 - schematic: `signoff sim signoff/section.toml section --corner tt --schematic` (and ss_cold), 05:00 and
   05:01 UTC.
@@ -73,4 +74,4 @@ section's ring-down after the release from reset, with the settled window's stea
 - couplings moved: the tt run's own deck and cells (the merged extraction) with the 130 coupling
   capacitors between {outp, outn, the three arrays' CD output plates} and {sp, sn, the arrays' C, CD and
   CI summing plates} reconnected from the summing-side net to vss, run by ngspice alone and read by
-  benches/post_section.py, 05:05 UTC.
+  benches/post_section.py, 05:05 UTC (tt) and 05:08 UTC (ss_cold, from the ss_cold run's deck and cells).

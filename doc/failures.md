@@ -42,5 +42,5 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 36 | supply coupling of the drawn section | with the references mended, psrr_fc was still short on the first extraction; the extraction gave the summing node sn 7.2 fF to vdd against sp's 1.0, and outp 17.7 fF against outn's 11.2 | the section's bottom bus ran sn and outp beside vdd, and vdd came down across the bus to the switch columns; inside the OTA srcp ran beside vbcp and srcn did not (62.7 against 54.0 fF to the supply lines), so a supply tone reached the two sides unequally and turned differential | the bottom bus reordered (sp and sn between quiet lines, vdd, vbp and vbcp at the edge), the columns' vdd on a line of its own above them, the input-plate joining switch drawn as two halves, one in each side's column, the CMFB's second column mirrored, the OTA's source tracks alike: every p/n difference of coupling to the supply lines under 0.13 fF; psrr_fc 36.9 dB worst of 8 (signoff/pending) |
 | 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
 | 38 | psrr and response benches | with the arrays' fixed tone at fs/3 made small (37), a run of psrr on the extraction with its coupling made alike over the three arrays by hand (outside CI) still read psrr_fc 37.9 dB, and the response's fc+5 MHz window drifted 0.31 dB at tt | psrr's 0.5 us Hann windows at 10.7 MHz (1.8 bins from 14.27 MHz) and the response's 0.6 us window at 15.7 MHz (under a bin from it) took in whatever the three paths leave at fs/3 and at fc +- fs/3, which mismatch makes on every sample; at fc+5 MHz the two tones' beat read as the window's drift | psrr's windows at fc are 24 samples long and rectangular, so fc = fs/4 and every product of the three paths (multiples of fs/12) lie on whole periods of each half; the response fits each tone together with the tone at fs/3, in windows whose halves hold a bin between the two (0.8 us at fc+1, 1.5 us at fc+5), and fc-5, which follows the 8 times larger fc+1, settles 1.3 us. The post scripts refuse a window too short for this. With the new map (37): psrr_fc 48.5 to 50.8 dB on the first 4 samples at tt, response_settled 0.030 dB at tt (`signoff sim`, 2026-12-24, outside CI) |
-| 61 | section as drawn (fc) | the whole macro's fc read 10.647 to 10.661 MHz on the extracted section (ss_cold, tt; run G) against 10.700 on the schematic: 0.5% low, inside fc's +-2% but the first figure to move when the section was drawn | each phase leaves a residue of the previous sample on the output. The section bench now fits its ring-down after the release from reset as v(n) = a1 v(n-1) + a2 v(n-2) (a1 and a2 fitted, not compared to the ideal 0 and -9/13; the settled window's steady state taken out, so the input's path does not enter; meas/residue.py): a1 = 1.01% at tt, 1.38% at ss_cold, 1.11% at ff_hot on the extraction (Magic's own netlist 0.99, 1.37, 1.13%), -0.03 and -0.01% on the schematic, which has no wiring. The poles turn from fs/4 by about a1/(2r) rad: 10.659, 10.643, 10.655 MHz, within 0.004 MHz of the macro's fc at tt and ss_cold (doc/extraction.md). Not the OTA's settling: with every OTA current device 1.7 times the fingers on the same extraction the residue stayed (1.02% at tt, 1.37% at ss_cold) while the gain rose by 0.06 to 0.08 dB. It is the wiring's coupling from nodes that hold v(n-1) at a phase's start into the summing side of that phase: the summing network (sp, the integrating array's C and CD summing plates, the dumping CI's) is charge-isolated through the phase, so a coupling capacitance to the output, which starts the phase at v(n-1), or to the CD output plate being reset from v(n-1), puts Cc v(n-1) into it, a1 = Cc / (C + CD). The extraction holds 4.5 to 4.9 fF of such coupling a phase (own side less the other side, averaged over the two sides), 0.65 to 0.71% of C + CD at tt (13 units of 53 fF); moving those 130 coupling capacitors to vss in a copy of the tt run's netlist (ngspice alone, outside CI, 2026-12-25 05:05) read 0.31% and poles at 10.687 MHz, so they carry 0.69 points of the 1.01. Not traced: the other 0.3 points at tt, and why ss_cold reads more (1.38%) where C + CD is larger (61 fF a unit) and this coupling a smaller share; the switches' own capacitances, which move with the corner, are the first suspects | not mended: fc holds its +-2% at every corner. The section bench prints the residue (residue_pct, residue_drift_pct, pole_mhz, pole_r2) at every corner, so a change of the drawing that moves it shows. The lever is the drawing: the output and CD output-plate tracks kept away from the summing-side tracks, or a shield between them |
+| 61 | section as drawn (fc) | the whole macro's fc read 10.647 to 10.661 MHz on the extracted section (ss_cold, tt; run G) against 10.700 on the schematic: 0.5% low, inside fc's +-2% but the first figure to move when the section was drawn | each phase leaves a residue of the previous sample on the output. The section bench now fits its ring-down after the release from reset as v(n) = a1 v(n-1) + a2 v(n-2) (a1 and a2 fitted, not compared to the ideal 0 and -9/13; the settled window's steady state taken out, so the input's path does not enter; meas/residue.py): a1 = 1.01% at tt, 1.38% at ss_cold, 1.11% at ff_hot on the extraction (Magic's own netlist 0.99, 1.37, 1.13%), -0.03 and -0.01% on the schematic, which has no wiring. The poles turn from fs/4 by about a1/(2r) rad: 10.659, 10.643, 10.655 MHz, within 0.004 MHz of the macro's fc at tt and ss_cold (doc/extraction.md). Not the OTA's settling: with every OTA current device 1.7 times the fingers on the same extraction the residue stayed (1.02% at tt, 1.37% at ss_cold) while the gain rose by 0.06 to 0.08 dB. It is the wiring's coupling from nodes that hold v(n-1) at a phase's start into the summing side of that phase: the summing network (sp, the integrating array's C and CD summing plates, the dumping CI's) is charge-isolated through the phase, so a coupling capacitance to the output, which starts the phase at v(n-1), or to the CD output plate being reset from v(n-1), puts Cc v(n-1) into it, a1 = Cc / (C + CD). The extraction holds 4.5 to 4.9 fF of such coupling a phase (own side less the other side, averaged over the two sides), 0.65 to 0.71% of C + CD at tt (13 units of 53 fF); moving those 130 coupling capacitors to vss in a copy of the tt run's netlist (ngspice alone, outside CI, 2026-12-25 05:05) read 0.31% and poles at 10.687 MHz, so they carry 0.69 points of the 1.01; at ss_cold the same read 0.78% (from 1.38), so they carry 0.60 points there, where C + CD is larger (61 fF a unit). Not traced: the rest, 0.31% at tt and 0.78% at ss_cold, which grows at the slow cold corner and is not in the schematic (the OTA's strength does not move it) | not mended: fc holds its +-2% at every corner. The section bench prints the residue (residue_pct, residue_drift_pct, pole_mhz, pole_r2) at every corner, so a change of the drawing that moves it shows. The lever is the drawing: the output and CD output-plate tracks kept away from the summing-side tracks, or a shield between them |
 | 62 | OTA slew (third attempt) | ota_slew 0.047 V/ns at ss_cold against 0.08 with the OTA 5/3 as wide; a copy with every current device at 1.7 times its fingers read 0.072 at ss_cold and 0.103 at tt, with ota_idd 972 and 1391 uA (`signoff sim signoff/tyrian.toml ota_loop` on the copy, 2026-12-25) | a folded cascode slews with half its tail, a quarter of its supply current, into the section's load of about 3.1 pF an output, of which the extracted output wiring is only 214 fF; the larger devices load the outputs themselves, so the slew grew 1.53 times for 1.7 times the current, and 0.08 V/ns at ss_cold needs about twice the current, about 6.6 mW of active power at tt against the 6 mW row | not kept (signoff/pending, ota_slew and ota_idd): the OTA stays 5/3 as wide. The slew and current budgets of the plan cannot both hold with this load; the residue of row 61 does not come from the slew |
