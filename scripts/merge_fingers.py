@@ -5,11 +5,12 @@ MOSFET instance, for simulation.
 
 Magic extracts every finger of a folded device as a MOSFET of its own (1133 in the section as drawn,
 where the schematic has 274 devices; 164 once merged), and ngspice evaluates each: the whole-macro
-benches ran three times slower on that netlist. Fingers in parallel (one model, one length, one gate and bulk, the same two nets on
-source and drain, either way round) become one instance with nf = their count, w = their summed width,
-and their junction areas and perimeters summed per net (a finger turned round gives its source's to the
-merged drain). Every other line (MIM units, the wiring capacitors, the subcircuit's pins) is copied as
-it is. A MOSFET line that does not read as one fails, as does a file with no subcircuit.
+benches ran three times slower on that netlist. Fingers in parallel (one model, one length, one gate and
+bulk, the same two nets on source and drain, either way round) become one instance with nf = their
+count, w = their summed width, and their junction areas and perimeters summed per net (a finger turned
+round gives its source's to the merged drain). Every other line (MIM units, the wiring capacitors, the
+subcircuit's pins) is copied as it is. A MOSFET line that does not read as one fails, as does a file
+with no subcircuit.
 
 The kit's models are binned, and under ngbehavior=hsa (the kit's spinit) ngspice picks the bin of a
 merged instance by w/nf: that is each finger's width only if the fingers are of one width. Fingers of
