@@ -19,8 +19,8 @@ window drift, and the residue of the previous sample a phase, doc/failures.md, 4
     signoff sim signoff/section.toml section --corner C -D simnet=build/extracted/section.spice \
         --out /tmp/runs/section/w5_magic_C
 
-for C = tt, ss_cold, ff_hot. The machine ran four to five other simulations beside these on its two
-cores; the CPU time is ngspice's own (read off the process every 2 s), the wall time the command's.
+for C = tt, ss_cold, ff_hot. The machine ran four to five other simulations beside these on its eight
+processors (nproc 8); the CPU time is ngspice's own (read off the process every 2 s), the wall time the command's.
 
 | corner | netlist | gain_db | drift_db | residue_pct | residue_drift_pct | pole_mhz | pole_r2 | ngspice CPU | wall |
 |---|---|---|---|---|---|---|---|---|---|
