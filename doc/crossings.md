@@ -81,23 +81,30 @@ Schematic.
 nsw_ron is met at every crossing (768 Ohm at ss_hot, the miss of the run above mended), and so are
 tgate_ron and tgate_ref_ron.
 
-## Whole macro (response)
+## Whole macro (response), on the extracted section
 
-Run of 2026-12-24, 08:14 to 08:58 UTC: `signoff sim benches/crossings.toml response --corner
-ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 4` on the tree committed as b1b336d (cnt pins mended,
-doc/failures.md 30). Schematic. Figures read from each run's post.log.
+Run of 2026-12-25, 05:07 to 05:24 UTC: `signoff sim benches/crossings.toml response --corner
+ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 5 --out build/crossings/response`, on the cells, the drawn
+and extracted section (build/extracted/section_sim.spice) and the paired-tone response deck of commit
+63ef710 (doc/failures.md, 39); bias, clock generator and sequencer as schematics, which is why signoff
+labels the rows "schematic". Each run took 10.2 to 16.6 minutes with nine simulations sharing the
+machine. The table was typed out by scripts/crossings_table.py from that run's values.csv.
 
-| corner | fc, MHz | gain, dB | atten_lo, dB | atten_hi, dB | power, mW | largest window drift, dB (row: 0.05) |
+| row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|
-| ss_hot | 10.696 | -0.653 | 23.11 | 23.08 | 1.85 | 0.126 (misses) |
-| ff_lowv | not measured: did not finish within 30 minutes | | | | | |
-| ff_cold | 10.699 | -0.110 | 22.93 | 23.00 | 2.49 | 0.027 |
-| ss_rclow | 10.700 | -0.172 | 22.87 | 22.93 | 1.90 | 0.034 |
-| ff_rchigh | not measured: did not finish within 30 minutes | | | | | |
+| function_tt | MHz | 10.6576 | 10.6514 | 10.661 | 10.63 | 10.6651 |
+| fc | MHz | 10.6576 | 10.6514 | 10.661 | 10.63 | 10.6651 |
+| gain | dB | -0.6342 | -0.4637 | 0.1246 | -0.0951 | -0.224 |
+| atten_lo | dB | 22.637 | 22.8255 | 23.2588 | 22.9716 | 22.9577 |
+| atten_hi | dB | 22.8746 | 22.9806 | 23.3115 | 23.1464 | 23.1399 |
+| power | mW | 3.11225814 | 4.22736084 | 4.19226786 | 3.18052008 | 4.1084505 |
+| response_settled | dB | 0.0199 | 0.0101 | 0.0161 | 0.0206 | 0.0129 |
 
-fc, gain and attenuation hold wherever the run finished. At ss_hot the centre window still drifts by
-0.126 dB between its halves (drift_c -0.126, drift_lo1 -0.103): a slow tail after the wake at the slow,
-hot, low-supply corner, so response_settled misses there and the -0.65 dB gain is read from a window
-still moving. ff_lowv and ff_rchigh (both ff at 85 C) did not finish: the response deck then held the
-tone's phase on a node that grew to 600 V (doc/failures.md, 31); they are not run again yet with the
-mended deck. All three are on signoff/pending.
+Every row holds at every crossing: fc 10.630 to 10.665 MHz (ss_rclow lowest, still 0.7% from its
++-2% edge), gain -0.634 dB at worst (ss_hot) against +-1, both attenuations over 22.6 dB against 18,
+power at most 4.23 mW (ff_lowv) against 6, and each window's drift at most 0.021 dB against
+response_settled's 0.05. The misses of the crossings run of 2026-12-24 08:14 (on the schematic section,
+the first-cut OTA and the five-tone deck: ss_hot's centre window drifting 0.126 dB, ff_lowv and
+ff_rchigh not finishing in 30 minutes) do not recur. Not run at the crossings on this section: psrr,
+image, wake, powerup and pd (CI runs them at tt, ss_cold and ff_hot, and psrr and image on mismatch at
+tt).
