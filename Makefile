@@ -8,6 +8,8 @@
 #   make crossings  each block's shortest bench and the whole macro's response at the crossings of the
 #                 supply, temperature and passive ranges (outside CI; results in doc/crossings.md, its
 #                 tables typed out by scripts/crossings_table.py into build/crossings/table.md)
+#   make mismatch-wide  psrr and image over 32 mismatch samples of a draw that CI does not use, one
+#                 sample at a time at low priority (outside CI; results in doc/psrr.md with the run)
 #   make layout   the section's layout: build/layout/section.gds and layout/section.png
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -15,7 +17,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout
+.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout mismatch-wide
 all: build
 build: build/seq/seq.sp build/layout/section.gds build/extracted/section_sim.spice
 
@@ -60,6 +62,16 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings.toml tgate ota_loop bias_start clkgen --corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings/blocks.log
 	$(SIGNOFF) sim benches/crossings.toml response --corner $(CROSSINGS) --out build/crossings/response | tee build/crossings/response.log
 	$(PYTHON) scripts/crossings_table.py build/crossings/blocks/spec/values.csv build/crossings/response/spec/values.csv > build/crossings/table.md
+
+# design review W10: psrr and image on 32 mismatch samples of another draw (CI draws its 8 with the
+# default seed, 0). The draw is named: SEED_HOLLY is signoff's --seed 1225. One sample at a time at the
+# lowest priority, so that it can run beside other work; each sample's figures are in
+# build/wide/<draw>/spec/values.csv as it finishes.
+SEED_HOLLY := 1225
+WIDE_SAMPLES := 32
+mismatch-wide: build
+	mkdir -p build/wide
+	nice -n 19 $(SIGNOFF) sim signoff/tyrian.toml psrr image --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j 1 --out build/wide/holly | tee build/wide/holly.log
 
 # the section drawn with klayout.db (signed off by signoff/section.toml)
 layout: build/layout/section.gds

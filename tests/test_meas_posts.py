@@ -263,35 +263,46 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 
 # ---- psrr ----
 
-PSRR_SEGS = {"s1": (0.6e-6, 3.6e-6), "s2a": (3.6e-6, 5.05e-6), "s2b": (5.05e-6, 6.5e-6), "g": (6.5e-6, 7.95e-6)}
-PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (5.05e-6 - 24 * TS, 5.05e-6), "s2b": (6.5e-6 - 24 * TS, 6.5e-6),
-            "g": (7.95e-6 - 24 * TS, 7.95e-6)}
+TCLK = 2 * TS
+PSRR_T2A, PSRR_T2B, PSRR_T3 = T_CLK0 + 13 * TCLK, T_CLK0 + 50.75 * TCLK, T_CLK0 + 81.5 * TCLK
+PSRR_END = PSRR_T3 + 0.88e-6 + 24 * TS
+PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T2A, 1.0), "g": (PSRR_T3, 1.0)}
+PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
+            "s2b": (PSRR_T3 - 24 * TS, PSRR_T3), "g": (PSRR_END - 24 * TS, PSRR_END)}
 TAU = 127e-9   # the cascade's envelope time constant
+VSUP = 0.05
+S_A = VSUP * -1j * np.exp(-2j * math.pi * FC * T_CLK0)   # phase a: 25 mV sin(2 pi fc (t - t_clk0))
 
 
-def psrr_folder(d, gain_db, out_1m_db, out_a_db, out_b_db, burst=0.0, spur=0.0, win=None):
-    """Segments as benches/psrr.sp: the output of a supply tone at 1 MHz, at 10.7 MHz in two phases,
-    out_X_db against vsup_pp, then an input tone at fc (gain_db). burst: a decaying tone at fc, that
-    fraction of 200 mVpp, from the start of the 1 MHz window (an input tone's ring-down, design review V2).
-    spur: a fixed tone at fs/3 of that amplitude (V peak) throughout, with products at fc - fs/3 and
-    fc + fs/3 of half of it. win: windows other than the deck's."""
-    vsup = 0.05
-    amp = {"s1": (1e6, out_1m_db, -1.1), "s2a": (FC, out_a_db, 2.0), "s2b": (FC, out_b_db, 0.4)}
+def psrr_folder(d, gain_db, out_1m_db, a, b=0.0, burst=0.0, spur=0.0, ramp=0.0, win=None):
+    """Segments as benches/psrr.sp: the output of a supply tone at 10.7 MHz in two phases with a supply
+    tone at 1 MHz beside them to the end (out_1m_db against vsup_pp), then an input tone at fc (gain_db).
+    The output at
+    fc is Y = A S + B S* (design review W3) for the supply S of each phase (S_b = -j S_a), a and b complex
+    (output over supply). burst: a decaying tone at fc, that fraction of 200 mVpp, from the start of the
+    1 MHz window. spur: a fixed tone at fs/3 of that amplitude (V peak) throughout, with products at
+    fc - fs/3 and fc + fs/3 of half of it. ramp: a slow settling tail, ramp V at exp(-t / 1 us) from the
+    supply tones' start. win: windows other than the deck's."""
+    y = {"s2a": a * S_A + b * np.conj(S_A), "s2b": a * (-1j * S_A) + b * np.conj(-1j * S_A)}
 
     def value(t):
         v = spur * (math.cos(2 * math.pi * F3 * t + 0.7) + 0.5 * math.cos(2 * math.pi * (F3 - FC) * t - 0.4)
                     + 0.5 * math.cos(2 * math.pi * (F3 + FC) * t + 1.9))
-        for seg, (f, db, ph) in amp.items():
+        for seg in ("s2a", "s2b"):
             if PSRR_SEGS[seg][0] <= t < PSRR_SEGS[seg][1]:
-                v += 0.5 * vsup * 10 ** (db / 20) * math.cos(2 * math.pi * f * t + ph)
-        if PSRR_SEGS["g"][0] <= t:
+                v += 0.5 * float(np.real(y[seg] * np.exp(2j * math.pi * FC * t)))
+        if PSRR_T2A <= t:
+            v += 0.5 * VSUP * 10 ** (out_1m_db / 20) * math.cos(2 * math.pi * 1e6 * t - 1.1)
+        if PSRR_T3 <= t:
             v += 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
+        if t >= PSRR_T2A:
+            v += ramp * math.exp(-(t - PSRR_T2A) / 1e-6)
         t_b = PSRR_WIN["s1"][0]
         if t >= t_b:
             v += burst * 0.5 * VIN * math.exp(-(t - t_b) / TAU) * math.cos(2 * math.pi * FC * (t - t_b))
         return v
 
-    write_wave(d, held_output(value, 7.95e-6 + TS))
+    write_wave(d, held_output(value, PSRR_END + TS))
     keys = clock_keys()
     keys.update({"f_c": "10.7meg", "vsup_pp": "50m", "f_s1": "1e6", "f_s2": "10.7e6"})
     for seg, (t0, t1) in (win or PSRR_WIN).items():
@@ -300,21 +311,63 @@ def psrr_folder(d, gain_db, out_1m_db, out_a_db, out_b_db, burst=0.0, spur=0.0, 
     write_plan(d, keys)
 
 
-@pytest.mark.parametrize("a, b", [(-52.0, -48.0), (-48.0, -52.0)])   # the worse phase in either place
-def test_psrr_known_answer(tmp_path, a, b):
-    psrr_folder(tmp_path, -0.4, -45.0, a, b)
+def db(x):
+    return 20 * math.log10(x)
+
+
+@pytest.mark.parametrize("a_db, b_db", [(-52.0, -48.0), (-48.0, -52.0)])   # the worse phase in either place
+def test_psrr_known_answer(tmp_path, a_db, b_db):
+    # no mirror: two phases of one response, each read alone (the phases differ only in what a and b are)
+    a = 10 ** (a_db / 20) * np.exp(0.8j)
+    psrr_folder(tmp_path, -0.4, -45.0, a)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["gain_fc_db"] == pytest.approx(-0.4, abs=0.01)
     assert fig["psrr_1m_db"] == pytest.approx(44.6, abs=0.02)
-    assert fig["psrr_fc_a_db"] == pytest.approx(-0.4 - a, abs=0.02)
-    assert fig["psrr_fc_b_db"] == pytest.approx(-0.4 - b, abs=0.02)
-    assert fig["psrr_fc_db"] == pytest.approx(47.6, abs=0.02)
+    assert fig["psrr_fc_a_db"] == pytest.approx(-0.4 - a_db, abs=0.02)
+    assert fig["psrr_fc_b_db"] == pytest.approx(-0.4 - a_db, abs=0.02)
+    assert fig["psrr_fc_db"] == pytest.approx(-0.4 - a_db, abs=0.02)
+    assert fig["psrr_fc_mirror_db"] < -60.0
     for seg in ("g", "s1", "s2a", "s2b"):
         assert abs(fig[f"drift_{seg}_db"]) < 0.01
+    assert fig["drift_db"] < 0.01
+
+
+@pytest.mark.parametrize("beta", [0.5 * math.pi, -0.5 * math.pi, 0.0, math.pi])
+def test_psrr_fc_reads_the_worst_phase_with_a_mirror(tmp_path, beta):
+    # Y = A S + B S*, abs(B/A) = 0.33: the worst phase reads abs(A) + abs(B), 2.5 dB over abs(A). For
+    # beta = +-pi/2 (B in quadrature at both phases read) the worse of the two phases reads 2.0 dB under
+    # it; for 0 and pi one of the two phases is the worst, once in phase a and once in phase b
+    a = 10 ** (-47.0 / 20) * np.exp(0.8j)
+    b = 0.33 * a * np.exp(1j * beta) * S_A / np.conj(S_A)    # B S* = 0.33 A S e^(j beta)
+    psrr_folder(tmp_path, -0.4, -45.0, a, b)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    truth = -0.4 - db(abs(a) * 1.33)
+    assert fig["psrr_fc_db"] == pytest.approx(truth, abs=0.02)
+    assert fig["psrr_fc_mirror_db"] == pytest.approx(db(0.33), abs=0.05)
+    worse_of_two = min(fig["psrr_fc_a_db"], fig["psrr_fc_b_db"])
+    if abs(math.cos(beta)) < 0.5:
+        assert worse_of_two - truth > 1.0                  # the worse of two phases misreads
+    else:
+        assert worse_of_two == pytest.approx(truth, abs=0.02)
+        which = "psrr_fc_a_db" if math.cos(beta) > 0 else "psrr_fc_b_db"
+        assert fig[which] == pytest.approx(truth, abs=0.02)
+
+
+def test_psrr_fc_reads_beside_a_1m_output_at_the_limit(tmp_path):
+    # the 1 MHz output at the row's 40 dB, 18 times the 10.7 MHz output at 65 dB, runs under every
+    # window at fc: it is read in s1 and taken away before the windows at fc are read
+    a = 10 ** (-65.0 / 20) * np.exp(-2.0j)
+    b = 0.2 * a * S_A / np.conj(S_A)
+    psrr_folder(tmp_path, 0.0, -40.0, a, b)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert fig["psrr_1m_db"] == pytest.approx(40.0, abs=0.02)
+    assert fig["psrr_fc_db"] == pytest.approx(-db(abs(a) * 1.2), abs=0.05)
+    assert fig["psrr_fc_mirror_db"] == pytest.approx(db(0.2), abs=0.1)
 
 
 def test_psrr_segments_not_swapped(tmp_path):
-    psrr_folder(tmp_path, -0.4, -52.0, -45.0, -46.0)
+    a = 10 ** (-45.0 / 20)
+    psrr_folder(tmp_path, -0.4, -52.0, a)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_1m_db"] == pytest.approx(51.6, abs=0.02)
     assert fig["psrr_fc_db"] == pytest.approx(44.6, abs=0.02)
@@ -322,8 +375,7 @@ def test_psrr_segments_not_swapped(tmp_path):
 
 def test_psrr_1m_ignores_a_ring_down_at_its_window_start(tmp_path):
     # 4.5% of the 0 dB tone still ringing as the 1 MHz window opens: 60 times the output at 1 MHz
-    # (a rectangular window reads 0.12 dB off here; the Hann window 0.001 dB)
-    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, burst=0.045)
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), burst=0.045)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.02)
 
@@ -331,18 +383,30 @@ def test_psrr_1m_ignores_a_ring_down_at_its_window_start(tmp_path):
 def test_psrr_fc_ignores_the_paths_fixed_tone(tmp_path):
     # a fixed tone at fs/3 of 1 mV with its products at fc -+ fs/3, ten times the 10.7 MHz output of
     # -50 dB (0.08 mV): the rectangular windows of 24 samples read through it, each half as well
-    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, spur=1e-3)
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), spur=1e-3)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_fc_a_db"] == pytest.approx(50.0, abs=0.05)
     assert fig["psrr_fc_b_db"] == pytest.approx(50.0, abs=0.05)
+    assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.05)
     assert abs(fig["drift_s2a_db"]) < 0.05 and abs(fig["drift_s2b_db"]) < 0.05
+
+
+def test_psrr_fc_reads_through_a_settling_tail(tmp_path):
+    # a 5 mV tail settling over 1 us from the supply tones' start, 1.5 mV in window s2a (19 times the
+    # -50 dB output) and 0.36 mV in s2b: the line fitted in each window and half takes all but 0.15 dB of
+    # it (without the line a window reads up to 11 dB off, by the tone's phase against the tail)
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), ramp=5e-3)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert fig["psrr_fc_a_db"] == pytest.approx(50.0, abs=0.15)
+    assert fig["psrr_fc_b_db"] == pytest.approx(50.0, abs=0.15)
+    assert abs(fig["drift_s2a_db"]) < 0.15 and abs(fig["drift_s2b_db"]) < 0.15
 
 
 @pytest.mark.parametrize("n", [21, 23, 25, 36])
 def test_psrr_fc_window_not_whole_fails(tmp_path, n):
     # a window at fc that is not a whole number of 24 samples fails the post (0.5 us held 21 or 22)
-    win = dict(PSRR_WIN, s2b=(6.5e-6 - n * TS, 6.5e-6))
-    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, win=win)
+    win = dict(PSRR_WIN, s2b=(PSRR_T3 - n * TS, PSRR_T3))
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), win=win)
     res = run_post("post_psrr.py", tmp_path)
     assert res.returncode != 0 and res.stdout == ""
     assert "not a whole number of 24" in res.stderr
@@ -350,9 +414,23 @@ def test_psrr_fc_window_not_whole_fails(tmp_path, n):
 
 def test_psrr_window_drift_is_seen(tmp_path):
     # a ring-down that is 20 times the 1 MHz output at the window start moves the window's halves apart
-    psrr_folder(tmp_path, 0.0, -50.0, -50.0, -50.0, burst=0.3)
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), burst=0.3)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert abs(fig["drift_s1_db"]) > 0.05
+    assert fig["drift_db"] == pytest.approx(max(abs(fig[f"drift_{w}_db"]) for w in ("g", "s1", "s2a", "s2b")), abs=1e-4)
+
+
+def test_psrr_garbled_or_missing_input_fails(tmp_path):
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20))
+    plan = (tmp_path / "plan.txt").read_text()
+    (tmp_path / "plan.txt").write_text(plan.replace("win_s2b_t0", "win_s2x_t0"))
+    res = run_post("post_psrr.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    (tmp_path / "plan.txt").write_text(plan)
+    wave = (tmp_path / "wave.dat").read_text().splitlines()
+    (tmp_path / "wave.dat").write_text("\n".join(wave[: len(wave) // 2]) + "\n")   # the record cut short
+    res = run_post("post_psrr.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
 
 
 # ---- image ----

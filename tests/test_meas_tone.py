@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas import MeasError  # noqa: E402
 from meas.sampled import all_samples, first_index, instants, sample_at, window  # noqa: E402
-from meas.tone import amplitude, drift_db, gain_db, tone, tones  # noqa: E402
+from meas.tone import (amplitude, conjugate_split, drift_db, gain_db, phasor, tone, tones,  # noqa: E402
+                       worst_phase_pp)
 
 TS = 23.364e-9          # 42.8 MS/s
 LEAD = 0.3e-9
@@ -271,3 +272,124 @@ def test_beside_takes_a_near_tone_out_of_amplitude_and_drift(ratio):
     assert abs(drift_db(t, x, f, "hann")) > 0.1 * ratio / 0.1
     with pytest.raises(MeasError):
         drift_db(t[:40], x[:40], f, "hann", [f3])     # halves of 20: 0.67 bin apart
+
+
+# ---- a straight line beside the tone (design review W4) ----
+
+FC4 = 1.0 / (4 * TS)    # fs/4: the psrr windows at fc
+
+
+def ramp_under_tone(n=24, slope=2e-3 / 1e-6, app=0.4e-3, phase=0.9, t0=4.49e-6):
+    """A tone of app (V peak-to-peak) at fs/4 on a ramp of slope (V/s) with an offset, sampled at ts: the
+    psrr window at fc, whose output is 0.4 mV while a reference still settles by 2 mV a microsecond."""
+    t = t0 + TS * np.arange(n)
+    return t, 0.9e-3 + slope * (t - t0) + 0.5 * app * np.cos(2 * np.pi * FC4 * t + phase)
+
+
+def test_line_reads_the_tone_alone_under_a_ramp():
+    t, x = ramp_under_tone()
+    app, ph = tone(t, x, FC4, "rect", line=True)
+    assert app == pytest.approx(0.4e-3, rel=1e-6)
+    assert abs(wrap_deg(ph - 0.9)) < 0.01
+    # without the line the ramp's projection on the tone's sine reads as tone (here about 25% high)
+    assert abs(tone(t, x, FC4, "rect")[0] / 0.4e-3 - 1.0) > 0.05
+    assert abs(drift_db(t, x, FC4, "rect", line=True)) < 1e-6
+
+
+def test_line_fit_takes_most_of_a_slow_settling_tail():
+    # a reference settling as 5 mV exp(-t / 0.5 us) under the 0.4 mV tone: a line a half takes most of it
+    t = 4.49e-6 + TS * np.arange(24)
+    x = 5e-3 * np.exp(-(t - t[0]) / 0.5e-6) + 0.5 * 0.4e-3 * np.cos(2 * np.pi * FC4 * t + 0.9)
+    assert abs(drift_db(t, x, FC4, "rect")) > 2.0          # the halves read the tail unlike
+    assert abs(gain_db(tone(t, x, FC4, "rect")[0], 0.4e-3)) > 1.0
+    assert abs(drift_db(t, x, FC4, "rect", line=True)) < 0.1
+    assert abs(gain_db(tone(t, x, FC4, "rect", line=True)[0], 0.4e-3)) < 0.15
+
+
+def test_line_fit_catches_half_the_tone_and_a_swapped_sign():
+    t, x = ramp_under_tone()
+    t2, x_half = ramp_under_tone(app=0.2e-3)
+    assert tone(t2, x_half, FC4, "rect", line=True)[0] == pytest.approx(0.2e-3, rel=1e-6)
+    _, ph = tone(t, 2 * x.mean() - x, FC4, "rect", line=True)     # the tone (and ramp) upside down
+    assert abs(wrap_deg(ph - 0.9)) > 170.0
+    # a ramp only: no tone at all
+    t3, x3 = ramp_under_tone(app=0.0)
+    assert tone(t3, x3, FC4, "rect", line=True)[0] < 1e-12
+
+
+def test_line_fit_with_tones_beside():
+    # the 1 MHz window: a weak tone beside a strong one at fs/4 on a ramp
+    n = 90
+    t = 4.1e-6 + TS * np.arange(n)
+    x = (1e-3 * (t - t[0]) / 1e-6 + 0.5 * 0.2 * np.cos(2 * np.pi * FC4 * t + 0.3)
+         + 0.5 * 0.3e-3 * np.cos(2 * np.pi * 1e6 * t - 1.1))
+    got = amplitude(t, x, 1e6, "rect", beside=[FC4], line=True)
+    assert got == pytest.approx(0.3e-3, rel=1e-6)
+
+
+def test_line_fit_refuses_garbled_input():
+    t, x = ramp_under_tone()
+    with pytest.raises(MeasError):
+        tone(t[:7], x[:7], FC4, "rect", line=True)
+    x2 = x.copy()
+    x2[4] = np.inf
+    with pytest.raises(MeasError):
+        tone(t, x2, FC4, "rect", line=True)
+    with pytest.raises(MeasError):
+        tones(t, x, [FC4, FC4 + 0.5 / (24 * TS)], "rect", line=True)   # half a bin apart
+
+
+# ---- phasors and the worst phase of a supply tone at fs/4 (design review W3) ----
+
+def test_phasor_refers_to_absolute_time():
+    # x = Re{X e^(j w t)} / 2 with t absolute: two windows of one tone read one phasor
+    X = 0.3e-3 * np.exp(1j * 0.7)
+    for t0 in (1.8e-6, 3.25e-6 + 0.4 * TS):
+        t = t0 + TS * np.arange(24)
+        x = 0.5 * np.real(X * np.exp(2j * np.pi * FC4 * t))
+        got = phasor(t, x, FC4, "rect", line=True)
+        assert abs(got - X) < 1e-6 * abs(X)
+
+
+def supply_pair(a, b, s_a):
+    """Outputs Ya, Yb for Y = A S + B S*, the supply S_a and S_b = -j S_a (a quarter period later)."""
+    s_b = -1j * s_a
+    return a * s_a + b * np.conj(s_a), a * s_b + b * np.conj(s_b)
+
+
+@pytest.mark.parametrize("beta", np.linspace(-3.0, 3.0, 13))
+def test_conjugate_split_known_answer(beta):
+    a, b, s_a = 0.006 * np.exp(0.4j), 0.002 * np.exp(1j * beta), 0.05 * np.exp(-1.3j)
+    y_a, y_b = supply_pair(a, b, s_a)
+    a_s, b_s = conjugate_split(y_a, y_b)
+    assert abs(a_s - a * s_a) < 1e-12 and abs(b_s - b * np.conj(s_a)) < 1e-12
+    worst = worst_phase_pp(y_a, y_b)
+    assert worst == pytest.approx(0.05 * (0.006 + 0.002), rel=1e-12)
+    # the worst over every phase of the supply, found by brute force, is the same
+    phis = np.linspace(0, 2 * np.pi, 3601)
+    brute = max(abs(a * s_a * np.exp(1j * p) + b * np.conj(s_a * np.exp(1j * p))) for p in phis)
+    assert worst == pytest.approx(brute, rel=1e-5)
+    # never under the larger of the two phases read, and the same in either order
+    assert worst >= max(abs(y_a), abs(y_b)) * (1 - 1e-12)
+    assert worst_phase_pp(y_b, y_a) == pytest.approx(worst, rel=1e-12)
+
+
+def test_worst_phase_against_the_worse_of_two_misreads_by_over_1_db():
+    # abs(B/A) = 0.33 (the largest seen, design review W3) in quadrature to A at both phases read
+    a, s_a = 0.006, 0.05
+    b = 0.33 * a * 1j
+    y_a, y_b = supply_pair(a, b, s_a)
+    worse_of_two = max(abs(y_a), abs(y_b))
+    worst = worst_phase_pp(y_a, y_b)
+    assert 20 * np.log10(worst / worse_of_two) > 1.0
+    assert worst == pytest.approx(0.05 * 1.33 * a, rel=1e-12)
+    # twice the mirror is caught
+    assert abs(worst_phase_pp(*supply_pair(a, 2 * b, s_a)) / worst - 1.0) > 0.1
+
+
+def test_conjugate_split_refuses_garbled_input():
+    for bad in (float("nan"), complex(1.0, float("inf")), "0.1", None, True):
+        with pytest.raises(MeasError):
+            conjugate_split(bad, 1e-4)
+        with pytest.raises(MeasError):
+            worst_phase_pp(1e-4, bad)
