@@ -265,9 +265,10 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 
 TCLK = 2 * TS
 PSRR_T2A, PSRR_T2B, PSRR_T3 = T_CLK0 + 13 * TCLK, T_CLK0 + 50.75 * TCLK, T_CLK0 + 81.5 * TCLK
-PSRR_END = PSRR_T3 + 0.88e-6 + 24 * TS
-PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T2A, 1.0), "g": (PSRR_T3, 1.0)}
-PSRR_WIN = {"s1": (1.5e-6, 3.6e-6), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
+PSRR_T4 = PSRR_T3 + 2.5e-6
+PSRR_END = PSRR_T4 + 0.88e-6 + 24 * TS
+PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T3, PSRR_T4), "g": (PSRR_T4, 1.0)}
+PSRR_WIN = {"s1": (PSRR_T3 + 0.4e-6, PSRR_T4), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
             "s2b": (PSRR_T3 - 24 * TS, PSRR_T3), "g": (PSRR_END - 24 * TS, PSRR_END)}
 TAU = 127e-9   # the cascade's envelope time constant
 VSUP = 0.05
@@ -275,14 +276,13 @@ S_A = VSUP * -1j * np.exp(-2j * math.pi * FC * T_CLK0)   # phase a: 25 mV sin(2 
 
 
 def psrr_folder(d, gain_db, out_1m_db, a, b=0.0, burst=0.0, spur=0.0, ramp=0.0, win=None):
-    """Segments as benches/psrr.sp: the output of a supply tone at 10.7 MHz in two phases with a supply
-    tone at 1 MHz beside them to the end (out_1m_db against vsup_pp), then an input tone at fc (gain_db).
-    The output at
+    """Segments as benches/psrr.sp: the output of a supply tone at 10.7 MHz in two phases, of a supply
+    tone at 1 MHz (out_1m_db against vsup_pp), then of an input tone at fc (gain_db). The output at
     fc is Y = A S + B S* (design review W3) for the supply S of each phase (S_b = -j S_a), a and b complex
     (output over supply). burst: a decaying tone at fc, that fraction of 200 mVpp, from the start of the
     1 MHz window. spur: a fixed tone at fs/3 of that amplitude (V peak) throughout, with products at
     fc - fs/3 and fc + fs/3 of half of it. ramp: a slow settling tail, ramp V at exp(-t / 1 us) from the
-    supply tones' start. win: windows other than the deck's."""
+    supply tone's start. win: windows other than the deck's."""
     y = {"s2a": a * S_A + b * np.conj(S_A), "s2b": a * (-1j * S_A) + b * np.conj(-1j * S_A)}
 
     def value(t):
@@ -291,9 +291,9 @@ def psrr_folder(d, gain_db, out_1m_db, a, b=0.0, burst=0.0, spur=0.0, ramp=0.0, 
         for seg in ("s2a", "s2b"):
             if PSRR_SEGS[seg][0] <= t < PSRR_SEGS[seg][1]:
                 v += 0.5 * float(np.real(y[seg] * np.exp(2j * math.pi * FC * t)))
-        if PSRR_T2A <= t:
+        if PSRR_SEGS["s1"][0] <= t < PSRR_SEGS["s1"][1]:
             v += 0.5 * VSUP * 10 ** (out_1m_db / 20) * math.cos(2 * math.pi * 1e6 * t - 1.1)
-        if PSRR_T3 <= t:
+        if PSRR_SEGS["g"][0] <= t:
             v += 0.5 * VIN * 10 ** (gain_db / 20) * math.cos(2 * math.pi * FC * t + 0.3)
         if t >= PSRR_T2A:
             v += ramp * math.exp(-(t - PSRR_T2A) / 1e-6)
@@ -353,18 +353,6 @@ def test_psrr_fc_reads_the_worst_phase_with_a_mirror(tmp_path, beta):
         assert fig[which] == pytest.approx(truth, abs=0.02)
 
 
-def test_psrr_fc_reads_beside_a_1m_output_at_the_limit(tmp_path):
-    # the 1 MHz output at the row's 40 dB, 18 times the 10.7 MHz output at 65 dB, runs under every
-    # window at fc: it is read in s1 and taken away before the windows at fc are read
-    a = 10 ** (-65.0 / 20) * np.exp(-2.0j)
-    b = 0.2 * a * S_A / np.conj(S_A)
-    psrr_folder(tmp_path, 0.0, -40.0, a, b)
-    fig = figures(run_post("post_psrr.py", tmp_path))
-    assert fig["psrr_1m_db"] == pytest.approx(40.0, abs=0.02)
-    assert fig["psrr_fc_db"] == pytest.approx(-db(abs(a) * 1.2), abs=0.05)
-    assert fig["psrr_fc_mirror_db"] == pytest.approx(db(0.2), abs=0.1)
-
-
 def test_psrr_segments_not_swapped(tmp_path):
     a = 10 ** (-45.0 / 20)
     psrr_folder(tmp_path, -0.4, -52.0, a)
@@ -392,7 +380,7 @@ def test_psrr_fc_ignores_the_paths_fixed_tone(tmp_path):
 
 
 def test_psrr_fc_reads_through_a_settling_tail(tmp_path):
-    # a 5 mV tail settling over 1 us from the supply tones' start, 1.5 mV in window s2a (19 times the
+    # a 5 mV tail settling over 1 us from the supply tone's start, 1.5 mV in window s2a (19 times the
     # -50 dB output) and 0.36 mV in s2b: the line fitted in each window and half takes all but 0.15 dB of
     # it (without the line a window reads up to 11 dB off, by the tone's phase against the tail)
     psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), ramp=5e-3)
