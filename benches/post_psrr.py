@@ -12,8 +12,11 @@ holds whole periods of fc and of every product of the three rotating paths (fs/3
 of fs/12); each fits a straight line beside the tone (LINE), so that a slow ramp under it adds nothing
 (design review W4), and with it the paths' products, which the line would otherwise let in. The 1 MHz
 window reads through a Hann window with the 10.7 MHz tone's ring-down and the paths' products (fs/12,
-fs/3, 5 fs/12) fitted beside it. Each window prints its drift (second half against first half, dB) and
-drift_db is the largest of their sizes. Reads $SIGNOFF_DIR/wave.dat and plan.txt."""
+fs/3, 5 fs/12) fitted beside it. Each window prints its drift (second half against first half, dB);
+drift_fc_db is the largest size of the drifts of the windows that make psrr_fc_db (s2a, s2b, g). The
+1 MHz window's drift is printed and gates nothing: its output is 30 dB and more under the 40 dB row's
+level (tens of uV), where the references' slow wander moves the reading by a few dB (doc/psrr.md). Reads
+$SIGNOFF_DIR/wave.dat and plan.txt."""
 import os
 import sys
 
@@ -58,7 +61,7 @@ def figures():
     return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr["s1"]), ("psrr_fc_a_db", psrr["s2a"]),
              ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", max(mirror, -200.0))]
             + [(f"drift_{seg}_db", drift[seg]) for seg in ("g", "s1", "s2a", "s2b")]
-            + [("drift_db", max(abs(v) for v in drift.values()))])
+            + [("drift_fc_db", max(abs(drift[seg]) for seg in ("g", "s2a", "s2b")))])
 
 
 if __name__ == "__main__":

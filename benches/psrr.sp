@@ -1,51 +1,53 @@
 psrr: rejection of a 50 mVpp supply tone at 1 MHz and at 10.7 MHz, referred to the passband gain
-* One run a sample, in four segments, the input tone last so that no supply window holds its ring-down
-* (design review V2), the supply tone at 10.7 MHz first, while the macro wakes:
+* One run a sample, in three segments, the supply tone at 10.7 MHz first, while the macro wakes, and the
+* input tone last, so that no window at 10.7 MHz holds its ring-down (design review V2):
 *   t2a (0.61 us)  50 mVpp at 10.7 MHz on the supply, phase a: zero-crossing rising at each rising clk edge
 *   t2b (2.37 us)  the same tone 90 degrees later against clk, phase b (design review V3, W3)
-*   t3 (3.81 us)   50 mVpp at 1 MHz on the supply in place of the 10.7 MHz tone
-*   t4 (6.31 us)   200 mVpp at fc at the input, the supply quiet
+*   t3 (3.81 us)   the 10.7 MHz tone off; 200 mVpp at fc at the input and 50 mVpp at 1 MHz on the supply,
+*                  together to the end (6.81 us)
 * Windows: s2a the last 24 samples (0.561 us) before t2b, 1.2 us after the supply tone starts and about
 * 1.2 us after the sequencer's release (tt); s2b the last 24 samples before t3, 0.88 us after the phase
-* step (the cascade's envelope (1 + t/tau) exp(-t/tau), tau = 127 ns, under 1%); s1 (1 MHz) t3 + 0.4 us to
-* t4, 2.1 periods, Hann, so that each half, for the drift, holds a whole period, with the 10.7 MHz tone's
-* ring-down fitted beside it; g (the gain) the last 24 samples, 0.88 us after the input tone starts.
-* The 1 MHz segment comes after the windows at 10.7 MHz: a window at 10.7 MHz that followed it drifted
-* while vcm recovered from the 1 MHz tone (doc/failures.md, 54), and the two supply tones together moved
-* the reading at 10.7 MHz by up to 8 dB (its coupling follows the operating point that the 1 MHz tone
-* moves: products at fc +- 1 MHz, under a bin from fc in these windows; doc/failures.md, 56).
+* step (the cascade's envelope (1 + t/tau) exp(-t/tau), tau = 127 ns, under 1%); g (the gain) 24 samples
+* from t3 + 0.88 us; s1 (1 MHz) t3 + 0.9 us to the end, 2.1 periods, Hann, so that each half, for the
+* drift, holds a whole period, with the input tone and the paths' products fitted beside it.
+* The 1 MHz tone runs beside the input tone (design review W2): the gain read the same within 0.005 dB
+* with and without it. It does not run beside the 10.7 MHz supply tone: the supply's coupling at fc
+* follows the operating point that the 1 MHz tone moves, and the readings at fc moved by up to 7.6 dB
+* (doc/failures.md, 56). Nor does a window at fc follow the 1 MHz tone: vcm recovers from it over about a
+* microsecond, and the reading at fc with it (doc/failures.md, 54).
 * The windows at fc are 24 samples long, two halves of 12, and read rectangular: fc = fs/4 and every
 * product of the three rotating paths (fs/3, fc +- fs/3: multiples of fs/12) then fall on whole periods of
 * each half (doc/failures.md 37); benches/post_psrr.py fits them beside the tone with a straight line
 * (design review W4). The 10.7 MHz tone is locked to clk/2 (fc = fclk/2). benches/post_psrr.py prints
 * psrr_1m_db, psrr_fc_a_db and psrr_fc_b_db (each phase as read), psrr_fc_db (the worst phase of the
-* supply, from the two: design review W3), each window's drift and drift_db, the largest of them.
+* supply, from the two: design review W3), each window's drift and drift_fc_db.
 .include $ROOT/benches/macro_env.sp
 .param fc = {1/(2*tclk)} fs1 = 1meg
 * segment times on the supply tones' own zeros (or, at the phase step, where the two phases meet:
 * sin x = -cos x), so that no segment change steps the supply; t2a at a zero of phase a, t2b where phase a
-* and phase b are equal (x = 3 pi/4 + k pi), t3 at a zero of phase b, t4 at a zero of the 1 MHz tone
+* and phase b are equal (x = 3 pi/4 + k pi), t3 at a zero of phase b (and the start of the two tones that
+* follow, each from its own zero)
 .param t2a = {t_clk0 + 13*tclk} t2b = {t_clk0 + 50.75*tclk} t3 = {t_clk0 + 81.5*tclk}
-.param t4 = {t3 + 2.5u} tw0 = {t3 + 0.4u} tend = {t4 + 0.88u + 24*ts}
+.param tg = {t3 + 0.88u} tw0 = {t3 + 0.9u} tend = {t3 + 3.0u}
 .csparam fc = {fc}
 .csparam fs1 = {fs1}
 .csparam t2b = {t2b}
 .csparam t3 = {t3}
+.csparam tg = {tg}
 .csparam tw0 = {tw0}
-.csparam t4 = {t4}
 .csparam tend = {tend}
 * the logic that drives clk and the cnt pins, on a quiet rail of its own (the tone is on vdd alone)
 Vlogic vlogic 0 {vdd}
 * the supply, through its 1 Ohm: 10.7 MHz at phase a (its rising zeros at the rising clk edges
-* t_clk0 + k tclk) from t2a to t2b, then at phase b (90 degrees later) to t3; 1 MHz from t3 to t4 (2.5
-* periods from a zero)
+* t_clk0 + k tclk) from t2a to t2b, then at phase b (90 degrees later) to t3; 1 MHz from t3 (from a zero)
+* to the end
 Bsup vsup 0 V = {vdd} + (time >= t2a && time < t2b ? 0.025*sin({2*pi*fc}*(time-t_clk0)) : 0)
 + + (time >= t2b && time < t3 ? 0.025*sin({2*pi*fc}*(time-t_clk0) - {pi/2}) : 0)
-+ + (time >= t3 && time < t4 ? 0.025*sin({2*pi*fs1}*(time-t3)) : 0)
++ + (time >= t3 ? 0.025*sin({2*pi*fs1}*(time-t3)) : 0)
 Ven ens 0 pwl(0 0 0.2u 0 {0.2u+tr} {vdd})
-* the input tone from t4, starting at a zero
-Bip sip 0 V = 0.9 + (time >= t4 ? 0.05*sin({2*pi*fc}*(time-t4)) : 0)
-Bin sin 0 V = 0.9 - (time >= t4 ? 0.05*sin({2*pi*fc}*(time-t4)) : 0)
+* the input tone from t3, starting at a zero
+Bip sip 0 V = 0.9 + (time >= t3 ? 0.05*sin({2*pi*fc}*(time-t3)) : 0)
+Bin sin 0 V = 0.9 - (time >= t3 ? 0.05*sin({2*pi*fc}*(time-t3)) : 0)
 * the record runs 30 ns past the last window (doc/failures.md, 14)
 .tran 0.5n {tend+30n}
 .save v(outp) v(outn)
@@ -64,15 +66,15 @@ echo "f_c $&fc" >> plan.txt
 echo "f_s1 $&fs1" >> plan.txt
 echo "f_s2 $&fc" >> plan.txt
 echo "win_s1_t0 $&tw0" >> plan.txt
-echo "win_s1_t1 $&t4" >> plan.txt
+echo "win_s1_t1 $&tend" >> plan.txt
 let w = t2b - 24*ts
 echo "win_s2a_t0 $&w" >> plan.txt
 echo "win_s2a_t1 $&t2b" >> plan.txt
 let w = t3 - 24*ts
 echo "win_s2b_t0 $&w" >> plan.txt
 echo "win_s2b_t1 $&t3" >> plan.txt
-let w = tend - 24*ts
-echo "win_g_t0 $&w" >> plan.txt
-echo "win_g_t1 $&tend" >> plan.txt
+echo "win_g_t0 $&tg" >> plan.txt
+let w = tg + 24*ts
+echo "win_g_t1 $&w" >> plan.txt
 .endc
 .end

@@ -265,19 +265,18 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 
 TCLK = 2 * TS
 PSRR_T2A, PSRR_T2B, PSRR_T3 = T_CLK0 + 13 * TCLK, T_CLK0 + 50.75 * TCLK, T_CLK0 + 81.5 * TCLK
-PSRR_T4 = PSRR_T3 + 2.5e-6
-PSRR_END = PSRR_T4 + 0.88e-6 + 24 * TS
-PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T3, PSRR_T4), "g": (PSRR_T4, 1.0)}
-PSRR_WIN = {"s1": (PSRR_T3 + 0.4e-6, PSRR_T4), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
-            "s2b": (PSRR_T3 - 24 * TS, PSRR_T3), "g": (PSRR_END - 24 * TS, PSRR_END)}
+PSRR_END = PSRR_T3 + 3.0e-6
+PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T3, 1.0), "g": (PSRR_T3, 1.0)}
+PSRR_WIN = {"s1": (PSRR_T3 + 0.9e-6, PSRR_END), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
+            "s2b": (PSRR_T3 - 24 * TS, PSRR_T3), "g": (PSRR_T3 + 0.88e-6, PSRR_T3 + 0.88e-6 + 24 * TS)}
 TAU = 127e-9   # the cascade's envelope time constant
 VSUP = 0.05
 S_A = VSUP * -1j * np.exp(-2j * math.pi * FC * T_CLK0)   # phase a: 25 mV sin(2 pi fc (t - t_clk0))
 
 
 def psrr_folder(d, gain_db, out_1m_db, a, b=0.0, burst=0.0, spur=0.0, ramp=0.0, win=None):
-    """Segments as benches/psrr.sp: the output of a supply tone at 10.7 MHz in two phases, of a supply
-    tone at 1 MHz (out_1m_db against vsup_pp), then of an input tone at fc (gain_db). The output at
+    """Segments as benches/psrr.sp: the output of a supply tone at 10.7 MHz in two phases, then of an input
+    tone at fc (gain_db) and a supply tone at 1 MHz beside it (out_1m_db against vsup_pp). The output at
     fc is Y = A S + B S* (design review W3) for the supply S of each phase (S_b = -j S_a), a and b complex
     (output over supply). burst: a decaying tone at fc, that fraction of 200 mVpp, from the start of the
     1 MHz window. spur: a fixed tone at fs/3 of that amplitude (V peak) throughout, with products at
@@ -329,7 +328,7 @@ def test_psrr_known_answer(tmp_path, a_db, b_db):
     assert fig["psrr_fc_mirror_db"] < -60.0
     for seg in ("g", "s1", "s2a", "s2b"):
         assert abs(fig[f"drift_{seg}_db"]) < 0.01
-    assert fig["drift_db"] < 0.01
+    assert fig["drift_fc_db"] < 0.01
 
 
 @pytest.mark.parametrize("beta", [0.5 * math.pi, -0.5 * math.pi, 0.0, math.pi])
@@ -362,8 +361,18 @@ def test_psrr_segments_not_swapped(tmp_path):
 
 
 def test_psrr_1m_ignores_a_ring_down_at_its_window_start(tmp_path):
-    # 4.5% of the 0 dB tone still ringing as the 1 MHz window opens: 60 times the output at 1 MHz
+    # 4.5% of the 0 dB tone still ringing as the 1 MHz window opens: 60 times the output at 1 MHz. The
+    # input tone now runs on through the window and is fitted beside it; this decaying part of it reads
+    # 0.08 dB off (0.02 in the deck that had the input tone stopped before the window)
     psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), burst=0.045)
+    fig = figures(run_post("post_psrr.py", tmp_path))
+    assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_psrr_1m_ignores_the_input_tones_settling_at_its_window_start(tmp_path):
+    # the input tone's envelope still 1% from its final value as the 1 MHz window opens (the cascade's
+    # (1 + t/tau) exp(-t/tau) is 0.7% at 0.9 us): 2 mVpp at fc, decaying, 13 times the output at 1 MHz
+    psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), burst=0.01)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert fig["psrr_1m_db"] == pytest.approx(50.0, abs=0.02)
 
@@ -388,6 +397,7 @@ def test_psrr_fc_reads_through_a_settling_tail(tmp_path):
     assert fig["psrr_fc_a_db"] == pytest.approx(50.0, abs=0.15)
     assert fig["psrr_fc_b_db"] == pytest.approx(50.0, abs=0.15)
     assert abs(fig["drift_s2a_db"]) < 0.15 and abs(fig["drift_s2b_db"]) < 0.15
+    assert fig["drift_fc_db"] < 0.15
 
 
 @pytest.mark.parametrize("n", [21, 23, 25, 36])
@@ -405,7 +415,7 @@ def test_psrr_window_drift_is_seen(tmp_path):
     psrr_folder(tmp_path, 0.0, -50.0, 10 ** (-50.0 / 20), burst=0.3)
     fig = figures(run_post("post_psrr.py", tmp_path))
     assert abs(fig["drift_s1_db"]) > 0.05
-    assert fig["drift_db"] == pytest.approx(max(abs(fig[f"drift_{w}_db"]) for w in ("g", "s1", "s2a", "s2b")), abs=1e-4)
+    assert fig["drift_fc_db"] == pytest.approx(max(abs(fig[f"drift_{w}_db"]) for w in ("g", "s2a", "s2b")), abs=1e-4)
 
 
 def test_psrr_garbled_or_missing_input_fails(tmp_path):
