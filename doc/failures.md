@@ -43,6 +43,7 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
 | 38 | psrr and response benches | with the arrays' fixed tone at fs/3 made small (37), a run of psrr on the extraction with its coupling made alike over the three arrays by hand (outside CI) still read psrr_fc 37.9 dB, and the response's fc+5 MHz window drifted 0.31 dB at tt | psrr's 0.5 us Hann windows at 10.7 MHz (1.8 bins from 14.27 MHz) and the response's 0.6 us window at 15.7 MHz (under a bin from it) took in whatever the three paths leave at fs/3 and at fc +- fs/3, which mismatch makes on every sample; at fc+5 MHz the two tones' beat read as the window's drift | psrr's windows at fc are 24 samples long and rectangular, so fc = fs/4 and every product of the three paths (multiples of fs/12) lie on whole periods of each half; the response fits each tone together with the tone at fs/3, in windows whose halves hold a bin between the two (0.8 us at fc+1, 1.5 us at fc+5), and fc-5, which follows the 8 times larger fc+1, settles 1.3 us. The post scripts refuse a window too short for this. With the new map (37): psrr_fc 48.5 to 50.8 dB on the first 4 samples at tt, response_settled 0.030 dB at tt (`signoff sim`, 2026-12-24, outside CI) |
 | 53 | psrr bench (design review W3) | psrr_fc read the worse of the two supply phases 90 degrees apart, which is up to 3 dB above the rejection at the supply's worst phase (the review measured 43.50 dB at the worst phase of a sample printed as 43.80) | at fc = fs/4 a rising/falling asymmetry folds the tone's mirror onto it: Y = A S + B S*, so the output depends on the supply's phase, and two phases 90 degrees apart straddle the worst one | the two windows' phasors, on absolute time, give A S = (Ya + j Yb)/2 and B S* = (Ya - j Yb)/2 (meas/tone.py); psrr_fc_db is the worst phase, abs(A S) + abs(B S*), and psrr_fc_mirror_db prints abs(B/A). Sample 1 of CI's draw: 51.88 dB at the worst phase against 52.47 for the worse of two, mirror -11.0 dB (doc/psrr.md) |
-| 54 | psrr bench (design review W4) | the windows at 10.7 MHz drifted 1.67 dB (phase a) and -3.65 dB (phase b) between halves on sample 1 of CI's draw (run G's deck) | not a slow ramp: a straight line (and the paths' products) fitted beside the tone in each half moved the drifts by 0.3 to 0.9 dB only, and the output's mean moved by 0.006 mV a us. The tone itself was still moving: the window after the 1 MHz segment opened while vcm recovered from that tone (864 to 868.6 mV, tau about 0.35 us: vcm follows a 1 MHz supply tone with 12 mVpp, 13 dB of rejection) and the supply's coupling at fc follows that operating point (row 56); after the phase step the output at fc overshot by 30% and settled over about a microsecond, slower than the cascade's envelope (tau 127 ns), cause not found | the supply tone at 10.7 MHz first, while the macro wakes, its windows 1.2 us after the tone starts and 0.88 us after the phase step; the 1 MHz segment after them; a line and the paths' products fitted beside the tone at fc; a row on the drift of the windows that make psrr_fc (psrr_settled, 1 dB). Sample 1: drifts 0.59 dB (phase a), -0.19 dB (phase b), 0.02 dB (gain) |
-| 55 | psrr bench (design review W2) | psrr's CI runs took 810 to 882 s (run G), over the 800 s that keeps a run under two thirds of signoff's time-out on the slower machine | a 7.95 us record at a 0.5 ns step limit, four segments in series | (open) a 2 ns step limit read the phase-b window 3.0 dB and psrr_fc 2.7 dB apart from 0.5 ns on the same sample and deck (T2n against T05, doc/psrr.md), so the step stays; the superpositions tried misread (rows 56, 57); the record is 7.78 us. RESULTS |
+| 54 | psrr bench (design review W4) | the windows at 10.7 MHz drifted 1.67 dB (phase a) and -3.65 dB (phase b) between halves on sample 1 of CI's draw (run G's deck) | not a slow ramp: a straight line (and the paths' products) fitted beside the tone in each half moved the drifts by 0.2 to 0.9 dB only, and the output's mean moved by 0.006 mV a us. The tone itself was still moving: the window after the 1 MHz segment opened while vcm recovered from that tone (864 to 868.6 mV, tau about 0.35 us: vcm follows a 1 MHz supply tone with 12 mVpp, 13 dB of rejection) and the supply's coupling at fc follows that operating point (row 56); after the phase step the output at fc overshot by 30% and settled over about a microsecond, slower than the cascade's envelope (tau 127 ns), cause not found | the supply tone at 10.7 MHz first, while the macro wakes, its windows 1.2 us after the tone starts and 0.88 us after the phase step; the 1 MHz segment after them; a line and the paths' products fitted beside the tone at fc; a row on the drift of the windows that make psrr_fc (psrr_settled, 1 dB). Sample 1: drifts 0.59 dB (phase a), -0.19 dB (phase b), 0.03 dB (gain), doc/psrr.md |
+| 55 | psrr bench (design review W2) | psrr's CI runs took 810 to 882 s (run G), over the 800 s that keeps a run under two thirds of signoff's time-out on the slower machine | a 7.95 us record at a 0.5 ns step limit, four segments in series | (open) a 2 ns step limit read the phase-b window 3.0 dB and psrr_fc 2.7 dB apart from 0.5 ns on the same sample and deck (T2n against T05, doc/psrr.md), so the step stays; of the superpositions tried, two misread (rows 56, 57); the one kept runs the 1 MHz supply tone beside the input tone, from 0.9 us after it starts (gain within 0.005 dB of the series deck): the record is 6.84 us against 7.98, 731 s for one sample at tt with 4 to 7 other runs on the machine (836 s for the series deck of 7.78 us, run G's deck 703 s at a lighter load; doc/psrr.md). At run G's 101 to 110 s a us that is 690 to 755 s: under 800, not well under; no run was made alone |
 | 56 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
+| 57 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |

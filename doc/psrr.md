@@ -9,17 +9,20 @@ post, on this machine while four to six other ngspice runs shared its 8 cores (l
 
 ## The bench
 
-One run a sample, four segments, the input tone last (design review V2):
+One run a sample, three segments, the supply tone at 10.7 MHz first while the macro wakes, the input tone
+last (design review V2):
 
-| segment | from | supply | input | window |
+| segment | from | supply | input | windows |
 |---|---|---|---|---|
 | 10.7 MHz, phase a | 0.61 us (en at 0.2 us) | 50 mVpp at fc, rising zeros on rising clk edges | none | s2a: the last 24 samples before 2.37 us |
 | 10.7 MHz, phase b | 2.37 us | the same, 90 degrees later | none | s2b: the last 24 samples before 3.81 us |
-| 1 MHz | 3.81 us | 50 mVpp at 1 MHz, 2.5 periods | none | s1: 4.21 to 6.31 us, Hann |
-| gain | 6.31 us | quiet | 200 mVpp at fc | g: the last 24 samples, from 7.19 us |
+| gain and 1 MHz | 3.81 us to 6.81 us | 50 mVpp at 1 MHz | 200 mVpp at fc | g: 24 samples from 4.69 us; s1: 4.71 to 6.81 us, Hann |
 
 Segment changes fall on the supply tones' zeros (at the phase step, where the two phases are equal), so
-no change steps the supply. The record is 7.78 us (run G's deck: 7.95 us).
+no change steps the supply. The record is 6.84 us (run G's deck: 7.98 us). The windows at fc read
+rectangular over 24 samples with a straight line and the paths' products (fs/12, fs/3, 5 fs/12) fitted
+beside the tone; the 1 MHz window reads through a Hann window with the input tone and the products fitted
+beside it.
 
 ### Worst phase (design review W3)
 
@@ -34,15 +37,93 @@ over the supply's phase (tests/test_meas_tone.py).
 
 ### Settled windows (design review W4)
 
-RESULTS
+On run G's deck, sample 1 of CI's draw (run base, 2026-12-25 04:35) drifted 1.67 dB in the phase-a
+window and -3.65 dB in the phase-b window. A slow ramp is not the cause: a straight line fitted beside the
+tone in each half (and with it the paths' products) moved the drifts to 1.97 / 2.17 dB and -2.81 / -3.48
+dB, and the output's mean moved by 0.006 mV a microsecond. The tone itself was moving (24-sample phasors
+every 4 samples): after the 1 MHz segment the output at fc rose from 0.04 to 0.10 mV over 1.2 us, while
+vcm recovered from the 1 MHz tone (864.2 to 868.6 mV, tau about 0.35 us; vcm follows a 1 MHz supply tone
+with 11 to 12 mVpp, 13 dB of rejection); after the phase step it overshot to 0.25 mV and fell to 0.19 mV
+over a microsecond, slower than the cascade's envelope (tau 127 ns). vcm's and vrefin's own tone at fc
+(4.3 and 2.1 mVpp) and the first section's common mode at fc settled within 0.3 to 0.4 us. The coupling
+at fc follows the operating point: with the 1 MHz tone beside the 10.7 MHz one (run S05), the output at fc
+grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV (doc/failures.md, 56).
+The slow part after the phase step is not explained.
+
+So the 10.7 MHz segments now come first, while the macro wakes, and no window at fc follows the 1 MHz tone.
+On the same sample (run T05/U05): drift 0.59 dB (phase a), -0.19 dB (phase b), 0.03 dB (gain), against the
+row psrr_settled (drift_fc_db <= 1 dB, the windows that make psrr_fc). The 1 MHz window drifts 3.4 dB and
+gates nothing: the output at 1 MHz is 10 to 25 uV (70 to 77 dB of rejection), 30 dB under the row's level,
+where the references' slow wander moves it (the same sample read 73.6, 70.8, 72.1 and 76.5 dB in four
+arrangements of the segments).
+
+### Worst phase on sample 1
+
+| run | psrr_fc_a_db | psrr_fc_b_db | worse of two | psrr_fc_db (worst phase) | mirror abs(B/A) |
+|---|---|---|---|---|---|
+| U05 (the deck as committed) | 55.45 | 52.47 | 52.47 | 51.88 | -11.0 dB |
 
 ### Run time (design review W2)
 
-RESULTS
+Each run below is one sample (sample 1, seed 0) at tt, `signoff sim signoff/tyrian.toml psrr --corner tt
+--samples 2 -j 1 --out /tmp/runs/psrr/NAME`, stopped after sample 1; seconds from the start of `signoff
+sim` to the end of the sample's post, 2026-12-25, while 4 to 7 other ngspice runs of other work shared the
+machine's 8 cores (load 5 to 8: about run G's conditions, 8 runs on 8 cores). No run was made alone: the
+machine was never quiet in this session.
+
+| run | start (UTC) | deck | step | simulated us | seconds | s a us | figures (sample 1) |
+|---|---|---|---|---|---|---|---|
+| base | 04:35 | run G's (1 MHz, a, b, gain) | 0.5 ns | 7.98 | 703 | 88 | fc a 54.0, b 48.5 (worse of two); drifts 1.67, -3.65 |
+| new05 | 04:49 | a, b, then gain with 1 MHz from 0.3 us after the input | 0.5 ns | 6.24 | 565 | 91 | psrr_1m 80.6 (drift -18.6: misread, not kept) |
+| S05 | 05:01 | 1 MHz beside a and b | 0.5 ns | 5.29 | 425 | 80 | fc a 47.9, b 55.9: misread (failures 56), not kept |
+| T2n | 05:10 | a, b, 1 MHz, gain in series | 2 ns | 7.78 | 661 | 85 | fc a 55.08, b 55.53, worst 54.55, mirror -20.5 |
+| T05 | 05:22 | the same | 0.5 ns | 7.78 | 836 | 107 | fc a 55.44, b 52.47, worst 51.88, mirror -11.0 |
+| U05 | 05:37 | a, b, then gain with 1 MHz from 0.9 us (committed) | 0.5 ns | 6.84 | 731 | 107 | fc a 55.45, b 52.47, worst 51.88; gain -0.060 dB (T05 -0.064); 1 MHz 76.5 |
+
+A 2 ns step limit is not the same circuit here: on the same deck and sample, phase b read 3.0 dB and the
+worst phase 2.7 dB apart from 0.5 ns (T2n against T05), so the step stays at 0.5 ns. The record went
+from 7.98 to 6.84 us (14% shorter). At run G's 101 to 110 s a simulated us that is 690 to 755 s: under
+800 s, not well under it. Levers left, not run: en at 0 rather than 0.2 us and the phase-a window 0.2 us
+earlier (its reading was within 3% from 1.6 us on sample 1), about 0.4 us; a bench of its own for the
+1 MHz row, which the locked rows (figure psrr.psrr_1m_db) do not allow without the steering side.
 
 ## What carries the supply tone (design review W10)
 
-RESULTS
+Not mended in this round: no circuit changed. What the runs show, on sample 1 of CI's draw at tt (run
+T05, the two windows at fc of the committed deck, phasors of 24 samples with the line and products beside,
+split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
+
+| node | A S | B S* | abs(A S) + abs(B S*) |
+|---|---|---|---|
+| vdd | 49.97 mV at -91 deg | 0.003 | 49.97 |
+| vcm | 4.32 mV at -89 deg | 0.007 | 4.32 (21.3 dB down) |
+| vrefin | 2.08 mV at -72 deg | 0.020 | 2.10 (27.5 dB down) |
+| first section's output, common mode | 2.67 mV at 143 deg | 0.065 | 2.73 |
+| first section's output, differential | 0.116 mV at 165 deg | 0.008 | 0.124 |
+| the macro's output, differential | 0.099 mV at 108 deg | 0.028 | 0.127 (51.9 dB) |
+
+- Each section puts its own differential tone on its output, and the two partly cancel: a section turns
+  fc by -90 degrees (H = -j at z = j), so the first section's 0.116 mV reaches the output as 0.116 mV at
+  75 deg, and the second section's own part is the difference, 0.063 mV at -163 deg, 122 deg away. Both
+  come from mismatch, so over samples they add at any angle: on this sample in phase they would read
+  0.18 mV, 48.9 dB; the review's 38.0 dB sample holds 0.63 mV, about 3.5 times this sample's parts
+  in phase.
+- The differential tone is about 4% of the common-mode tone on the same output (0.116 of 2.67 mV), and the
+  output's common mode carries 62% of vcm's tone (the CMFB holds the outputs' common mode to vcm). 4% is
+  far above the capacitors' mismatch (0.19 to 0.56% a unit group), so the common mode turns differential
+  in a part with more mismatch: the CMFB's sense caps (6 x 6 um, 0.47%) and switches, or the OTA's halves.
+  The reference's tone on the outputs' common mode is therefore the first suspect, and vcm's rejection
+  (21.3 dB at 10.7 MHz against the vcm_psr row's 20, and 12 to 13 dB at 1 MHz, where the output's
+  coupling at fc moved with vcm's swing: doc/failures.md, 56) the first lever, in the bias cell. Not
+  checked by a run: an ideal vcm (as doc/failures.md row 18 did for the first references, +6 dB) on this
+  sample and on the review's 38.0 dB sample.
+- The clock lines: with clkgen on a quiet rail the review's 38.0 dB sample read 40.1 (design review W10),
+  a part of it. Their high level is vdd; a quieter level would cost switch resistance (nsw_ron is 768 Ohm
+  at ss_hot against 850) or a reservoir of hundreds of pF, so no change was tried in clkgen.
+- A decomposition by supply pin (each block's vdd in turn on a quiet rail, the tone on the others, by
+  superposition) was started on this sample outside signoff (ngspice on a copy of run T05's deck with the
+  blocks' vdd pins moved): with the bias, clkgen and the sequencer on the quiet rail it had not finished
+  its 3.84 us after 1506 s (T05's whole 7.78 us took 836 s) and was stopped; it gave no figure.
 
 ## The wider draw (make mismatch-wide)
 
