@@ -65,8 +65,10 @@ crossings: build
 
 # design review W10: psrr and image on 32 mismatch samples of another draw (CI draws its 8 with the
 # default seed, 0). The draw is named: SEED_HOLLY is signoff's --seed 1225. One sample at a time at the
-# lowest priority, so that it can run beside other work; each sample's figures are in
-# build/wide/<draw>/spec/values.csv as it finishes.
+# lowest priority, so that it can run beside other work. signoff writes its tables (spec/table.md,
+# spec/values.csv) at the end; each sample's run folder (build/wide/<draw>/spec/<bench>/tt_sample_*) holds
+# its waveform and plan as soon as it has run, for the post alone (SIGNOFF_DIR=<folder> python3
+# benches/post_psrr.py).
 SEED_HOLLY := 1225
 WIDE_SAMPLES := 32
 mismatch-wide: build
