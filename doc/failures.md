@@ -47,3 +47,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 55 | psrr bench (design review W2) | psrr's CI runs took 810 to 882 s (run G), over the 800 s that keeps a run under two thirds of signoff's time-out on the slower machine | a 7.95 us record at a 0.5 ns step limit, four segments in series | (open) a 2 ns step limit read the phase-b window 3.0 dB and psrr_fc 2.7 dB apart from 0.5 ns on the same sample and deck (T2n against T05, doc/psrr.md), so the step stays; of the superpositions tried, two misread (rows 56, 57); the one kept runs the 1 MHz supply tone beside the input tone, from 0.9 us after it starts (gain within 0.005 dB of the series deck): the record is 6.84 us against 7.98, 731 s for one sample at tt with 4 to 7 other runs on the machine (836 s for the series deck of 7.78 us, run G's deck 703 s at a lighter load; doc/psrr.md). At run G's 101 to 110 s a us that is 690 to 755 s: under 800, not well under; no run was made alone |
 | 56 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
 | 57 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
+| 58 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |

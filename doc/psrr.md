@@ -5,7 +5,7 @@ that shaped it, and what still carries the supply tone into the signal path. Eve
 CI, at tt, one mismatch sample at a time (`signoff sim signoff/tyrian.toml psrr --corner tt --samples 2
 -j 1`, stopped after its first sample: sample 1 of CI's own draw, seed 0, so that runs compare), on the
 extracted section. Seconds are wall-clock seconds of the whole `signoff sim` up to the end of the sample's
-post, on this machine while four to six other ngspice runs shared its 8 cores (load 6 to 8).
+post, on this machine while 4 to 9 other ngspice runs of other work shared its 8 cores (load 5 to 10).
 
 ## The bench
 
@@ -127,4 +127,24 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
 
 ## The wider draw (make mismatch-wide)
 
-RESULTS
+`make mismatch-wide` on the deck of this commit (the commit before this record), started 2026-12-25
+06:17 UTC at `nice -n 19`, one sample at a time, beside 8 to 9 other ngspice runs of other work: psrr and
+image at tt over 32 samples of the draw named SEED_HOLLY (signoff's --seed 1225; its samples are
+numbered 12250001 to 12250032, CI's draw with seed 0 is 1 to 8). Each psrr sample took about 10 minutes.
+Figures from each finished sample's folder by the post alone (`SIGNOFF_DIR=build/wide/holly/spec/psrr/
+tt_sample_N python3 benches/post_psrr.py`); time is when its waveform was written (UTC):
+
+| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | psrr_1m_db | gain_fc_db | drift_fc_db | drift at 1 MHz | written |
+|---|---|---|---|---|---|---|---|---|---|
+| 12250001 | 42.7387 | 44.5600 | 47.3888 | -0.2638 | 67.4255 | -0.1840 | 7.9910 | -4.4100 | 06:36 |
+| 12250002 | 44.3771 | 48.9978 | 45.9039 | -3.8976 | 60.6523 | -0.1332 | 0.0531 | -1.1970 | 06:27 |
+
+Read at 06:37 UTC: 2 of the 32 psrr samples had finished; sample 12250003 was running; 29 psrr samples and all 32 image samples had not run. The run goes on after this record.
+
+Sample 12250001 wakes late: the output at fc still rang at 2.7 to 3.4 mV from 1.2 to 1.6 us (sample 1 of
+CI's draw: 0.6 mV at 1.4 us) and fell to its steady 0.21 mV only at about 2.0 us, so the phase-a window
+(1.81 to 2.37 us) drifted 8.0 dB and its psrr_fc (42.7 dB) is not a settled reading. psrr_settled fails
+it, as it should: the phase-a window sits 1.2 us after a normal release, and a release delayed by a late
+bias_ok (design review W9) eats that margin. The cure is W9's (a good-detector that does not hold the
+start-up under mismatch); the bench's other one would be a later phase-a window, which costs the record
+time that W2 asks back.
