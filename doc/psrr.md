@@ -48,7 +48,8 @@ over a microsecond, slower than the cascade's envelope (tau 127 ns). vcm's and v
 (4.3 and 2.1 mVpp) and the first section's common mode at fc settled within 0.3 to 0.4 us. The coupling
 at fc follows the operating point: with the 1 MHz tone beside the 10.7 MHz one (run S05), the output at fc
 grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV (doc/failures.md, 56).
-The slow part after the phase step is not explained.
+The slow part after the phase step is not explained; on two of the first samples of the wider draw
+the windows at fc were not settled (below).
 
 So the 10.7 MHz segments now come first, while the macro wakes, and no window at fc follows the 1 MHz tone.
 On the same sample (run T05/U05): drift 0.59 dB (phase a), -0.19 dB (phase b), 0.03 dB (gain), against the
@@ -127,7 +128,7 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
 
 ## The wider draw (make mismatch-wide)
 
-`make mismatch-wide` on the deck of this commit (the commit before this record), started 2026-12-25
+`make mismatch-wide` on the deck and post of commit 0819f89 (unchanged since), started 2026-12-25
 06:17 UTC at `nice -n 19`, one sample at a time, beside 8 to 9 other ngspice runs of other work: psrr and
 image at tt over 32 samples of the draw named SEED_HOLLY (signoff's --seed 1225; its samples are
 numbered 12250001 to 12250032, CI's draw with seed 0 is 1 to 8). Each psrr sample took about 10 minutes.
@@ -138,8 +139,10 @@ tt_sample_N python3 benches/post_psrr.py`); time is when its waveform was writte
 |---|---|---|---|---|---|---|---|---|---|
 | 12250001 | 42.7387 | 44.5600 | 47.3888 | -0.2638 | 67.4255 | -0.1840 | 7.9910 | -4.4100 | 06:36 |
 | 12250002 | 44.3771 | 48.9978 | 45.9039 | -3.8976 | 60.6523 | -0.1332 | 0.0531 | -1.1970 | 06:27 |
+| 12250003 | 45.8515 | 47.4376 | 48.5327 | -9.1558 | 66.1822 | -0.1566 | 0.1446 | 4.3926 | 06:54 |
+| 12250004 | 47.6267 | 47.9322 | 54.5125 | -6.7479 | 78.5261 | -0.1382 | 3.7331 | 2.2502 | 06:45 |
 
-Read at 06:37 UTC: 2 of the 32 psrr samples had finished; sample 12250003 was running; 29 psrr samples and all 32 image samples had not run. The run goes on after this record.
+Read at 06:55 UTC: psrr had finished on samples 1 to 4 and was running sample 5; psrr's other 27 samples and all 32 image samples had not run. The run goes on after this record; it writes its own tables at its end.
 
 Sample 12250001 wakes late: the output at fc still rang at 2.7 to 3.4 mV from 1.2 to 1.6 us (sample 1 of
 CI's draw: 0.6 mV at 1.4 us) and fell to its steady 0.21 mV only at about 2.0 us, so the phase-a window
@@ -148,3 +151,10 @@ it, as it should: the phase-a window sits 1.2 us after a normal release, and a r
 bias_ok (design review W9) eats that margin. The cure is W9's (a good-detector that does not hold the
 start-up under mismatch); the bench's other one would be a later phase-a window, which costs the record
 time that W2 asks back.
+
+Sample 12250004 wakes normally (0.23 mV at fc by 1.4 us), but after the phase step the output at fc kept
+moving for longer than the window waits: 0.165 mV at 2.34 to 2.87 us, 0.045 at 2.71 to 3.25, 0.038 at
+2.90 to 3.44, 0.093 at 3.27 to 3.81, its phase turning by about 80 degrees over the last 0.75 us, as if a
+part about 0.3 MHz off fc were still decaying. The phase-b window drifted 3.7 dB. This is the slow part
+after the phase step that the settled-windows section leaves unexplained; on this sample it outlasts the
+0.88 us wait. psrr_settled fails it.
