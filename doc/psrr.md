@@ -141,8 +141,9 @@ tt_sample_N python3 benches/post_psrr.py`); time is when its waveform was writte
 | 12250002 | 44.3771 | 48.9978 | 45.9039 | -3.8976 | 60.6523 | -0.1332 | 0.0531 | -1.1970 | 06:27 |
 | 12250003 | 45.8515 | 47.4376 | 48.5327 | -9.1558 | 66.1822 | -0.1566 | 0.1446 | 4.3926 | 06:54 |
 | 12250004 | 47.6267 | 47.9322 | 54.5125 | -6.7479 | 78.5261 | -0.1382 | 3.7331 | 2.2502 | 06:45 |
+| 12250005 | 43.4103 | 43.4965 | 45.7219 | -17.0380 | 78.6761 | -0.2585 | 0.2707 | 1.2520 | 07:02 |
 
-Read at 06:55 UTC: psrr had finished on samples 1 to 4 and was running sample 5; psrr's other 27 samples and all 32 image samples had not run. The run goes on after this record; it writes its own tables at its end.
+Stopped at 07:03 UTC, so that it does not run beside the CI run: psrr had finished on samples 1 to 5 and was running sample 6; psrr's other 27 samples (6 to 32) and all 32 image samples did not run. Settled (drift_fc_db under 1 dB): 12250002, 12250003 and 12250005, at 44.4, 45.9 and 43.4 dB, against the row's 40 and the 46 aimed at; unsettled: 12250001 and 12250004 (below). Rerun it with make mismatch-wide.
 
 Sample 12250001 wakes late: the output at fc still rang at 2.7 to 3.4 mV from 1.2 to 1.6 us (sample 1 of
 CI's draw: 0.6 mV at 1.4 us) and fell to its steady 0.21 mV only at about 2.0 us, so the phase-a window
