@@ -1,9 +1,21 @@
-"""Post of the psrr bench: the output at the 1 MHz supply tone and at the 10.7 MHz supply tone at its two
-phases against clk, each referred to vsup_pp and to the passband gain at fc measured last; psrr_fc_db is
-the worse phase. Each window also prints its drift (second half against first half, dB). The 1 MHz window
-reads through a Hann window; the windows at fc (fs/4) must hold a whole number of 24 samples and read
-rectangular, so that each half holds whole periods of fc and of every product of the three rotating
-paths (fs/3, fc +- fs/3: multiples of fs/12), which then add nothing to the reading. Reads
+"""Post of the psrr bench: the output at the 10.7 MHz supply tone at its two phases against clk and at
+the 1 MHz supply tone, each referred to vsup_pp and to the passband gain at fc measured last.
+
+psrr_fc_db is the rejection at the worst phase of the supply tone (design review W3): at fc = fs/4 a
+rising/falling asymmetry folds the tone's mirror onto it, Y = A S + B S*, and the two phases 90 degrees
+apart give A S = (Ya + j Yb)/2 and B S* = (Ya - j Yb)/2 (meas/tone.py, conjugate_split); the worst phase
+reads abs(A S) + abs(B S*). psrr_fc_a_db and psrr_fc_b_db are the two phases as read, and
+psrr_fc_mirror_db is abs(B/A) in dB.
+
+The windows at fc (fs/4) must hold a whole number of 24 samples and read rectangular, so that each half
+holds whole periods of fc and of every product of the three rotating paths (fs/3, fc +- fs/3: multiples
+of fs/12); each fits a straight line beside the tone (LINE), so that a slow ramp under it adds nothing
+(design review W4), and with it the paths' products, which the line would otherwise let in. The 1 MHz
+window reads through a Hann window with the 10.7 MHz tone's ring-down and the paths' products (fs/12,
+fs/3, 5 fs/12) fitted beside it. Each window prints its drift (second half against first half, dB);
+drift_fc_db is the largest size of the drifts of the windows that make psrr_fc_db (s2a, s2b, g). The
+1 MHz window's drift is printed and gates nothing: its output is 30 dB and more under the 40 dB row's
+level (tens of uV), where the references' slow wander moves the reading by a few dB (doc/psrr.md). Reads
 $SIGNOFF_DIR/wave.dat and plan.txt."""
 import os
 import sys
@@ -14,30 +26,42 @@ from meas import MeasError  # noqa: E402
 from meas.io import key  # noqa: E402
 from meas.post import clock, differential, load, main  # noqa: E402
 from meas.sampled import window  # noqa: E402
-from meas.tone import amplitude, drift_db, gain_db  # noqa: E402
+from meas.tone import conjugate_split, drift_db, gain_db, phasor, worst_phase_pp  # noqa: E402
 
-# window: the tone's frequency key, the weighting
-WINDOWS = (("g", "f_c", "rect"), ("s1", "f_s1", "hann"), ("s2a", "f_s2", "rect"), ("s2b", "f_s2", "rect"))
 WHOLE = 24      # samples: two halves of 12, a whole period of fs/12
+LINE = True     # a straight line (and the paths' products) fitted beside the tone in the windows at fc
 
 
 def figures():
     wave, plan = load(["v(outp)", "v(outn)"])
     t_clk0, ts, lead, duty = clock(plan)
     vd = differential(wave)
-    amp, drift = {}, {}
-    for seg, f_key, weight in WINDOWS:
+    fs = 1.0 / ts
+    products = (fs / 12.0, fs / 3.0, 5.0 * fs / 12.0)
+    ph, drift = {}, {}
+    for seg, f_key in (("g", "f_c"), ("s1", "f_s1"), ("s2a", "f_s2"), ("s2b", "f_s2")):
         tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{seg}_t0"), key(plan, f"win_{seg}_t1"), duty)
-        if weight == "rect" and len(tk) % WHOLE:
-            raise MeasError(f"window {seg} holds {len(tk)} samples, not a whole number of {WHOLE}")
-        amp[seg] = amplitude(tk, xk, key(plan, f_key), weight)
-        drift[seg] = drift_db(tk, xk, key(plan, f_key), weight)
-    gain_fc = gain_db(amp["g"], key(plan, "vin_pp"))
+        f = key(plan, f_key)
+        if seg == "s1":
+            # Hann, with the ring-down of the 10.7 MHz supply tone and the paths' products beside it
+            weight, beside, line = "hann", (key(plan, "f_c"),) + products, False
+        else:
+            if len(tk) % WHOLE:
+                raise MeasError(f"window {seg} holds {len(tk)} samples, not a whole number of {WHOLE}")
+            # with the line, the paths' products are no longer orthogonal to the fit: fitted beside it
+            weight, beside, line = ("rect", products, True) if LINE else ("rect", (), False)
+        ph[seg] = phasor(tk, xk, f, weight, beside, line)
+        drift[seg] = drift_db(tk, xk, f, weight, beside, line)
+    gain_fc = gain_db(abs(ph["g"]), key(plan, "vin_pp"))
     vsup_pp = key(plan, "vsup_pp")
-    psrr = {seg: gain_fc - gain_db(amp[seg], vsup_pp) for seg in ("s1", "s2a", "s2b")}
+    psrr = {seg: gain_fc - gain_db(abs(ph[seg]), vsup_pp) for seg in ("s1", "s2a", "s2b")}
+    worst = gain_fc - gain_db(worst_phase_pp(ph["s2a"], ph["s2b"]), vsup_pp)
+    a_s, b_s = (abs(p) for p in conjugate_split(ph["s2a"], ph["s2b"]))
+    mirror = gain_db(b_s, a_s) if b_s > 0.0 else -200.0
     return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr["s1"]), ("psrr_fc_a_db", psrr["s2a"]),
-             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", min(psrr["s2a"], psrr["s2b"]))]
-            + [(f"drift_{seg}_db", drift[seg]) for seg, _, _ in WINDOWS])
+             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", max(mirror, -200.0))]
+            + [(f"drift_{seg}_db", drift[seg]) for seg in ("g", "s1", "s2a", "s2b")]
+            + [("drift_fc_db", max(abs(drift[seg]) for seg in ("g", "s2a", "s2b")))])
 
 
 if __name__ == "__main__":
