@@ -416,6 +416,26 @@ def bias_folder(d, starts):
     for k, (name, ev, end) in enumerate(CASES, start=1):
         keys.update({f"case_{k}_t": f"{ev:.6e}", f"case_{k}_end": f"{end:.6e}", f"case_{k}_name": name})
     write_plan(d, keys)
+    bias_loops(d)
+
+
+def bias_loops(d, p2=None):
+    """loop_a.dat and loop_b.dat of the reference buffers as the deck's wrdata writes them: per buffer
+    and load, T = 3000 / ((1 + jf/1 kHz)(1 + jf/p2)), gain in dB and continuous phase in degrees.
+    p2: {(load, ref): second pole in Hz}, 5 MHz where not given."""
+    p2 = p2 or {}
+    f = np.logspace(1, 10, 361)
+    for load in ("a", "b"):
+        cols = {"frequency": f}
+        for ref in ("vcm", "vrefin"):
+            t = 3000.0 / ((1 + 1j * f / 1e3) * (1 + 1j * f / p2.get((load, ref), 5e6)))
+            cols[f"tdb_{ref}"] = 20 * np.log10(np.abs(t))
+            cols[f"tph_{ref}"] = np.degrees(np.unwrap(np.angle(t)))
+        names = list(cols)
+        data = np.column_stack([cols[n] for n in names])
+        lines = [" " + "".join(f"{n:<18}" for n in names)]
+        lines += [" " + "  ".join(f"{v: .10e}" for v in row) + " " for row in data]
+        (d / f"loop_{load}.dat").write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("starts", [(0.3e-6, 0.2e-6, 0.1e-6), (0.1e-6, 0.2e-6, 0.3e-6),
