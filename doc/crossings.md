@@ -95,3 +95,40 @@ hot, low-supply corner, so response_settled misses there and the -0.65 dB gain i
 still moving. ff_lowv and ff_rchigh (both ff at 85 C) did not finish: the response deck then held the
 tone's phase on a node that grew to 600 V (doc/failures.md, 31); they are not run again yet with the
 mended deck. All three are on signoff/pending.
+
+## Bias and references after the two-stage reference buffers
+
+Run of 2026-12-25, 05:53 to 06:13 UTC: `signoff sim benches/crossings.toml bias_start --corner
+tt,ss_cold,ff_hot,ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 1 --samples 0` on the bias cell with the
+good-detector at about half the design current and the two-stage reference buffers (doc/failures.md, 45
+to 50), the bench with the sections' DC draw on both references. Schematic. Figures from that run's
+values.csv and each run's log. The rows with `at = {vdd = 1.62}` (vcm_psr_lowv, vcm_level_lowv,
+vcm_loop_pm_lowv, ref_settle_lowv) ran at every corner at 1.62 V as well: at ff_hot they are the
+crossing ff_lowv, which CI now runs (tyrian.toml's three corners at 1.62 V).
+
+| row | unit | tt | ss_cold | ff_hot | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_start | us | 0.246 | 0.416 | 0.150 | 0.294 | 0.216 | 0.210 | 0.320 | 0.139 |
+| bias_ok_time | us | 0.099 | 0.271 | 0.041 | 0.149 | 0.064 | 0.064 | 0.171 | 0.064 |
+| vcm_level | % | 0.240 | 0.246 | 0.241 | 0.276 | 0.305 | 0.201 | 0.288 | 0.214 |
+| vcm_psr | dB | 35.2 | 32.6 | 37.0 | 33.6 | 33.4 | 36.3 | 31.2 | 38.2 |
+| vrefin_psr | dB | 31.8 | 29.0 | 33.1 | 29.8 | 28.9 | 34.8 | 27.6 | 34.4 |
+| vcm_loop_pm | deg | 78.7 | 80.5 | 76.8 | 78.3 | 75.8 | 80.0 | 77.8 | 81.0 |
+| vrefin_loop_pm | deg | 93.5 | 94.4 | 91.7 | 93.0 | 89.2 | 95.1 | 91.1 | 96.0 |
+| vcm loop unity gain | MHz | 4.35 | 3.03 | 5.85 | 3.38 | 5.35 | 5.94 | 4.75 | 3.68 |
+| ref_settle | us | 0.334 | 0.562 | 0.289 | 0.423 | 0.311 | 0.246 | 0.484 | 0.492 |
+| bias_vbp_psr | dB | 41.2 | 40.3 | 41.5 | 42.0 | 41.1 | 40.4 | 37.9 | 43.9 |
+| bias_vbcp_psr | dB | 33.0 | 33.8 | 32.0 | 33.3 | 31.5 | 32.3 | 31.4 | 34.2 |
+| bias_ua (bias cell running) | uA | 207 | 145 | 291 | 193 | 265 | 222 | 197 | 209 |
+| pd_bias_ua (bias cell in power-down) | uA | 0.002 | 0.001 | 0.247 | 0.004 | 0.125 | 0.001 | 0.001 | 0.247 |
+
+At 1.62 V: vcm_psr 31.2 to 35.0 dB, vcm_level 0.25 to 0.31%, vcm_loop_pm 75.8 to 80.5 degrees,
+ref_settle 0.31 to 0.56 us over the eight corners.
+
+What changed at the crossings of the first table above: vcm_psr at ff_lowv 12.5 dB is now 33.4, at
+ss_rclow 13.4 is now 31.2; ref_settle at ff_rchigh 0.69 us is now 0.49 (met, with 9 ns to spare, and not
+a row: ff_rchigh differs from ff_hot in its resistors, which `at` cannot set). The one miss is ref_settle
+at ss_cold, 0.56 us against 0.5 (signoff/pending). The bias cell's own power-down current at ff and 85 C
+is 0.25 uA (0.31 before the switches of doc/failures.md, 47); bias_start's power-down figure for the
+whole bench, bias and two OTAs, is 0.85 uA at ff_lowv and 1.20 at ff_rchigh (0.95 and 1.27 before),
+most of it the two OTAs'.

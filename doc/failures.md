@@ -43,8 +43,8 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 37 | capacitor array as drawn | with no input the extracted section's output held a fixed tone at fs/3 (14.27 MHz): 1.59 mV at the section's output at the end of each phase, about 0.55 mV at the macro's output, where it fell inside the 0.5 us Hann windows of psrr at 10.7 MHz and the 0.6 us window at fc+5 MHz (their drifts up to 10 dB and 0.44 dB) | the capacitor map mixed the three arrays in every column half, so the top-plate tracks that run side by side in a column's channel coupled array A's summing plates to B's over other lengths than B's to C's (4.9, 10.9 and 17.7 fF between C of one side and C of the other side of the array before it): a path mismatch. Found by symmetrising the extracted netlist's coupling capacitors over the three rotations of the arrays (the pattern fell to 0.009 mV; the devices of the three arrays were already alike) and then each kind of coupling alone: the top plates' coupling between arrays carried most of it | a map built, not searched (layout/capmap.py): every column half holds one array's four units, every array the same four patterns, so each array's tracks meet only its own, all three alike; the centre column's odd C units of the three arrays run between vss shields in a wider channel. Coupling between the arrays' C summing plates 1.0 fF or less; the fs/3 tone at the section's output 0.40 mV (section bench at tt with no input, outside CI). The CMFB's outp spine ran beside its columns' gate pads and outn's did not (p0, p1, p2 to outp 2.2, 3.1, 3.5 fF, to outn 1.8); the CMFB's spines now start with vss, which did not move the tone. The rest, about 0.3 mV, comes from differences of 0.01 to 0.04 fF between the phase lines' coupling to the plates of sides p and n |
 | 38 | psrr and response benches | with the arrays' fixed tone at fs/3 made small (37), a run of psrr on the extraction with its coupling made alike over the three arrays by hand (outside CI) still read psrr_fc 37.9 dB, and the response's fc+5 MHz window drifted 0.31 dB at tt | psrr's 0.5 us Hann windows at 10.7 MHz (1.8 bins from 14.27 MHz) and the response's 0.6 us window at 15.7 MHz (under a bin from it) took in whatever the three paths leave at fs/3 and at fc +- fs/3, which mismatch makes on every sample; at fc+5 MHz the two tones' beat read as the window's drift | psrr's windows at fc are 24 samples long and rectangular, so fc = fs/4 and every product of the three paths (multiples of fs/12) lie on whole periods of each half; the response fits each tone together with the tone at fs/3, in windows whose halves hold a bin between the two (0.8 us at fc+1, 1.5 us at fc+5), and fc-5, which follows the 8 times larger fc+1, settles 1.3 us. The post scripts refuse a window too short for this. With the new map (37): psrr_fc 48.5 to 50.8 dB on the first 4 samples at tt, response_settled 0.030 dB at tt (`signoff sim`, 2026-12-24, outside CI) |
 | 45 | bias (bias_ok) | bias_start at tt on 32 mismatch samples of a seed CI does not use: bias_ok 0.1 to 0.43 us after en on 30, 0.97 us on one and never within its 2 us window on one; in a whole-macro run of another such sample bias_ok rose 1.29 us after en, with vbn and vbp settled for a microsecond, and the wake missed its 2 us (design review W9) | the good-detector compared the reference against a replica multiplier that equilibrates at 85% of the design current: a 15% overdrive, which the mismatch of the detector's devices eats, and with a net pull-up of a fraction of a uA near it the 0.2 pF detector node took hundreds of ns to flip. A DC sweep of the detector's devices put its trip point at 85 to 91% of the design current over the corners and crossings | the detector's pull-up is 1.4 times its half copy (W 7 against 5): it trips at 40 to 62% of the design current over the corners and crossings (DC sweep), far from both the design current and zero, and near the design current its pull-up has about twice the pull-down's current; rows bias_ok_time (every corner) and bias_ok_mismatch (30 samples) |
-| 46 | bias (reference buffers) | at the crossings vcm_psr read 12.5 dB at ff, 1.62 V, 85 C with low resistors and 13.4 dB at ss, 1.62 V, -40 C with low resistors (row 20), vcm sat 46 mV under its tap, vrefin 114 mV over its; vcm sat 1.6% under vdd/2 even at tt (design review W1) | the single-stage buffers had 21 and 15 dB of loop gain at tt and none at ff, 1.62 V, 85 C: vcm's plain W 4 L 1 pfet mirror took 1.36 V of the 1.62 and left its pair's input device in triode. A single stage also leaves about 1/gm of its pair at its output (2.6 kOhm), so the sections' DC draw of about 7 uA takes vcm 17 mV (2%) down, however much gain it has (.op with the draw as a resistor, outside CI) | two-stage buffers (lvt pfet pair, lvt nfet mirror, lvt nfet common-source output on a pfet source from vbp, Miller 4 pF with 5 kOhm in series); the bench now loads each reference with the sections' DC draw, and with their switched capacitance as a mean resistance in the loop's AC: vcm within 0.21 to 0.31% of vdd/2, phase margins 76 to 81 degrees (vcm) and 89 to 96 (vrefin), vcm_psr 31 dB or more at every corner and crossing (rows vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V copies) |
+| 46 | bias (reference buffers) | at the crossings vcm_psr read 12.5 dB at ff, 1.62 V, 85 C with low resistors and 13.4 dB at ss, 1.62 V, -40 C with low resistors (row 20), vcm sat 46 mV under its tap, vrefin 114 mV over its; vcm sat 1.6% under vdd/2 even at tt (design review W1) | the single-stage buffers had 21 and 15 dB of loop gain at tt and none at ff, 1.62 V, 85 C: vcm's plain W 4 L 1 pfet mirror took 1.36 V of the 1.62 and left its pair's input device in triode. A single stage also leaves about 1/gm of its pair at its output (2.6 kOhm), so the sections' DC draw of about 7 uA takes vcm 17 mV (2%) down, however much gain it has (.op with the draw as a resistor, outside CI) | two-stage buffers (lvt pfet pair, lvt nfet mirror, lvt nfet common-source output on a pfet source from vbp, Miller 4 pF with 5 kOhm in series); the bench now loads each reference with the sections' DC draw, and with their switched capacitance as a mean resistance in the loop's AC: vcm within 0.20 to 0.31% of vdd/2, phase margins 76 to 81 degrees (vcm) and 89 to 96 (vrefin), vcm_psr 31 dB or more at every corner and crossing (rows vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V copies) |
 | 47 | bias (power-down) | bias_start's power-down current read 0.95 uA at ff, 1.62 V, 85 C and 1.27 uA at ff, 1.98 V, 85 C with high resistors (design review W7) | the vrefin buffer's lvt pfet tail (W 50), its gate at vdd in power-down, still leaked into the pair whose gates were parked at vss | every pfet source of both buffers (the tails and the output stages' sources) sits under a regular pfet switch (L 0.35, gate enb) that cuts it in power-down; pd reads its current over two later windows and prints their difference (pd_settled) |
-| 48 | bias (fast charge with the two-stage buffers) | with the two-stage buffers on the fast string, the references reached 0.5% of their value 1.2 us after en at tt; with the first stage's output joined to the mirror's own diode during the pulse, 0.90 us at tt; with a second string for the outputs, 0.59 us at ss_cold | left free during the pulse, the first stage's output was pulled up through the compensation capacitor as the fast charge raised vcm, and the output device sank the fast string's current; the sections' DC draw (7 uA) pulled the fast string's taps about 4% down through its 4 kOhm, and the slow string's RC then held the taps for most of a microsecond; joined to the mirror's own diode the stage became positive feedback (the diode's current follows the reference through the pair), and vrefin stood 12% high at the end of the pulse at ss_cold | a second fast string (w 7) for the buffers' outputs, the taps alone on the first; during the pulse each first-stage output is joined to bq, a replica of a mirror diode at its balanced current from vbp, so the output stage is neutral and the compensation capacitor charges to its running voltage: ref_settle 0.33 us at tt and 0.47 at ff, 1.98 V, 85 C with high resistors, 0.56 us at ss_cold (row 0.5: signoff/pending). A fourth try, the output devices cut from the reference during the pulse, read 0.57 us at ss_cold and was not kept |
+| 48 | bias (fast charge with the two-stage buffers) | with the two-stage buffers on the fast string, the references reached 0.5% of their value 1.2 us after en at tt; with the first stage's output joined to the mirror's own diode during the pulse, 0.90 us at tt; with a second string for the outputs, 0.59 us at ss_cold | left free during the pulse, the first stage's output was pulled up through the compensation capacitor as the fast charge raised vcm, and the output device sank the fast string's current; the sections' DC draw (7 uA) pulled the fast string's taps about 4% down through its 4 kOhm, and the slow string's RC then held the taps for most of a microsecond; joined to the mirror's own diode the stage became positive feedback (the diode's current follows the reference through the pair), and vrefin stood 12% high at the end of the pulse at ss_cold | a second fast string (w 7) for the buffers' outputs, the taps alone on the first; during the pulse each first-stage output is joined to bq, a replica of a mirror diode at its balanced current from vbp, so the output stage is neutral and the compensation capacitor charges to its running voltage: ref_settle 0.33 us at tt, 0.29 at ff_hot, 0.49 at ff, 1.98 V, 85 C with high resistors, 0.56 us at ss_cold (row 0.5: signoff/pending; the references then trail a bias that is itself still settling, bias_start 0.42 us there). A fourth try, the output devices cut from the reference during the pulse, read 0.57 us at ss_cold and was not kept |
 | 49 | bias_start bench (the buffers' loops) | the first reading of the loops gave a phase margin of 0 at ss_cold (vcm) and ff_hot (vrefin) on buffers whose transient settled | T = H/(1 - H) from the follower's closed-loop response H = v(ref)/v(tap) is the loop gain only where the first stage's common-mode rejection exceeds it: the follower's input common mode moves with its signal, and H read 1.0016 at 10 Hz at ss_cold, so T turned negative (phase 180 degrees) at low frequencies, where meas/loop.py had refused a loop whose low-frequency phase was far from 0 | the margin is read at the loop's last fall through 0 dB only, its phase taken modulo a turn into (-360, 0]; a known-answer test with a common-mode error of 0.16% at low frequency |
 | 50 | bias_start bench (.op) | with the two-stage buffers, the bench's .op under KLU fell into the bias's zero state (i_design -12 uA), and the .op of the loop's AC after its alters fell back to a transient op that left the fast-charge pulse on (the buffers' loops open: no loop gain at all) | a nodeset on the beta multiplier's two nodes alone no longer led the solver to the running state; a transient op starts from zero, where the timer's pulse is on | the .nodeset also sets the timer's nodes to their run-out state (pulse off, start-up let go); every .op of the bench then converges by gmin stepping to the running state (a nodeset on the bias lines and the buffers' nodes as well made it fail again, so they are not set) |
