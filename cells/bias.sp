@@ -274,7 +274,9 @@ XMDVR vrefin enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * ---- fast charge: a second string of the same ratios at about a tenth of the resistance ----
 * w 3.5 um at half the lengths of the slow string: about 17 kOhm from vdd, about 100 uA at tt
-* while on, about 4 kOhm behind vcm, so the references charge with 21 ns at tt, 30 at ss_cold (bias_start).
+* while on, about 4 kOhm behind vcmd: it charges the taps (vcmd, vrefd) alone; the references have a
+* string of their own (below). (With the single-stage buffers these figures were taken with it on the
+* references as well; they were not taken again for the taps alone.)
 * Top at vdd, a switch at the bottom only: off, the string sits at vdd and draws nothing. Lengths trimmed
 * against the slow string (whose top sits 3.5 mV below vdd behind XMDIV), bottom switch included, so that
 * with the pulse on vcm sits 0.24 to 0.26% and vrefin 0.18 to 0.24% above its final value at tt, ss_cold
@@ -288,9 +290,9 @@ XRF3 fb fz vss sky130_fd_pr__res_high_po w=3.5 l=50.89
 * through two inverters, so it opens as fc crosses mid-rail, where the tap nfets (gate a threshold
 * above their reference) are already about off: the taps let go of a string that still holds its ratios.
 XMFB fz fcd vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* tap switches, single nfets (they carry only the charging current). vcm sits at mid-rail: lvt, W 16
-* for about 1.2 kOhm at 0.81 V of 1.62 V (ss_cold); vrefin (0.45 to 0.55 V): a regular nfet, W 1.5,
-* enough for its 1.8 pF and small, since W 4 took 0.3 to 0.6% off vrefin at the end of the pulse. No
+* tap switches, single nfets (they carry only the charging current). vcmd sits at mid-rail: lvt, W 16
+* for about 1.2 kOhm at 0.81 V of 1.62 V (ss_cold); vrefd (0.45 to 0.55 V): a regular nfet, W 1.5,
+* enough for 1.8 pF and small, since W 4 took 0.3 to 0.6% off vrefin at the end of the pulse. No
 * pfet: an lvt pfet (L 0.35) off leaks about 240 nA a um with 1 V across it at ff_hot; with a W 4 one
 * beside the nfet, vcm sat 2% high at ff_hot (bias_start).
 XMTC fa fc vcmd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
