@@ -30,7 +30,36 @@ Draw "W9-wide": `signoff sim signoff/tyrian.toml bias_start --corner tt --sample
 tt_sample_10032 for this seed; CI's draw (no seed) is tt_sample_1 to tt_sample_30, so none of these is
 one of CI's.
 
-Results: below, once the draw has run.
+The draw was stopped after 24 of its 32 samples, so it falls short of the 32 that a mismatch figure needs: 24 samples had run (07:08 UTC; each took 1.5 to 3 minutes on a machine shared with other runs). Figures from each sample's run.log and post.log; bias_ok is the latest of the three en rises.
+
+Over those samples (design review W9 read 0.1 to 0.43 us on 30 of 32, 0.97 us on one and never on one with the former detector): bias_ok, us 0.083 to 0.112; start, us 0.238 to 0.260; ref_settle, us 0.310 to 0.369; vcm_level, % 0.019 to 0.968 (within its 1% on every sample, with 0.03% to spare on one); vcm_loop_pm, deg 76.3 to 80.8; vrefin_loop_pm, deg 90.1 to 95.9.
+
+| sample | bias_ok, us | start, us | ref_settle, us | vcm_level, % | vcm_loop_pm, deg | vrefin_loop_pm, deg |
+|---|---|---|---|---|---|---|
+| 10001 | 0.093 | 0.241 | 0.336 | 0.287 | 78.8 | 93.5 |
+| 10002 | 0.103 | 0.244 | 0.337 | 0.225 | 77.4 | 92.4 |
+| 10003 | 0.094 | 0.245 | 0.310 | 0.683 | 78.2 | 93.0 |
+| 10004 | 0.112 | 0.248 | 0.328 | 0.360 | 78.8 | 94.3 |
+| 10005 | 0.103 | 0.238 | 0.346 | 0.527 | 78.3 | 93.8 |
+| 10006 | 0.098 | 0.246 | 0.319 | 0.684 | 79.7 | 95.5 |
+| 10007 | 0.096 | 0.247 | 0.336 | 0.406 | 78.7 | 95.1 |
+| 10008 | 0.097 | 0.248 | 0.353 | 0.377 | 78.7 | 93.2 |
+| 10009 | 0.106 | 0.244 | 0.323 | 0.157 | 79.1 | 94.4 |
+| 10010 | 0.096 | 0.241 | 0.337 | 0.209 | 79.9 | 95.4 |
+| 10011 | 0.090 | 0.246 | 0.322 | 0.182 | 78.5 | 92.9 |
+| 10012 | 0.104 | 0.242 | 0.349 | 0.318 | 79.9 | 93.8 |
+| 10013 | 0.097 | 0.254 | 0.349 | 0.968 | 78.8 | 91.8 |
+| 10014 | 0.103 | 0.250 | 0.323 | 0.125 | 77.9 | 92.3 |
+| 10015 | 0.101 | 0.260 | 0.343 | 0.533 | 76.5 | 91.9 |
+| 10016 | 0.096 | 0.240 | 0.314 | 0.201 | 80.8 | 95.2 |
+| 10017 | 0.101 | 0.245 | 0.328 | 0.041 | 77.8 | 92.6 |
+| 10018 | 0.083 | 0.248 | 0.369 | 0.029 | 77.9 | 93.0 |
+| 10019 | 0.093 | 0.245 | 0.320 | 0.019 | 78.8 | 94.7 |
+| 10020 | 0.110 | 0.251 | 0.348 | 0.390 | 76.3 | 90.1 |
+| 10021 | 0.105 | 0.248 | 0.337 | 0.061 | 78.1 | 93.7 |
+| 10022 | 0.106 | 0.242 | 0.341 | 0.122 | 79.3 | 95.9 |
+| 10023 | 0.097 | 0.242 | 0.338 | 0.607 | 80.7 | 95.7 |
+| 10024 | 0.089 | 0.238 | 0.310 | 0.306 | 79.1 | 94.4 |
 
 ## The reference buffers (W1)
 
