@@ -13,8 +13,8 @@ psrr: rejection of a 50 mVpp supply tone at 1 MHz and at 10.7 MHz, referred to t
 * The 1 MHz tone runs beside the input tone (design review W2): the gain read the same within 0.005 dB
 * with and without it. It does not run beside the 10.7 MHz supply tone: the supply's coupling at fc
 * follows the operating point that the 1 MHz tone moves, and the readings at fc moved by up to 7.6 dB
-* (doc/failures.md, 56). Nor does a window at fc follow the 1 MHz tone: vcm recovers from it over about a
-* microsecond, and the reading at fc with it (doc/failures.md, 54).
+* (doc/failures.md, 51). Nor does a window at fc follow the 1 MHz tone: vcm recovers from it over about a
+* microsecond, and the reading at fc with it (doc/failures.md, 49).
 * The windows at fc are 24 samples long, two halves of 12, and read rectangular: fc = fs/4 and every
 * product of the three rotating paths (fs/3, fc +- fs/3: multiples of fs/12) then fall on whole periods of
 * each half (doc/failures.md 37); benches/post_psrr.py fits them beside the tone with a straight line

@@ -45,9 +45,15 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 39 | response and wake benches (CI time) | in the CI run of 2026-12-24 23:23 (run G, 8 runs side by side) the response took 1112 to 1138 s a corner for 10.4 us and wake 769 to 824 s for 8.7 us; on a machine 1.5 times slower the response took 1705 s, 95% of signoff's 30-minute time-out | the response played its five tones one after the other, each with its own settling (1 to 1.3 us) and window; wake ran at a 0.5 ns step limit though its rows read a 1 dB band and a 0.1 dB spread | the response plays fc alone through the wake-up, then two pairs, fc-1 with fc+5 and fc+1 with fc-5, chosen so that no tone's image (fs/2 - f: fc+-1 mirror onto each other, as do fc+-5), no product of the three paths (f +- fs/3) and no second- or third-order product of the pair lands on the other tone; each tone is fitted beside its partner and the paths' tone at fs/3, and each window opens 1.0 us after its step (the ring-down about fc at 3.4e-3 of the output before, under 0.6% of fc+-1's output). At tt the five-tone deck and the new one agree within 0.01 dB on every gain (fc 10.661 and 10.661 MHz, gain -0.117 and -0.117 dB, atten_lo 23.058 and 23.048, atten_hi 23.183 and 23.182; 963 s against 584 s, `signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25, other runs sharing the machine), and at ff_hot the fc-5 window's drift fell from 0.068 dB (run G) to 0.0002 (largest 0.016 dB, at fc+5). A 2 ns step limit was tried on both: on the response (at tt, with 1.3 us settling) it moved the gain by 0.020 dB for 12% less time and is not used; on wake at ss_cold it gave the same wake times (1.342, 1.355, 1.360 us) and finals 0.04 dB apart in 17% less time, and is used |
 | 40 | section as drawn (fc) | the whole macro's fc read 10.647 to 10.661 MHz on the extracted section (ss_cold, tt; run G) against 10.700 on the schematic: 0.5% low, inside fc's +-2% but the first figure to move when the section was drawn | each phase leaves a residue of the previous sample on the output. The section bench now fits its ring-down after the release from reset as v(n) = a1 v(n-1) + a2 v(n-2) (a1 and a2 fitted, not compared to the ideal 0 and -9/13; the settled window's steady state taken out, so the input's path does not enter; meas/residue.py): a1 = 1.01% at tt, 1.38% at ss_cold, 1.11% at ff_hot on the extraction (Magic's own netlist 0.99, 1.37, 1.13%), -0.03 and -0.01% on the schematic, which has no wiring. The poles turn from fs/4 by about a1/(2r) rad: 10.659, 10.643, 10.655 MHz, within 0.004 MHz of the macro's fc at tt and ss_cold (doc/extraction.md). Not the OTA's settling: with every OTA current device 1.7 times the fingers on the same extraction the residue stayed (1.02% at tt, 1.37% at ss_cold) while the gain rose by 0.06 to 0.08 dB. It is the wiring's coupling from nodes that hold v(n-1) at a phase's start into the summing side of that phase: the summing network (sp, the integrating array's C and CD summing plates, the dumping CI's) is charge-isolated through the phase, so a coupling capacitance to the output, which starts the phase at v(n-1), or to the CD output plate being reset from v(n-1), puts Cc v(n-1) into it, a1 = Cc / (C + CD). The extraction holds 4.5 to 4.9 fF of such coupling a phase (own side less the other side, averaged over the two sides), 0.65 to 0.71% of C + CD at tt (13 units of 53 fF); moving those 130 coupling capacitors to vss in a copy of the tt run's netlist (ngspice alone, outside CI, 2026-12-25 05:05) read 0.31% and poles at 10.687 MHz, so they carry 0.69 points of the 1.01; at ss_cold the same read 0.78% (from 1.38), so they carry 0.60 points there, where C + CD is larger (61 fF a unit). Not traced: the rest, 0.31% at tt and 0.78% at ss_cold, which grows at the slow cold corner and is not in the schematic (the OTA's strength does not move it) | not mended: fc holds its +-2% at every corner. The section bench prints the residue (residue_pct, residue_drift_pct, pole_mhz, pole_r2) at every corner, so a change of the drawing that moves it shows. The lever is the drawing: the output and CD output-plate tracks kept away from the summing-side tracks, or a shield between them |
 | 41 | OTA slew (third attempt) | ota_slew 0.047 V/ns at ss_cold against 0.08 with the OTA 5/3 as wide; a copy with every current device at 1.7 times its fingers read 0.072 at ss_cold and 0.103 at tt, with ota_idd 972 and 1391 uA (`signoff sim signoff/tyrian.toml ota_loop` on the copy, 2026-12-25) | a folded cascode slews with half its tail, a quarter of its supply current, into the section's load of about 3.1 pF an output, of which the extracted output wiring is only 214 fF; the larger devices load the outputs themselves, so the slew grew 1.53 times for 1.7 times the current, and 0.08 V/ns at ss_cold needs about twice the current, about 6.6 mW of active power at tt against the 6 mW row | not kept (signoff/pending, ota_slew and ota_idd): the OTA stays 5/3 as wide. The slew and current budgets of the plan cannot both hold with this load; the residue of row 40 does not come from the slew |
-| 53 | psrr bench (design review W3) | psrr_fc read the worse of the two supply phases 90 degrees apart, which is up to 3 dB above the rejection at the supply's worst phase (the review measured 43.50 dB at the worst phase of a sample printed as 43.80) | at fc = fs/4 a rising/falling asymmetry folds the tone's mirror onto it: Y = A S + B S*, so the output depends on the supply's phase, and two phases 90 degrees apart straddle the worst one | the two windows' phasors, on absolute time, give A S = (Ya + j Yb)/2 and B S* = (Ya - j Yb)/2 (meas/tone.py); psrr_fc_db is the worst phase, abs(A S) + abs(B S*), and psrr_fc_mirror_db prints abs(B/A). Sample 1 of CI's draw: 51.88 dB at the worst phase against 52.47 for the worse of two, mirror -11.0 dB (doc/psrr.md) |
-| 54 | psrr bench (design review W4) | the windows at 10.7 MHz drifted 1.67 dB (phase a) and -3.65 dB (phase b) between halves on sample 1 of CI's draw (run G's deck) | not a slow ramp: a straight line (and the paths' products) fitted beside the tone in each half moved the drifts by 0.2 to 0.9 dB only, and the output's mean moved by 0.006 mV a us. The tone itself was still moving: the window after the 1 MHz segment opened while vcm recovered from that tone (864 to 868.6 mV, tau about 0.35 us: vcm follows a 1 MHz supply tone with 12 mVpp, 13 dB of rejection) and the supply's coupling at fc follows that operating point (row 56); after the phase step the output at fc overshot by 30% and settled over about a microsecond, slower than the cascade's envelope (tau 127 ns), cause not found | the supply tone at 10.7 MHz first, while the macro wakes, its windows 1.2 us after the tone starts and 0.88 us after the phase step; the 1 MHz segment after them; a line and the paths' products fitted beside the tone at fc; a row on the drift of the windows that make psrr_fc (psrr_settled, 1 dB). Sample 1: drifts 0.59 dB (phase a), -0.19 dB (phase b), 0.03 dB (gain), doc/psrr.md |
-| 55 | psrr bench (design review W2) | psrr's CI runs took 810 to 882 s (run G), over the 800 s that keeps a run under two thirds of signoff's time-out on the slower machine | a 7.95 us record at a 0.5 ns step limit, four segments in series | (open) a 2 ns step limit read the phase-b window 3.0 dB and psrr_fc 2.7 dB apart from 0.5 ns on the same sample and deck (T2n against T05, doc/psrr.md), so the step stays; of the superpositions tried, two misread (rows 56, 57); the one kept runs the 1 MHz supply tone beside the input tone, from 0.9 us after it starts (gain within 0.005 dB of the series deck): the record is 6.84 us against 7.98, 731 s for one sample at tt with 4 to 7 other runs on the machine (836 s for the series deck of 7.78 us, run G's deck 703 s at a lighter load; doc/psrr.md). At run G's 101 to 110 s a us that is 690 to 755 s: under 800, not well under; no run was made alone |
-| 56 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
-| 57 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
-| 58 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |
+| 42 | bias (bias_ok) | bias_start at tt on 32 mismatch samples of a seed CI does not use: bias_ok 0.1 to 0.43 us after en on 30, 0.97 us on one and never within its 2 us window on one; in a whole-macro run of another such sample bias_ok rose 1.29 us after en, with vbn and vbp settled for a microsecond, and the wake missed its 2 us (design review W9) | the good-detector compared the reference against a replica multiplier that equilibrates at 85% of the design current: a 15% overdrive, which the mismatch of the detector's devices eats, and with a net pull-up of a fraction of a uA near it the 0.2 pF detector node took hundreds of ns to flip. A DC sweep of the detector's devices put its trip point at 85 to 91% of the design current over the corners and crossings | the detector's pull-up is 1.4 times its half copy (W 7 against 5): it trips at 40 to 62% of the design current over the corners and crossings (DC sweep), far from both the design current and zero, and near the design current its pull-up has about twice the pull-down's current; rows bias_ok_time (every corner) and bias_ok_mismatch (30 samples) |
+| 43 | bias (reference buffers) | at the crossings vcm_psr read 12.5 dB at ff, 1.62 V, 85 C with low resistors and 13.4 dB at ss, 1.62 V, -40 C with low resistors (row 20), vcm sat 46 mV under its tap, vrefin 114 mV over its; vcm sat 1.6% under vdd/2 even at tt (design review W1) | the single-stage buffers had 21 and 15 dB of loop gain at tt and none at ff, 1.62 V, 85 C: vcm's plain W 4 L 1 pfet mirror took 1.36 V of the 1.62 and left its pair's input device in triode. A single stage also leaves about 1/gm of its pair at its output (2.6 kOhm), so the sections' DC draw of about 7 uA takes vcm 17 mV (2%) down, however much gain it has (.op with the draw as a resistor, outside CI) | two-stage buffers (lvt pfet pair, lvt nfet mirror, lvt nfet common-source output on a pfet source from vbp, Miller 4 pF with 5 kOhm in series); the bench now loads each reference with the sections' DC draw, and with their switched capacitance as a mean resistance in the loop's AC: vcm within 0.20 to 0.31% of vdd/2, phase margins 76 to 81 degrees (vcm) and 89 to 96 (vrefin), vcm_psr 31 dB or more at every corner and crossing (rows vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V copies) |
+| 44 | bias (power-down) | bias_start's power-down current read 0.95 uA at ff, 1.62 V, 85 C and 1.27 uA at ff, 1.98 V, 85 C with high resistors (design review W7) | the vrefin buffer's lvt pfet tail (W 50), its gate at vdd in power-down, still leaked into the pair whose gates were parked at vss | every pfet source of both buffers (the tails and the output stages' sources) sits under a regular pfet switch (L 0.35, gate enb) that cuts it in power-down; pd reads its current over two later windows and prints their difference (pd_settled) |
+| 45 | bias (fast charge with the two-stage buffers) | with the two-stage buffers on the fast string, the references reached 0.5% of their value 1.2 us after en at tt; with the first stage's output joined to the mirror's own diode during the pulse, 0.90 us at tt; with a second string for the outputs, 0.59 us at ss_cold | left free during the pulse, the first stage's output was pulled up through the compensation capacitor as the fast charge raised vcm, and the output device sank the fast string's current; the sections' DC draw (7 uA) pulled the fast string's taps about 4% down through its 4 kOhm, and the slow string's RC then held the taps for most of a microsecond; joined to the mirror's own diode the stage became positive feedback (the diode's current follows the reference through the pair), and vrefin stood 12% high at the end of the pulse at ss_cold | a second fast string (w 7) for the buffers' outputs, the taps alone on the first; during the pulse each first-stage output is joined to bq, a replica of a mirror diode at its balanced current from vbp, so the output stage is neutral and the compensation capacitor charges to its running voltage: ref_settle 0.33 us at tt, 0.29 at ff_hot, 0.49 at ff, 1.98 V, 85 C with high resistors, 0.56 us at ss_cold (row 0.5: signoff/pending; the references then trail a bias that is itself still settling, bias_start 0.42 us there). A fourth try, the output devices cut from the reference during the pulse, read 0.57 us at ss_cold and was not kept |
+| 46 | bias_start bench (the buffers' loops) | the first reading of the loops gave a phase margin of 0 at ss_cold (vcm) and ff_hot (vrefin) on buffers whose transient settled | T = H/(1 - H) from the follower's closed-loop response H = v(ref)/v(tap) is the loop gain only where the first stage's common-mode rejection exceeds it: the follower's input common mode moves with its signal, and H read 1.0016 at 10 Hz at ss_cold, so T turned negative (phase 180 degrees) at low frequencies, where meas/loop.py had refused a loop whose low-frequency phase was far from 0 | the margin is read at the loop's last fall through 0 dB only, its phase taken modulo a turn into (-360, 0]; a known-answer test with a common-mode error of 0.16% at low frequency |
+| 47 | bias_start bench (.op) | with the two-stage buffers, the bench's .op under KLU fell into the bias's zero state (i_design -12 uA), and the .op of the loop's AC after its alters fell back to a transient op that left the fast-charge pulse on (the buffers' loops open: no loop gain at all) | a nodeset on the beta multiplier's two nodes alone no longer led the solver to the running state; a transient op starts from zero, where the timer's pulse is on | the .nodeset also sets the timer's nodes to their run-out state (pulse off, start-up let go); every .op of the bench then converges by gmin stepping to the running state (a nodeset on the bias lines and the buffers' nodes as well made it fail again, so they are not set) |
+| 48 | psrr bench (design review W3) | psrr_fc read the worse of the two supply phases 90 degrees apart, which is up to 3 dB above the rejection at the supply's worst phase (the review measured 43.50 dB at the worst phase of a sample printed as 43.80) | at fc = fs/4 a rising/falling asymmetry folds the tone's mirror onto it: Y = A S + B S*, so the output depends on the supply's phase, and two phases 90 degrees apart straddle the worst one | the two windows' phasors, on absolute time, give A S = (Ya + j Yb)/2 and B S* = (Ya - j Yb)/2 (meas/tone.py); psrr_fc_db is the worst phase, abs(A S) + abs(B S*), and psrr_fc_mirror_db prints abs(B/A). Sample 1 of CI's draw: 51.88 dB at the worst phase against 52.47 for the worse of two, mirror -11.0 dB (doc/psrr.md) |
+| 49 | psrr bench (design review W4) | the windows at 10.7 MHz drifted 1.67 dB (phase a) and -3.65 dB (phase b) between halves on sample 1 of CI's draw (run G's deck) | not a slow ramp: a straight line (and the paths' products) fitted beside the tone in each half moved the drifts by 0.2 to 0.9 dB only, and the output's mean moved by 0.006 mV a us. The tone itself was still moving: the window after the 1 MHz segment opened while vcm recovered from that tone (864 to 868.6 mV, tau about 0.35 us: vcm follows a 1 MHz supply tone with 12 mVpp, 13 dB of rejection) and the supply's coupling at fc follows that operating point (row 51); after the phase step the output at fc overshot by 30% and settled over about a microsecond, slower than the cascade's envelope (tau 127 ns), cause not found | the supply tone at 10.7 MHz first, while the macro wakes, its windows 1.2 us after the tone starts and 0.88 us after the phase step; the 1 MHz segment after them; a line and the paths' products fitted beside the tone at fc; a row on the drift of the windows that make psrr_fc (psrr_settled, 1 dB). Sample 1: drifts 0.59 dB (phase a), -0.19 dB (phase b), 0.03 dB (gain), doc/psrr.md |
+| 50 | psrr bench (design review W2) | psrr's CI runs took 810 to 882 s (run G), over the 800 s that keeps a run under two thirds of signoff's time-out on the slower machine | a 7.95 us record at a 0.5 ns step limit, four segments in series | (open) a 2 ns step limit read the phase-b window 3.0 dB and psrr_fc 2.7 dB apart from 0.5 ns on the same sample and deck (T2n against T05, doc/psrr.md), so the step stays; of the superpositions tried, two misread (rows 51, 52); the one kept runs the 1 MHz supply tone beside the input tone, from 0.9 us after it starts (gain within 0.005 dB of the series deck): the record is 6.84 us against 7.98, 731 s for one sample at tt with 4 to 7 other runs on the machine (836 s for the series deck of 7.78 us, run G's deck 703 s at a lighter load; doc/psrr.md). At run G's 101 to 110 s a us that is 690 to 755 s: under 800, not well under; no run was made alone |
+| 51 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
+| 52 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
+| 53 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |

@@ -47,7 +47,7 @@ with 11 to 12 mVpp, 13 dB of rejection); after the phase step it overshot to 0.2
 over a microsecond, slower than the cascade's envelope (tau 127 ns). vcm's and vrefin's own tone at fc
 (4.3 and 2.1 mVpp) and the first section's common mode at fc settled within 0.3 to 0.4 us. The coupling
 at fc follows the operating point: with the 1 MHz tone beside the 10.7 MHz one (run S05), the output at fc
-grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV (doc/failures.md, 56).
+grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV (doc/failures.md, 51).
 The slow part after the phase step is not explained; on two of the first samples of the wider draw
 the windows at fc were not settled (below).
 
@@ -76,7 +76,7 @@ machine was never quiet in this session.
 |---|---|---|---|---|---|---|---|
 | base | 04:35 | run G's (1 MHz, a, b, gain) | 0.5 ns | 7.98 | 703 | 88 | fc a 54.0, b 48.5 (worse of two); drifts 1.67, -3.65 |
 | new05 | 04:49 | a, b, then gain with 1 MHz from 0.3 us after the input | 0.5 ns | 6.24 | 565 | 91 | psrr_1m 80.6 (drift -18.6: misread, not kept) |
-| S05 | 05:01 | 1 MHz beside a and b | 0.5 ns | 5.29 | 425 | 80 | fc a 47.9, b 55.9: misread (failures 56), not kept |
+| S05 | 05:01 | 1 MHz beside a and b | 0.5 ns | 5.29 | 425 | 80 | fc a 47.9, b 55.9: misread (failures 51), not kept |
 | T2n | 05:10 | a, b, 1 MHz, gain in series | 2 ns | 7.78 | 661 | 85 | fc a 55.08, b 55.53, worst 54.55, mirror -20.5 |
 | T05 | 05:22 | the same | 0.5 ns | 7.78 | 836 | 107 | fc a 55.44, b 52.47, worst 51.88, mirror -11.0 |
 | U05 | 05:37 | a, b, then gain with 1 MHz from 0.9 us (committed) | 0.5 ns | 6.84 | 731 | 107 | fc a 55.45, b 52.47, worst 51.88; gain -0.060 dB (T05 -0.064); 1 MHz 76.5 |
@@ -115,7 +115,7 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
   in a part with more mismatch: the CMFB's sense caps (6 x 6 um, 0.47%) and switches, or the OTA's halves.
   The reference's tone on the outputs' common mode is therefore the first suspect, and vcm's rejection
   (21.3 dB at 10.7 MHz against the vcm_psr row's 20, and 12 to 13 dB at 1 MHz, where the output's
-  coupling at fc moved with vcm's swing: doc/failures.md, 56) the first lever, in the bias cell. Not
+  coupling at fc moved with vcm's swing: doc/failures.md, 51) the first lever, in the bias cell. Not
   checked by a run: an ideal vcm (as doc/failures.md row 18 did for the first references, +6 dB) on this
   sample and on the review's 38.0 dB sample.
 - The clock lines: with clkgen on a quiet rail the review's 38.0 dB sample read 40.1 (design review W10),

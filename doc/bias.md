@@ -1,0 +1,110 @@
+# Bias cell: good-detector, reference buffers, power-down (runs outside CI)
+
+The bias cell (cells/bias.sp) and its bench bias_start (benches/bias_start.sp, post
+benches/post_bias_start.py). Design review W9 (bias_ok), W1 (the reference buffers) and W7 (power-down);
+design failures 42 to 47 in doc/failures.md. Every figure below is from the schematic.
+
+## bias_ok: the good-detector (W9)
+
+bias_ok is the power-on reset of seq and clkgen: seq counts cnt cycles only once it is high, so the wake,
+t_bias + (2 + cnt) x 46.7 ns + 0.6 us, holds 2 us only if bias_ok rises within the bias's own start
+budget. The detector is a replica of the beta multiplier (ratio 3.4 with 2R) whose output is pulled up
+by a copy of the reference current; it used to trip at 85 to 91% of the design current, where the
+mismatch of its devices could hold it low. Its pull-up is now 1.4 times the half copy (W 7), and a DC
+sweep of the detector's devices with the reference current forced through the core's PMOS diode puts its
+trip point at 48% of the design current at tt, 62% at ss_cold, 40% at ff_hot and 41 to 59% at the
+crossings: far from both the design current and zero.
+
+Rows: bias_ok_time (bias_start.bias_ok_us, the latest of the three en rises, at most 0.5 us, every
+corner) and bias_ok_mismatch (the same figure on 30 mismatch samples at tt, the draw that CI makes).
+
+Nominal run, `signoff sim benches/crossings.toml bias_start --corner
+tt,ss_cold,ff_hot,ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 1 --samples 0` (2026-12-25, 05:53 to
+06:13 UTC): bias_ok 0.099 us at tt, 0.271 at ss_cold, 0.041 at ff_hot, 0.041 to 0.171 at the
+crossings (doc/crossings.md, last section).
+
+### The wider draw (outside CI)
+
+Draw "W9-wide": `signoff sim signoff/tyrian.toml bias_start --corner tt --samples 32 --seed 9000001 -j 1
+--out /tmp/runs/bias/mc_w9` (started 2026-12-25 06:13 UTC). signoff names its samples tt_sample_10001 to
+tt_sample_10032 for this seed; CI's draw (no seed) is tt_sample_1 to tt_sample_30, so none of these is
+one of CI's.
+
+The draw was stopped after 24 of its 32 samples, so it falls short of the 32 that a mismatch figure needs: 24 samples had run (07:08 UTC; each took 1.5 to 3 minutes on a machine shared with other runs). Figures from each sample's run.log and post.log; bias_ok is the latest of the three en rises.
+
+Over those samples (design review W9 read 0.1 to 0.43 us on 30 of 32, 0.97 us on one and never on one with the former detector): bias_ok, us 0.083 to 0.112; start, us 0.238 to 0.260; ref_settle, us 0.310 to 0.369; vcm_level, % 0.019 to 0.968 (within its 1% on every sample, with 0.03% to spare on one); vcm_loop_pm, deg 76.3 to 80.8; vrefin_loop_pm, deg 90.1 to 95.9.
+
+| sample | bias_ok, us | start, us | ref_settle, us | vcm_level, % | vcm_loop_pm, deg | vrefin_loop_pm, deg |
+|---|---|---|---|---|---|---|
+| 10001 | 0.093 | 0.241 | 0.336 | 0.287 | 78.8 | 93.5 |
+| 10002 | 0.103 | 0.244 | 0.337 | 0.225 | 77.4 | 92.4 |
+| 10003 | 0.094 | 0.245 | 0.310 | 0.683 | 78.2 | 93.0 |
+| 10004 | 0.112 | 0.248 | 0.328 | 0.360 | 78.8 | 94.3 |
+| 10005 | 0.103 | 0.238 | 0.346 | 0.527 | 78.3 | 93.8 |
+| 10006 | 0.098 | 0.246 | 0.319 | 0.684 | 79.7 | 95.5 |
+| 10007 | 0.096 | 0.247 | 0.336 | 0.406 | 78.7 | 95.1 |
+| 10008 | 0.097 | 0.248 | 0.353 | 0.377 | 78.7 | 93.2 |
+| 10009 | 0.106 | 0.244 | 0.323 | 0.157 | 79.1 | 94.4 |
+| 10010 | 0.096 | 0.241 | 0.337 | 0.209 | 79.9 | 95.4 |
+| 10011 | 0.090 | 0.246 | 0.322 | 0.182 | 78.5 | 92.9 |
+| 10012 | 0.104 | 0.242 | 0.349 | 0.318 | 79.9 | 93.8 |
+| 10013 | 0.097 | 0.254 | 0.349 | 0.968 | 78.8 | 91.8 |
+| 10014 | 0.103 | 0.250 | 0.323 | 0.125 | 77.9 | 92.3 |
+| 10015 | 0.101 | 0.260 | 0.343 | 0.533 | 76.5 | 91.9 |
+| 10016 | 0.096 | 0.240 | 0.314 | 0.201 | 80.8 | 95.2 |
+| 10017 | 0.101 | 0.245 | 0.328 | 0.041 | 77.8 | 92.6 |
+| 10018 | 0.083 | 0.248 | 0.369 | 0.029 | 77.9 | 93.0 |
+| 10019 | 0.093 | 0.245 | 0.320 | 0.019 | 78.8 | 94.7 |
+| 10020 | 0.110 | 0.251 | 0.348 | 0.390 | 76.3 | 90.1 |
+| 10021 | 0.105 | 0.248 | 0.337 | 0.061 | 78.1 | 93.7 |
+| 10022 | 0.106 | 0.242 | 0.341 | 0.122 | 79.3 | 95.9 |
+| 10023 | 0.097 | 0.242 | 0.338 | 0.607 | 80.7 | 95.7 |
+| 10024 | 0.089 | 0.238 | 0.310 | 0.306 | 79.1 | 94.4 |
+
+## The reference buffers (W1)
+
+vcm (vdd/2) and vrefin (0.28 vdd) are each a two-stage unit-gain buffer of a tap of a res_high_po
+string: an lvt pfet input pair on a tail from vbp, an lvt nfet mirror, an lvt nfet common-source output
+on a pfet source from vbp, Miller compensation (4 pF with about 5 kOhm in series), a 5 pF (vcm) and a
+1.8 pF (vrefin) reservoir. The first buffers, a single stage each, lost their loop at the low-supply
+crossings and, whatever their gain, left about 1/gm of their pair (2.6 kOhm) at the reference, so the
+sections' DC draw moved vcm by 2% (doc/failures.md, 43).
+
+The bench loads both references as the two sections do: their net DC draw, about 3.5 uA a section from
+each reference at tt (doc/failures.md, 35), as a resistor that draws 7 uA at the reference's tt value;
+and in the loop's AC their switched capacitance (vcm about 1.5 pF a section a phase, vrefin about 0.85
+pF) as its mean resistance at 42.8 MHz (7.8 and 13.7 kOhm) through a blocking capacitor. The loop is
+read from an AC on each tap through a bench capacitor: H = v(ref)/v(tap), T = H/(1 - H), the margin at
+its unity gain (meas/loop.py), the worse of the two loads (the DC draw alone read the lower margin
+at each corner looked at: tt, ss_cold, ff_hot, ff_lowv, ss_rclow). Rows: vcm_level (|vcm/(vdd/2) - 1| at most 1%), vcm_loop_pm and vrefin_loop_pm (at
+least 60 degrees), vcm_psr and vrefin_psr (at least 20 dB), ref_settle (at most 0.5 us), and copies of
+vcm_psr, vcm_level, vcm_loop_pm and ref_settle at 1.62 V at every corner (the crossing ff, 1.62 V, 85 C
+is ff_hot at 1.62 V).
+
+Figures of the nominal run above (every corner and crossing, doc/crossings.md): vcm within 0.20 to 0.31%
+of vdd/2 (the string's top switch drops about 0.2%; each buffer within 1 mV of its tap, 2 mV for vrefin
+at ff_lowv), phase margins 75.8 to 81.0 degrees (vcm) and 89.2 to 96.0 (vrefin) with unity gain at 3.0
+to 5.9 MHz, vcm_psr 31.2 to 38.2 dB and vrefin_psr 27.6 to 34.8 dB, ref_settle 0.25 to 0.49 us except
+ss_cold, 0.56 us (signoff/pending). vrefin's rejection is lower than the single stage's (47.5 dB at
+tt, now 31.8): the residue of the supply tone on vbp (about 41 dB down) moves the output stage's 40 uA
+source into a 1.8 pF reservoir; vcm's is higher (28.6 dB at tt, now 35.2). The whole macro's psrr was not
+run with these buffers.
+
+The fast charge: the taps on one string, the references on a second string (w 7), for a pulse of
+0.29 us at tt (0.36 at ss_cold, 0.25 at ff_hot) after en rises; during the pulse each buffer's first
+stage output is joined to bq, a replica of a mirror diode at its balanced current, so that its output
+stage is neutral and its compensation capacitor holds its running voltage when the loop takes over.
+
+## Power-down (W7)
+
+Every pfet source of both buffers (the tails, the output stages' sources and bq's replica) sits under
+a regular pfet switch (L 0.35, gate enb), off in power-down. The bias cell's own power-down current at
+ff and 85 C: 0.25 uA at 1.98 V, 0.12 uA at 1.62 V (0.31 and 0.18 before); bias_start's power-down
+figure for the bench, the bias cell and two OTAs: 1.12 uA at ff_hot, 0.85 at ff_lowv, 1.20 at
+ff_rchigh (the nominal run above), most of it the OTAs'.
+
+pd (the whole macro) now prints pd_a_ua and pd_b_ua, the mean supply current over the first and the
+last ten clk periods of its 1 us window, and pd_drift_ua, their difference; row pd_settled at most
+0.05 uA at 85 C at every corner, the runs of pd_current. `signoff sim signoff/tyrian.toml pd --corner
+ff_hot --at temp=85` (2026-12-25, 05:49 UTC): pd_ua 1.146 uA, pd_a_ua 1.153, pd_b_ua 1.127,
+pd_drift_ua 0.026. Not run at tt or ss_cold at 85 C.
