@@ -8,8 +8,8 @@
 #   make crossings  each block's shortest bench and the whole macro's response at the crossings of the
 #                 supply, temperature and passive ranges (outside CI; results in doc/crossings.md, its
 #                 tables typed out by scripts/crossings_table.py into build/crossings/table.md)
-#   make mismatch-wide  psrr and image over 32 mismatch samples of a draw that CI does not use, one
-#                 sample at a time at low priority (outside CI; results in doc/psrr.md with the run)
+#   make mismatch-wide  psrr and image over 32 mismatch samples of a draw that CI does not use, side
+#                 by side at low priority (outside CI; results in doc/psrr.md with the run)
 #   make layout   the section's layout: build/layout/section.gds and layout/section.png
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -64,16 +64,21 @@ crossings: build
 	$(PYTHON) scripts/crossings_table.py build/crossings/blocks/spec/values.csv build/crossings/response/spec/values.csv > build/crossings/table.md
 
 # design review W10: psrr and image on 32 mismatch samples of another draw (CI draws its 8 with the
-# default seed, 0). The draw is named: SEED_HOLLY is signoff's --seed 1225. One sample at a time at the
-# lowest priority, so that it can run beside other work. signoff writes its tables (spec/table.md,
+# default seed, 0). The draw is named: SEED_HOLLY is signoff's --seed 1225. psrr five samples and image
+# three side by side, at low priority, so that it can run beside other work (WIDE_JOBS_PSRR and
+# WIDE_JOBS_IMAGE set how many). signoff writes its tables (spec/table.md,
 # spec/values.csv) at the end; each sample's run folder (build/wide/<draw>/spec/<bench>/tt_sample_*) holds
 # its waveform and plan as soon as it has run, for the post alone (SIGNOFF_DIR=<folder> python3
 # benches/post_psrr.py).
 SEED_HOLLY := 1225
 WIDE_SAMPLES := 32
+WIDE_JOBS_PSRR := 5
+WIDE_JOBS_IMAGE := 3
 mismatch-wide: build
 	mkdir -p build/wide
-	nice -n 19 $(SIGNOFF) sim signoff/tyrian.toml psrr image --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j 1 --out build/wide/holly | tee build/wide/holly.log
+	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml psrr --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j $(WIDE_JOBS_PSRR) --out build/wide/holly_psrr > build/wide/holly_psrr.log 2>&1 & p=$$!; \
+	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml image --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j $(WIDE_JOBS_IMAGE) --out build/wide/holly_image > build/wide/holly_image.log 2>&1 & q=$$!; \
+	wait $$p; a=$$?; wait $$q; b=$$?; cat build/wide/holly_psrr.log build/wide/holly_image.log; test $$a -eq 0 -a $$b -eq 0
 
 # the section drawn with klayout.db (signed off by signoff/section.toml)
 layout: build/layout/section.gds

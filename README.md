@@ -112,8 +112,9 @@ PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending w
     make check    # build, the project's tests (`python3 -m pytest -q tests`), `signoff run` on each
                   # configuration, then signoff/pending
 
-`make demo` is one run of 10.4 simulated us (about 20 minutes at tt beside seven other runs); what `make check`
-costs is in doc/ci-ledger.md.
+`make demo` is one run of 6.9 simulated us (about 10 minutes at tt beside four to eight other runs); what
+`make check` costs is in doc/ci-ledger.md. `make mismatch-wide` runs psrr and image on 32 mismatch samples
+of a draw that CI does not use (outside CI; results in doc/psrr.md).
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
 crossings` runs each block's shortest bench and the whole macro's response at the crossing corners
 (outside CI; results in doc/sweeps.md and doc/crossings.md). `make layout` draws the section.
@@ -124,7 +125,8 @@ crossings` runs each block's shortest bench and the whole macro's response at th
 - rtl/seq.sv: the sequencer; scripts/seq_synth.tcl and scripts/seq_spice.py build it into build/seq/.
 - benches/: plain ngspice decks (the bench environment is benches/macro_env.sp) and their post scripts;
   benches/crossings.toml adds the crossing corners for `make crossings`.
-- meas/: the measurements (sampled tone, parabola vertex, wake envelope, start time), tested in tests/.
+- meas/: the measurements (sampled tone with its worst-phase split, parabola vertex, wake envelope,
+  start time, loop margin, the section's residue), tested in tests/.
 - layout/: section.py draws the section with klayout.db (`make layout` writes build/layout/section.gds
   and layout/section.png); capmap.py types out its capacitor map (each column half one array, every
   array the same patterns, so that the three arrays meet the same wiring) and asserts its rules. `make` then has signoff extract the
@@ -133,6 +135,8 @@ crossings` runs each block's shortest bench and the whole macro's response at th
 - signoff/: the locked limits (copied unchanged), section.toml (the drawn section: DRC, LVS, extraction,
   its own gain row, a planted layout fault), tyrian.toml (the whole macro: benches and the project's own
   rows), pending (what is not met yet, with reasons).
-- doc/: design_review.rst (the one review table: R1 to R10, S1 to S3, V1 to V10, each with its test or
-  run), failures.md (design failures: what, cause, fix), crossings.md (the crossing corners),
+- doc/: design_review.rst (the one review table: R1 to R10, S1 to S3, V1 to V10, W1 to W10, each with
+  its test or run), failures.md (design failures: what, cause, fix), crossings.md (the crossing corners),
+  bias.md (the bias cell's detector, reference buffers and power-down, with their runs), psrr.md (the
+  psrr bench and the wider mismatch draw), extraction.md (Magic's netlist against the merged one),
   sweeps.md (the recorded sweeps), ci-ledger.md (what CI costs, bench by bench).
