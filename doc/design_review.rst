@@ -8,6 +8,8 @@ none), the test or run that holds it, and that test's or run's last result. Thre
 - S1 to S3: a second reading of the plan and the specification, before any simulation (below the table).
 - V1 to V10: the review of the first cut, the whole macro on transistors (design review of the plan,
   section "Review of the first cut").
+- W1 to W10: the review of the drawn section, corners, mismatch and the extracted section (design review
+  of the plan, section "Review of the drawn section").
 
 Severity: *high*, a locked row that can be missed or can pass while the circuit misses; *medium*, a row
 that reads wrong by a part of its margin, or a check that gates nothing; *low*, cost or clarity.
@@ -23,6 +25,8 @@ Runs named in the last column:
   section, SIGNOFF FAIL on image's eighth sample (a solver time step), listed since (doc/ci-ledger.md).
 - run G: the CI run of 2026-12-24 23:23 UTC on commit 1e8dce6, the capacitor map that gives the three
   arrays the same wiring, SIGNOFF OPEN (doc/ci-ledger.md).
+- run H: the CI run of 2026-12-25 on the commit that carries W1 to W10's fixes (doc/ci-ledger.md).
+- wider draw: `make mismatch-wide`, psrr and image on 32 samples of the draw SEED_HOLLY (doc/psrr.md).
 
 Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
 
@@ -223,3 +227,92 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - slew 0.046 V/ns at ss_cold, current 1157 uA at ff_hot (run E, the OTA 5/3 as wide for the
        extracted section, doc/failures.md 34): both missed, on signoff/pending (attempt 2); the locked
        gain rows that the slew serves are met
+   * - W1
+     - vcm's buffer has no headroom at the low supply: vcm_psr 12.5 dB at ff, 1.62 V, 85 C and 13.4 dB
+       at ss, 1.62 V, -40 C (low resistors); vcm 46 mV under its tap; ref_settle 0.69 us at ff_rchigh
+     - high
+     - two-stage buffers (lvt pfet pair, lvt nfet mirror, common-source output, Miller compensation),
+       the bench loading each reference with the sections' DC draw and switched capacitance; loop rows
+       with the reservoir and that load at every corner, and the references' rows again at 1.62 V at
+       every corner (`at`)
+     - benches/bias_start.sp, benches/post_bias_start.py, meas/loop.py (tests/test_meas_loop.py); rows
+       vcm_level, vcm_loop_pm, vrefin_loop_pm, vcm_psr_lowv, vcm_level_lowv, vcm_loop_pm_lowv,
+       ref_settle_lowv; doc/bias.md, doc/crossings.md
+     - CIRESULT_W1
+   * - W2
+     - one run at 95% of signoff's time-out on a slower machine (response 1705 s); response 1112 to 1138
+       s, psrr 810 to 882 s and wake 769 to 824 s in run G
+     - high
+     - the response's tones in two superposed pairs after fc (6.9 us, was 10.4); wake at a 2 ns step
+       limit, checked against 0.5 ns; psrr's segments rearranged (6.84 us, was 7.95), its 2 ns step
+       tried and refused (doc/failures.md 39, 50)
+     - doc/ci-ledger.md (every run's seconds and simulated us, the slowest run's margin)
+     - CIRESULT_W2
+   * - W3
+     - psrr_fc reads the worse of two supply phases, up to 3 dB above the worst phase
+     - high
+     - A S = (Ya + jYb)/2 and B S* = (Ya - jYb)/2 from the two phases; psrr_fc from abs(A S) + abs(B S*)
+     - meas/tone.py (conjugate_split, worst_phase_pp), benches/post_psrr.py;
+       tests/test_meas_posts.py (test_psrr_fc_reads_the_worst_phase_with_a_mirror: a mirror of
+       abs(B/A) = 0.33 in quadrature, where the worse of two phases reads 2.0 dB high), tests/test_meas_tone.py
+     - CIRESULT_W3
+   * - W4
+     - psrr's windows at 10.7 MHz drift -3.7 to +5.3 dB between halves
+     - medium
+     - not a ramp (a line fitted beside the tone moved the drifts by 0.3 to 0.9 dB): the windows at fc
+       followed the 1 MHz segment while vcm recovered from it; the 10.7 MHz segments now come first, a
+       line and the paths' products fitted beside the tone, and a row on the drift (doc/failures.md 49)
+     - benches/psrr.sp, benches/post_psrr.py (row psrr_settled, at most 1 dB on the windows that make
+       psrr_fc); doc/psrr.md
+     - CIRESULT_W4
+   * - W5
+     - every row simulates a rewritten extraction (fingers merged), its equivalence not on record;
+       fingers of unequal width would merge silently
+     - medium
+     - the section bench run on Magic's own netlist and on the merged one at three corners; merge_fingers
+       refuses a device whose fingers differ in width
+     - doc/extraction.md; scripts/merge_fingers.py, tests/test_merge_fingers.py (refusal in both orders,
+       tests/cases/merge_fingers/unequal_fingers.spice)
+     - gain -0.0813/-0.0829 dB (tt), -0.1394/-0.1421 (ss_cold), -0.0590/-0.0596 (ff_hot), merged/Magic's,
+       residue and poles alike, 72 s against 254 to 279 s of ngspice (sim 2026-12-25); tests passed
+   * - W6
+     - the section centres 0.5% low; the OTA misses its slew budget
+     - medium
+     - the section bench prints the residue of the previous sample a phase (a1 fitted on the ring-down);
+       doc/failures.md 40 explains fc's offset with it; the OTA's third attempt at slew and current
+     - benches/section.sp, benches/post_section.py, meas/residue.py, tests/test_meas_residue.py;
+       doc/failures.md 40 and 41; benches/ota_loop.sp (rows ota_slew, ota_idd)
+     - residue 1.01% (tt), 1.38% (ss_cold), 1.11% (ff_hot), 0.60 to 0.69 points of it the wiring's
+       coupling into the summing side, the rest not traced (signoff/pending, section_residue); attempt 3
+       (1.7 times the OTA's fingers) 0.072 V/ns at ss_cold for 972 uA, not kept: ota_slew and ota_idd stay
+       on signoff/pending (sim 2026-12-25)
+   * - W7
+     - power-down leaks through the vrefin buffer's tail; the pd reading not shown settled
+     - medium
+     - every pfet source of both buffers under a pfet switch that power-down opens; pd over two later
+       windows with their difference, row pd_settled
+     - cells/bias.sp; benches/pd.sp (rows pd_current, pd_settled)
+     - CIRESULT_W7
+   * - W8
+     - signoff/pending said more than was run
+     - medium
+     - ota_loop rerun at the crossings on today's OTA and bias; every entry reworded to what was run;
+       the met ones taken off (response_settled, the crossing responses); the misses not listed added
+       (ref_settle at ss_cold, psrr_settled, the wider draws, the section's residue)
+     - signoff/pending; doc/crossings.md
+     - the pending list of this commit, each entry naming its run
+   * - W9
+     - bias_ok rises late or not at all under mismatch (its detector at 85% of the design current)
+     - high
+     - the detector's pull-up 1.4 times its half copy: it trips at 40 to 62% of the design current over
+       the corners and crossings; rows bias_ok_time (every corner) and bias_ok_mismatch (30 samples)
+     - cells/bias.sp; benches/bias_start.sp (rows bias_ok_time, bias_ok_mismatch); doc/bias.md (the
+       wider draw); the psrr wider draw (doc/psrr.md), whose late-waking samples it mends
+     - CIRESULT_W9
+   * - W10
+     - psrr_fc passes on CI's draw only (38.0 dB on another draw's sample)
+     - high
+     - not mended: what carries the tone is traced to each section's own differential tone, about 4% of
+       the outputs' common-mode tone, which follows vcm's (doc/psrr.md); the wider draw recorded
+     - `make mismatch-wide` (32 samples of psrr and image at the draw SEED_HOLLY), doc/psrr.md
+     - CIRESULT_W10

@@ -40,15 +40,16 @@ def _lines(path):
     return lines
 
 
-def read_wave(path, columns):
-    """Read wave.dat and return {name: array} for 'time' and each name in columns (matched exactly as
-    ngspice writes them). Fails on a missing or empty file, a missing column, a row of the wrong length, a
-    field that is not a number, NaN or infinity, fewer than two rows, or time that does not increase."""
+def read_table(path, axis, columns):
+    """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames and return
+    {name: array} for the axis column and each name in columns (matched exactly as ngspice writes them).
+    Fails on a missing or empty file, a repeated or missing column, a row of the wrong length, a field that
+    is not a number, NaN or infinity, or fewer than two rows."""
     lines = _lines(path)
     names = lines[0].split()
     if len(set(names)) != len(names):
         raise MeasError(f"{path}: repeated column names in header {names}")
-    for name in ["time"] + list(columns):
+    for name in [axis] + list(columns):
         if name not in names:
             raise MeasError(f"{path}: no column {name!r} (header: {' '.join(names)})")
     rows = []
@@ -65,7 +66,13 @@ def read_wave(path, columns):
     data = np.array(rows, dtype=float)
     if not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: a value is not finite")
-    out = {name: data[:, names.index(name)] for name in ["time"] + list(columns)}
+    return {name: data[:, names.index(name)] for name in [axis] + list(columns)}
+
+
+def read_wave(path, columns):
+    """Read wave.dat and return {name: array} for 'time' and each name in columns (read_table's checks),
+    failing as well on time that does not increase."""
+    out = read_table(path, "time", columns)
     if np.any(np.diff(out["time"]) <= 0.0):
         n = int(np.argmax(np.diff(out["time"]) <= 0.0)) + 3
         raise MeasError(f"{path}: time does not increase at line {n}")

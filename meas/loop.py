@@ -6,35 +6,13 @@ import math
 import numpy as np
 
 from meas import MeasError
-from meas.io import _NUMBER, _lines
+from meas.io import read_table
 
 
 def read_ac(path, columns):
-    """Read an AC table and return {name: array} for 'frequency' and each name in columns. Fails on a
-    missing or empty file, a missing column, a row of the wrong length, a field that is not a number, NaN
-    or infinity, fewer than two rows, or a frequency that is not positive and increasing."""
-    lines = _lines(path)
-    names = lines[0].split()
-    if len(set(names)) != len(names):
-        raise MeasError(f"{path}: repeated column names in header {names}")
-    for name in ["frequency"] + list(columns):
-        if name not in names:
-            raise MeasError(f"{path}: no column {name!r} (header: {' '.join(names)})")
-    rows = []
-    for n, ln in enumerate(lines[1:], start=2):
-        fields = ln.split()
-        if len(fields) != len(names):
-            raise MeasError(f"{path}: line {n} has {len(fields)} fields, header has {len(names)}")
-        for fld in fields:
-            if not _NUMBER.fullmatch(fld):
-                raise MeasError(f"{path}: line {n}: not a number: {fld!r}")
-        rows.append([float(fld) for fld in fields])
-    if len(rows) < 2:
-        raise MeasError(f"{path}: fewer than two rows of data")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise MeasError(f"{path}: a value is not finite")
-    out = {name: data[:, names.index(name)] for name in ["frequency"] + list(columns)}
+    """Read an AC table and return {name: array} for 'frequency' and each name in columns (the checks of
+    meas.io.read_table), failing as well on a frequency that is not positive and increasing."""
+    out = read_table(path, "frequency", columns)
     f = out["frequency"]
     if f[0] <= 0.0 or np.any(np.diff(f) <= 0.0):
         raise MeasError(f"{path}: frequency is not positive and increasing")
