@@ -90,7 +90,10 @@ earlier (its reading was within 3% from 1.6 us on sample 1), about 0.4 us; a ben
 
 ## What carries the supply tone (design review W10)
 
-Not mended in this round: no circuit changed. What the runs show, on sample 1 of CI's draw at tt (run
+Not mended in this round: no circuit changed. The figures of this section were read on the bias cell
+before doc/failures.md 42 to 47 (single-stage reference buffers); with the two-stage buffers vcm's own
+rejection in bias_start rose from 28.6 to 35.2 dB at tt and vrefin's fell from 47.5 to 31.8 dB, and the
+macro's psrr_fc on CI's draw went from 43.8 dB at worst (run G) to 44.4. What the runs show, on sample 1 of CI's draw at tt (run
 T05, the two windows at fc of the committed deck, phasors of 24 samples with the line and products beside,
 split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
 
@@ -128,34 +131,107 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
 
 ## The wider draw (make mismatch-wide)
 
-`make mismatch-wide` on the deck and post of commit 0819f89 (unchanged since), started 2026-12-25
-06:17 UTC at `nice -n 19`, one sample at a time, beside 8 to 9 other ngspice runs of other work: psrr and
-image at tt over 32 samples of the draw named SEED_HOLLY (signoff's --seed 1225; its samples are
-numbered 12250001 to 12250032, CI's draw with seed 0 is 1 to 8). Each psrr sample took about 10 minutes.
-Figures from each finished sample's folder by the post alone (`SIGNOFF_DIR=build/wide/holly/spec/psrr/
-tt_sample_N python3 benches/post_psrr.py`); time is when its waveform was written (UTC):
+Draw SEED_HOLLY (signoff's --seed 1225; its samples are numbered 12250001 to 12250032, CI's draw with
+the default seed is 1 to 8, so none is one of CI's), psrr and image at tt on 32 samples each, on the
+extracted section, outside CI:
 
-| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | psrr_1m_db | gain_fc_db | drift_fc_db | drift at 1 MHz | written |
-|---|---|---|---|---|---|---|---|---|---|
-| 12250001 | 42.7387 | 44.5600 | 47.3888 | -0.2638 | 67.4255 | -0.1840 | 7.9910 | -4.4100 | 06:36 |
-| 12250002 | 44.3771 | 48.9978 | 45.9039 | -3.8976 | 60.6523 | -0.1332 | 0.0531 | -1.1970 | 06:27 |
-| 12250003 | 45.8515 | 47.4376 | 48.5327 | -9.1558 | 66.1822 | -0.1566 | 0.1446 | 4.3926 | 06:54 |
-| 12250004 | 47.6267 | 47.9322 | 54.5125 | -6.7479 | 78.5261 | -0.1382 | 3.7331 | 2.2502 | 06:45 |
-| 12250005 | 43.4103 | 43.4965 | 45.7219 | -17.0380 | 78.6761 | -0.2585 | 0.2707 | 1.2520 | 07:02 |
+    nice -n 5 signoff sim signoff/tyrian.toml psrr --corner tt --samples 32 --seed 1225 -j 5
+    nice -n 5 signoff sim signoff/tyrian.toml image --corner tt --samples 32 --seed 1225 -j 3
 
-Stopped at 07:03 UTC, so that it does not run beside the CI run: psrr had finished on samples 1 to 5 and was running sample 6; psrr's other 27 samples (6 to 32) and all 32 image samples did not run. Settled (drift_fc_db under 1 dB): 12250002, 12250003 and 12250005, at 44.4, 45.9 and 43.4 dB, against the row's 40 and the 46 aimed at; unsettled: 12250001 and 12250004 (below). Rerun it with make mismatch-wide.
+(the commands of `make mismatch-wide`), run 2026-12-25 from 06:01 UTC (image to 07:12, psrr to
+07:43) on a tree of this project's cells and decks equal to the commit that records it: the bias
+cell with the good-detector at about half the design current and the two-stage reference buffers
+(doc/failures.md, 42 to 47), the psrr deck and post of this file. Other simulations shared the machine
+(load 5 to 15 on its 8 processors). Figures from each sample's post.log.
 
-Sample 12250001 wakes late: the output at fc still rang at 2.7 to 3.4 mV from 1.2 to 1.6 us (sample 1 of
-CI's draw: 0.6 mV at 1.4 us) and fell to its steady 0.21 mV only at about 2.0 us, so the phase-a window
-(1.81 to 2.37 us) drifted 8.0 dB and its psrr_fc (42.7 dB) is not a settled reading. psrr_settled fails
-it, as it should: the phase-a window sits 1.2 us after a normal release, and a release delayed by a late
-bias_ok (design review W9) eats that margin. The cure is W9's (a good-detector that does not hold the
-start-up under mismatch); the bench's other one would be a later phase-a window, which costs the record
-time that W2 asks back.
+psrr:
 
-Sample 12250004 wakes normally (0.23 mV at fc by 1.4 us), but after the phase step the output at fc kept
-moving for longer than the window waits: 0.165 mV at 2.34 to 2.87 us, 0.045 at 2.71 to 3.25, 0.038 at
-2.90 to 3.44, 0.093 at 3.27 to 3.81, its phase turning by about 80 degrees over the last 0.75 us, as if a
-part about 0.3 MHz off fc were still decaying. The phase-b window drifted 3.7 dB. This is the slow part
-after the phase step that the settled-windows section leaves unexplained; on this sample it outlasts the
-0.88 us wait. psrr_settled fails it.
+| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | psrr_1m_db | gain_fc_db | drift_fc_db |
+|---|---|---|---|---|---|---|---|
+| 12250001 | 46.74 | 46.91 | 48.50 | -18.8 | 69.8 | -0.172 | 0.11 |
+| 12250002 | 45.11 | 46.87 | 45.11 | -19.9 | 63.7 | -0.133 | 0.40 |
+| 12250003 | 43.12 | 45.61 | 43.14 | -16.8 | 57.7 | -0.144 | 1.75 |
+| 12250004 | 40.81 | 43.23 | 41.57 | -13.2 | 72.3 | -0.152 | 0.20 |
+| 12250005 | 48.64 | 48.67 | 50.59 | 18.8 | 66.3 | -0.252 | 0.75 |
+| 12250006 | 49.68 | 50.93 | 49.77 | -22.1 | 65.2 | -0.147 | 0.10 |
+| 12250007 | 50.28 | 51.69 | 53.20 | -9.1 | 58.1 | -0.172 | 0.59 |
+| 12250008 | 40.65 | 43.84 | 41.35 | -11.3 | 63.7 | -0.190 | 0.46 |
+| 12250009 | 52.66 | 54.22 | 57.84 | -0.3 | 74.7 | -0.167 | 0.42 |
+| 12250010 | 47.71 | 48.24 | 47.94 | -26.9 | 62.5 | -0.124 | 0.06 |
+| 12250011 | 49.97 | 50.18 | 63.10 | -0.7 | 69.1 | -0.157 | 2.27 |
+| 12250012 | 45.38 | 47.83 | 46.16 | -13.1 | 60.2 | -0.144 | 0.64 |
+| 12250013 | 40.90 | 41.34 | 42.93 | -16.0 | 72.1 | -0.151 | 0.04 |
+| 12250014 | 45.16 | 47.07 | 47.50 | -9.0 | 71.4 | -0.148 | 1.00 |
+| 12250015 | 49.58 | 67.79 | 49.58 | -2.1 | 62.1 | -0.234 | 1.93 |
+| 12250016 | 48.48 | 52.04 | 49.09 | -10.9 | 63.8 | -0.163 | 2.38 |
+| 12250017 | 55.59 | 57.19 | 59.10 | -6.7 | 63.2 | -0.183 | 7.95 |
+| 12250018 | 47.59 | 65.62 | 47.61 | 1.7 | 66.5 | -0.090 | 0.09 |
+| 12250019 | 44.83 | 45.04 | 44.84 | -38.3 | 67.3 | -0.157 | 1.50 |
+| 12250020 | 41.92 | 46.25 | 41.96 | -12.0 | 67.1 | -0.126 | 0.12 |
+| 12250021 | 51.04 | 52.34 | 53.11 | -12.1 | 95.2 | -0.196 | 0.48 |
+| 12250022 | 41.79 | 43.93 | 41.87 | -17.7 | 62.9 | -0.116 | 0.72 |
+| 12250023 | 49.90 | 50.10 | 55.54 | -9.0 | 82.3 | -0.145 | 1.43 |
+| 12250024 | 40.62 | 45.32 | 41.20 | -8.7 | 72.8 | -0.105 | 0.29 |
+| 12250025 | 50.58 | 52.79 | 51.42 | -13.5 | 60.4 | -0.175 | 0.19 |
+| 12250026 | 46.23 | 46.56 | 51.41 | -9.1 | 61.9 | -0.127 | 0.56 |
+| 12250027 | 49.03 | 49.06 | 59.41 | -5.2 | 70.6 | -0.095 | 0.20 |
+| 12250028 | 59.21 | 63.03 | 61.17 | -4.1 | 75.5 | -0.133 | 0.73 |
+| 12250029 | 59.40 | 62.50 | 61.09 | 7.6 | 67.7 | -0.189 | 1.44 |
+| 12250030 | 47.20 | 47.33 | 50.71 | -13.3 | 81.3 | -0.122 | 0.62 |
+| 12250031 | 53.56 | 58.95 | 54.43 | 6.0 | 64.4 | -0.146 | 7.53 |
+| 12250032 | 50.66 | 53.09 | 51.62 | -12.3 | 63.1 | -0.099 | 2.03 |
+
+psrr_fc met its 40 dB on all 32 samples: 40.62 dB at worst (sample 12250024; 40.65 at 12250008, 40.81 at 12250004), 11 of
+the 32 under the 46 dB aimed at, psrr_1m 57.7 dB at worst against 40. drift_fc (psrr_settled, at most 1
+dB) is over 1 dB on 11 samples, 1.00 to 7.95 dB, nine of them in the phase-b window (the slow part after
+the phase step, above) and two in phase a (1.00 and 7.53 dB); their psrr_fc readings (43.1 to 59.4 dB) are not settled readings, and the
+margin of the worst settled one, 40.62 dB, is thin. Not mended: the supply tone's path above (design
+review W10).
+
+image: every one of the 32 samples met its row, -49.57 to -47.35 dBc against -40 (sample 12250015 the
+worst; each window's drift under 0.009 dB):
+
+| sample | image_dbc |
+|---|---|
+| 12250001 | -49.21 |
+| 12250002 | -48.39 |
+| 12250003 | -49.06 |
+| 12250004 | -48.40 |
+| 12250005 | -48.81 |
+| 12250006 | -48.99 |
+| 12250007 | -48.48 |
+| 12250008 | -48.46 |
+| 12250009 | -49.22 |
+| 12250010 | -48.83 |
+| 12250011 | -48.24 |
+| 12250012 | -48.74 |
+| 12250013 | -49.19 |
+| 12250014 | -48.67 |
+| 12250015 | -47.35 |
+| 12250016 | -48.10 |
+| 12250017 | -49.20 |
+| 12250018 | -47.77 |
+| 12250019 | -49.15 |
+| 12250020 | -49.07 |
+| 12250021 | -48.60 |
+| 12250022 | -49.18 |
+| 12250023 | -48.28 |
+| 12250024 | -48.82 |
+| 12250025 | -49.25 |
+| 12250026 | -48.13 |
+| 12250027 | -48.82 |
+| 12250028 | -49.41 |
+| 12250029 | -49.57 |
+| 12250030 | -49.08 |
+| 12250031 | -49.00 |
+| 12250032 | -49.36 |
+
+CI's own draw at tt on the same tree (`signoff sim signoff/tyrian.toml psrr --corner tt -j 8`,
+2026-12-25 07:06 UTC): psrr_fc 44.43 to 56.10 dB (sample 2 the worst), psrr_1m 58.5 to 74.4 dB,
+drift_fc 0.08 to 0.94 dB on seven samples and 2.17 dB on sample 5 (psrr_settled, signoff/pending).
+
+An earlier start of this draw, on the bias cell before doc/failures.md 42 to 47 (single-stage reference
+buffers, the detector at 85% of the design current) and the same psrr deck, was stopped after 12
+samples: sample 12250009 read 9.3 dB and sample 12250012 -36.9 dB (its output at fc 75 dB down: it
+never woke, design review W9), the rest 42.7 to 49.6 dB. On today's bias cell the same two samples read
+52.66 and 45.38 dB.
