@@ -238,7 +238,10 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - benches/bias_start.sp, benches/post_bias_start.py, meas/loop.py (tests/test_meas_loop.py); rows
        vcm_level, vcm_loop_pm, vrefin_loop_pm, vcm_psr_lowv, vcm_level_lowv, vcm_loop_pm_lowv,
        ref_settle_lowv; doc/bias.md, doc/crossings.md
-     - CIRESULT_W1
+     - vcm_psr 31.2 to 38.2 dB, vrefin_psr 27.6 to 34.8, vcm within 0.20 to 0.31% of vdd/2, phase
+       margins 75.8 to 81.0 (vcm) and 89.2 to 96.0 degrees (vrefin) at the eight corners and crossings
+       (sim 2026-12-25, doc/crossings.md); ref_settle 0.562 us at ss_cold against 0.5 (missed, on
+       signoff/pending); run H: vcm_psr 32.6 dB, vrefin_psr 29.0, vcm_level 0.25%, loop margins 76.8 and 91.7 degrees at worst, the 1.62 V rows met except ref_settle_lowv (0.562 us at ss_cold, pending)
    * - W2
      - one run at 95% of signoff's time-out on a slower machine (response 1705 s); response 1112 to 1138
        s, psrr 810 to 882 s and wake 769 to 824 s in run G
@@ -247,7 +250,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        limit, checked against 0.5 ns; psrr's segments rearranged (6.84 us, was 7.95), its 2 ns step
        tried and refused (doc/failures.md 39, 50)
      - doc/ci-ledger.md (every run's seconds and simulated us, the slowest run's margin)
-     - CIRESULT_W2
+     - response at tt 963 s for the five-tone deck, 584 s for the paired one, gains within 0.01 dB
+       (sim 2026-12-25, doc/failures.md 39); run H: .ci/run 35.8 minutes, slowest run 567 s (wake, ss_cold), response 466 to 500 s, psrr 446 to 511 s
    * - W3
      - psrr_fc reads the worse of two supply phases, up to 3 dB above the worst phase
      - high
@@ -255,7 +259,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - meas/tone.py (conjugate_split, worst_phase_pp), benches/post_psrr.py;
        tests/test_meas_posts.py (test_psrr_fc_reads_the_worst_phase_with_a_mirror: a mirror of
        abs(B/A) = 0.33 in quadrature, where the worse of two phases reads 2.0 dB high), tests/test_meas_tone.py
-     - CIRESULT_W3
+     - tests passed; psrr_fc 44.43 dB at worst on CI's draw (sim 2026-12-25 07:06) and 40.62 on the
+       wider draw; run H: psrr_fc 44.43 dB at worst of 8 samples, met
    * - W4
      - psrr's windows at 10.7 MHz drift -3.7 to +5.3 dB between halves
      - medium
@@ -264,7 +269,9 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        line and the paths' products fitted beside the tone, and a row on the drift (doc/failures.md 49)
      - benches/psrr.sp, benches/post_psrr.py (row psrr_settled, at most 1 dB on the windows that make
        psrr_fc); doc/psrr.md
-     - CIRESULT_W4
+     - drift_fc 0.08 to 0.94 dB on seven of CI's samples and 2.17 on sample 5; over 1 dB on 11 of the
+       wider draw's 32 (cause of the slow part after the phase step not found): psrr_settled on
+       signoff/pending; run H: psrr_settled 2.17 dB at sample 5 against 1, on signoff/pending
    * - W5
      - every row simulates a rewritten extraction (fingers merged), its equivalence not on record;
        fingers of unequal width would merge silently
@@ -292,13 +299,15 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - every pfet source of both buffers under a pfet switch that power-down opens; pd over two later
        windows with their difference, row pd_settled
      - cells/bias.sp; benches/pd.sp (rows pd_current, pd_settled)
-     - CIRESULT_W7
+     - pd at ff_hot, 85 C 1.146 uA, drift 0.026 uA (sim 2026-12-25 05:49); at tt, 85 C 0.179 uA, drift
+       0.0008 (sim 2026-12-25 07:43); run H: pd_current 1.146 uA at ff_hot, 85 C; pd_settled 0.026 uA at worst, met
    * - W8
      - signoff/pending said more than was run
      - medium
      - ota_loop rerun at the crossings on today's OTA and bias; every entry reworded to what was run;
        the met ones taken off (response_settled, the crossing responses); the misses not listed added
-       (ref_settle at ss_cold, psrr_settled, the wider draws, the section's residue)
+       (ref_settle at ss_cold, psrr_settled, the wider psrr draw, the section's residue, the bias cell's
+       current against its budget)
      - signoff/pending; doc/crossings.md
      - the pending list of this commit, each entry naming its run
    * - W9
@@ -308,11 +317,16 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        the corners and crossings; rows bias_ok_time (every corner) and bias_ok_mismatch (30 samples)
      - cells/bias.sp; benches/bias_start.sp (rows bias_ok_time, bias_ok_mismatch); doc/bias.md (the
        wider draw); the psrr wider draw (doc/psrr.md), whose late-waking samples it mends
-     - CIRESULT_W9
+     - bias_ok 0.041 to 0.271 us at the eight corners and crossings; 0.085 to 0.120 us on CI's 30
+       samples (sim 2026-12-25 07:43) and 0.083 to 0.112 on 24 of the 32 samples of a draw CI does not
+       use (doc/bias.md; 8 not run); the wider psrr draw's late-waking samples of the earlier detector
+       wake; run H: bias_ok_time 0.271 us at worst (ss_cold), bias_ok_mismatch 0.085 to 0.120 us on 30 samples, wake 1.313 us at worst, all met
    * - W10
      - psrr_fc passes on CI's draw only (38.0 dB on another draw's sample)
      - high
      - not mended: what carries the tone is traced to each section's own differential tone, about 4% of
        the outputs' common-mode tone, which follows vcm's (doc/psrr.md); the wider draw recorded
      - `make mismatch-wide` (32 samples of psrr and image at the draw SEED_HOLLY), doc/psrr.md
-     - CIRESULT_W10
+     - wider draw: psrr_fc 40.62 dB at worst on 32 samples (11 under 46, 11 readings unsettled), image
+       -47.35 dBc at worst on 32 (doc/psrr.md): the row holds on this draw with a thin margin; not
+       mended (signoff/pending, psrr_fc_wider_draw)

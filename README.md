@@ -62,44 +62,50 @@ signoff/pending.
 
 ## Results
 
-Run G: the CI run of 2026-12-24 23:23 UTC, `.ci/run` on a clean clone of commit 1e8dce6 (doc/ci-ledger.md):
+Run H: the CI run of 2026-12-25 08:09 UTC, `.ci/run` on a clean clone of commit d77c9de (doc/ci-ledger.md):
 signoff/section.toml SIGNOFF PASS, signoff/tyrian.toml SIGNOFF OPEN. The view: the section as drawn and
 extracted (wiring capacitance, signoff/section.toml), inside the macro whose bias, clock generator,
 sequencer and top level are still schematics (signoff labels such a row's view "schematic", since not
 every cell is drawn). Worst value over the corners tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C),
-or over 8 mismatch samples at tt.
+or over 8 mismatch samples at tt (30 for bias_ok).
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|
-| fc | 10.486 to 10.914 MHz | 10.647 to 10.661 MHz | ss_cold, tt | extracted section | run G |
-| gain | 0 +-1 dB | -0.342 dB | ss_cold | extracted section | run G |
-| atten_lo, atten_hi | >= 18 dB | 22.80, 23.01 dB | ss_cold | extracted section | run G |
-| power | <= 6 mW | 3.65 mW | tt | extracted section | run G |
-| response_settled | <= 0.05 dB | 0.068 dB (missed at ff_hot in the fc-5 MHz window, pending; 0.036 at ss_cold, 0.030 at tt) | ff_hot | extracted section | run G |
-| psrr_1m | >= 40 dB | 62.2 dB | tt, 8 samples | extracted section | run G |
-| psrr_fc | >= 40 dB | 43.8 dB (43.8 to 51.4 over the 8 samples) | tt sample 8 | extracted section | run G |
-| image | <= -40 dBc | -48.2 dBc | tt sample 5 | extracted section | run G |
-| wake | <= 2 us | 1.36 us | ss_cold | extracted section | run G |
-| pd_current (stretch) | <= 2 uA at 85 C | 1.13 uA | ff_hot | extracted section | run G |
-| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 451 ns, 1.32 us | tt, ss_cold | extracted section | run G |
-| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | -0.139 dB, 0.012 dB | ss_cold, ff_hot | extracted section | run G |
+| fc | 10.486 to 10.914 MHz | 10.653 to 10.662 MHz | ss_cold, tt | extracted section | run H |
+| gain | 0 +-1 dB | -0.347 dB | ss_cold | extracted section | run H |
+| atten_lo, atten_hi | >= 18 dB | 22.81, 23.00 dB | ss_cold | extracted section | run H |
+| power | <= 6 mW | 3.70 mW | tt | extracted section | run H |
+| response_settled | <= 0.05 dB | 0.021 dB | ss_cold | extracted section | run H |
+| psrr_1m | >= 40 dB | 58.5 dB | tt sample 3 | extracted section | run H |
+| psrr_fc (worst supply phase) | >= 40 dB | 44.4 dB (44.4 to 56.1 over the 8 samples; 40.62 worst of 32 on the wider draw, doc/psrr.md) | tt sample 2 | extracted section | run H |
+| psrr_settled | <= 1 dB | 2.17 dB (missed on one sample, pending) | tt sample 5 | extracted section | run H |
+| image | <= -40 dBc | -48.3 dBc (-47.35 worst of 32 on the wider draw) | tt sample 3 | extracted section | run H |
+| wake | <= 2 us | 1.31 us | ss_cold | extracted section | run H |
+| pd_current (stretch), pd_settled | <= 2 uA at 85 C, <= 0.05 uA | 1.15 uA, 0.026 uA | ff_hot | extracted section | run H |
+| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 466 ns, 1.18 us | tt, ss_cold | extracted section | run H |
+| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | met (SIGNOFF PASS); residue of the previous sample 1.0 to 1.4% (doc/extraction.md) | all | extracted section | run H |
 | im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
-| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.8, 81.8 deg | ss_cold | schematic cells, extracted loads lumped | run G |
-| ota_dc_gain (R2) | >= 57 dB | 58.7 dB | ff_hot | schematic | run G |
-| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 1e-4, 4.22 mV | ss_cold | schematic | run G |
-| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1157 uA (missed, pending) | ss_cold, ff_hot | schematic | run G |
-| bias_start | <= 0.5 us | 0.398 us | ss_cold | schematic | run G |
-| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run G |
-| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run G |
-| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run G |
-| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run G |
-| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.0, 32.3 dB | ss_cold, ff_hot | schematic | run G |
-| vcm_psr, vrefin_psr, ref_settle (V1) | >= 20, >= 20 dB, <= 0.5 us | 22.6, 42.4 dB, 0.440 us | ss_cold, ff_hot | schematic | run G |
+| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.5, 81.9 deg | ss_cold | schematic cells, extracted loads lumped | run H |
+| ota_dc_gain (R2) | >= 57 dB | 58.2 dB (52.5 at ff_lowv, pending) | ff_hot | schematic | run H |
+| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 5e-5, 3.96 mV | ss_cold | schematic | run H |
+| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1161 uA (missed, pending; attempt 3 recorded) | ss_cold, ff_hot | schematic | run H |
+| bias_start, bias_ok_time | <= 0.5 us | 0.416, 0.271 us | ss_cold | schematic | run H |
+| bias_ok_mismatch (W9) | <= 0.5 us on 30 samples | 0.120 us | tt sample 13 | schematic | run H |
+| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run H |
+| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run H |
+| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run H |
+| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run H |
+| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.3, 32.0 dB | ss_cold, ff_hot | schematic | run H |
+| vcm_psr, vrefin_psr (V1, W1) | >= 20 dB | 32.6, 29.0 dB | ss_cold | schematic | run H |
+| vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V rows (W1) | <= 1%, >= 60, >= 60 deg | 0.30%, 75.8, 91.7 deg | ff_hot at 1.62 V | schematic | run H |
+| ref_settle, ref_settle_lowv (V1, W1) | <= 0.5 us | 0.562 us (missed at ss_cold, pending) | ss_cold | schematic | run H |
 
-signoff/pending holds what is not met or not built: the model and sequencer rows, response_settled at
-ff_hot, ota_slew and ota_idd, the crossing misses (OTA gain at ff_lowv; the response at the crossings
-not run again on the extracted section), the section's open layout items, and ci_time (45.4 minutes).
+At the five crossings the whole macro's response on the extracted section met every row (doc/crossings.md,
+2026-12-25 05:07, before the bias cell's two-stage buffers). signoff/pending holds what is not met or not
+built: the model and sequencer rows, ota_slew and ota_idd, the OTA gain at ff_lowv, ref_settle at
+ss_cold, psrr_settled, the thin psrr margin of the wider draw, the section's residue and open layout
+items, the bias cell's current against its budget, and ci_time (35.8 minutes against R10's 30).
 
 ## Use
 

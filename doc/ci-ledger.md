@@ -5,6 +5,36 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-25 08:09 UTC (`.ci/run` on a clean clone of commit d77c9de, empty HOME): SIGNOFF OPEN (run H)
+
+The fixes of design review W1 to W10: the response's tones in two superposed pairs (6.9 us), wake at a
+2 ns step limit, psrr's segments rearranged (6.84 us), the two-stage reference buffers, the detector at
+half the design current, bias_start's rows at 1.62 V and its 30 mismatch samples. Nothing else ran on the
+machine (nproc 8). .ci/run took 2150 s (35.8 minutes), exit 0: pip, the build and pytest (381 passed)
+first; signoff/section.toml SIGNOFF PASS (its spec group 67 s, the layout fault caught);
+signoff/tyrian.toml SIGNOFF OPEN (spec group 1890 s, faults 157 s, 3 of 3 caught), every failed item on
+the pending list. Seconds as above (run.sp written to run.log last written).
+
+| bench | runs | simulated us a run | seconds a run |
+|---|---|---|---|
+| wake | 3 corners | 8.7 (2 ns step limit) | 520 to 567 |
+| psrr | 8 samples at tt | 6.84 | 446 to 511 |
+| response | 3 corners | 6.9 | 466 to 500 |
+| image | 8 samples at tt | 3.8 | 244 to 330 |
+| powerup | 3 corners | 4.5 | 253 to 297 |
+| pd | 3 corners at 85 C | 4.1 | 169 to 202 |
+| bias_start | 3 corners, 3 at 1.62 V, 30 samples at tt | short | 1 to 141 |
+| clkgen_states | 3 corners | 0.25 (five clkgen copies) | 122 to 137 |
+| clkgen, ota_loop, tgate | 3 corners each | short | 0 to 48 |
+| section (signoff/section.toml) | 3 corners | 2.6 | within its 67 s group |
+
+The slowest run, wake at ss_cold, took 567 s: 233 s (29%) under the 800 s that keeps a run within two
+thirds of signoff's 30-minute time-out on a machine 1.5 times slower (850 s there against 1200), and
+31% of the time-out itself here. The whole CI took 35.8 minutes, inside the 45 asked of it here and over
+R10's 30. Every run was faster than in run G on its own deck as well (wake 769 to 824 s then for the
+same 8.7 us at a 0.5 ns limit): this machine or its load differed, which is why only the ratios of
+doc/failures.md 39 (measured side by side) are claimed for the decks.
+
 ## CI run of 2026-12-24 23:23 UTC (`.ci/run` on a clean clone of commit 1e8dce6, empty HOME): SIGNOFF OPEN (run G)
 
 The capacitor map built so that the three arrays meet the same wiring (doc/failures.md, 37), psrr's
