@@ -9,7 +9,7 @@ psrr_fc_mirror_db is abs(B/A) in dB.
 
 The windows at fc (fs/4) must hold a whole number of 24 samples and read rectangular, so that each half
 holds whole periods of fc and of every product of the three rotating paths (fs/3, fc +- fs/3: multiples
-of fs/12); each fits a straight line beside the tone (LINE), so that a slow ramp under it adds nothing
+of fs/12); each fits a straight line beside the tone, so that a slow ramp under it adds nothing
 (design review W4), and with it the paths' products, which the line would otherwise let in. The 1 MHz
 window reads through a Hann window with the 10.7 MHz tone's ring-down and the paths' products (fs/12,
 fs/3, 5 fs/12) fitted beside it. Each window prints its drift (second half against first half, dB);
@@ -29,7 +29,6 @@ from meas.sampled import window  # noqa: E402
 from meas.tone import conjugate_split, drift_db, gain_db, phasor, worst_phase_pp  # noqa: E402
 
 WHOLE = 24      # samples: two halves of 12, a whole period of fs/12
-LINE = True     # a straight line (and the paths' products) fitted beside the tone in the windows at fc
 
 
 def figures():
@@ -48,8 +47,9 @@ def figures():
         else:
             if len(tk) % WHOLE:
                 raise MeasError(f"window {seg} holds {len(tk)} samples, not a whole number of {WHOLE}")
-            # with the line, the paths' products are no longer orthogonal to the fit: fitted beside it
-            weight, beside, line = ("rect", products, True) if LINE else ("rect", (), False)
+            # a line beside the tone; with it the paths' products are no longer orthogonal to the fit,
+            # so they are fitted beside it too
+            weight, beside, line = "rect", products, True
         ph[seg] = phasor(tk, xk, f, weight, beside, line)
         drift[seg] = drift_db(tk, xk, f, weight, beside, line)
     gain_fc = gain_db(abs(ph["g"]), key(plan, "vin_pp"))
@@ -57,9 +57,9 @@ def figures():
     psrr = {seg: gain_fc - gain_db(abs(ph[seg]), vsup_pp) for seg in ("s1", "s2a", "s2b")}
     worst = gain_fc - gain_db(worst_phase_pp(ph["s2a"], ph["s2b"]), vsup_pp)
     a_s, b_s = (abs(p) for p in conjugate_split(ph["s2a"], ph["s2b"]))
-    mirror = gain_db(b_s, a_s) if b_s > 0.0 else -200.0
+    mirror = max(gain_db(b_s, a_s), -200.0) if b_s > 0.0 else -200.0
     return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr["s1"]), ("psrr_fc_a_db", psrr["s2a"]),
-             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", max(mirror, -200.0))]
+             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", mirror)]
             + [(f"drift_{seg}_db", drift[seg]) for seg in ("g", "s1", "s2a", "s2b")]
             + [("drift_fc_db", max(abs(drift[seg]) for seg in ("g", "s2a", "s2b")))])
 

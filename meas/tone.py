@@ -64,17 +64,20 @@ def _fit(t, x, freqs, window, line, who):
     return [2.0 * complex(coef[k + 2 * i], -coef[k + 2 * i + 1]) for i in range(len(freqs))]
 
 
+def _in_band(f, n, dt, who):
+    """f must lie at least one bin (to a thousandth) from 0 and from fs/2 in n samples dt apart."""
+    bins = f * n * dt
+    if not (1.0 - 1e-3 <= bins <= n / 2.0 - 1.0 + 1e-3):
+        raise MeasError(f"{who}: {f:.6g} Hz is {bins:.3f} bins from 0 in {n} samples; "
+                        f"it must be at least one bin from 0 and from fs/2")
+
+
 def tone(t, x, f, window="hann", line=False):
     """Peak-to-peak amplitude and phase (rad) of the component at f (Hz) of samples x taken at the
     uniformly spaced instants t, as x = (App/2) cos(2 pi f t + phase); with line, a straight line is
     fitted beside it. Raises MeasError for fewer than 8 samples, non-uniform instants, non-finite values,
     or f within one bin of 0 or fs/2."""
-    t, x, n, dt = _checked(t, x, "tone")
-    bins = f * n * dt
-    if not (1.0 - 1e-3 <= bins <= n / 2.0 - 1.0 + 1e-3):  # one bin counts (to a thousandth)
-        raise MeasError(f"tone: {f:.6g} Hz is {bins:.3f} bins from 0 in {n} samples; "
-                        f"it must be at least one bin from 0 and from fs/2")
-    p = _fit(t, x, [f], window, line, "tone")[0]
+    p = phasor(t, x, f, window, (), line)
     return float(abs(p)), float(np.angle(p))
 
 
@@ -89,10 +92,7 @@ def phasors(t, x, freqs, window="hann", line=False):
     if not freqs:
         raise MeasError("tones: no frequency")
     for f in freqs:
-        bins = f * n * dt
-        if not (1.0 - 1e-3 <= bins <= n / 2.0 - 1.0 + 1e-3):  # one bin counts (to a thousandth)
-            raise MeasError(f"tones: {f:.6g} Hz is {bins:.3f} bins from 0 in {n} samples; "
-                            f"it must be at least one bin from 0 and from fs/2")
+        _in_band(f, n, dt, "tones")
     for i, fa in enumerate(freqs):
         for fb in freqs[i + 1:]:
             if abs(fa - fb) * n * dt < 1.0 - 1e-3:
@@ -110,9 +110,7 @@ def amplitude(t, x, f, window="hann", beside=(), line=False):
     """Peak-to-peak amplitude of the component at f (see tone); with beside, fitted together with those
     frequencies (see tones), so that a known tone near f (the paths' fixed tone at fs/3) adds nothing;
     with line, a straight line is fitted beside it (a slow ramp adds nothing)."""
-    if beside:
-        return tones(t, x, [f] + list(beside), window, line)[0]
-    return tone(t, x, f, window, line)[0]
+    return float(abs(phasor(t, x, f, window, beside, line)))
 
 
 def phasor(t, x, f, window="hann", beside=(), line=False):
@@ -120,8 +118,9 @@ def phasor(t, x, f, window="hann", beside=(), line=False):
     absolute, so that windows at different times compare in phase); beside and line as in amplitude."""
     if beside:
         return phasors(t, x, [f] + list(beside), window, line)[0]
-    app, ph = tone(t, x, f, window, line)
-    return app * complex(np.cos(ph), np.sin(ph))
+    t, x, n, dt = _checked(t, x, "tone")
+    _in_band(f, n, dt, "tone")
+    return _fit(t, x, [f], window, line, "tone")[0]
 
 
 def gain_db(app, ref_pp):
