@@ -87,7 +87,7 @@ or over 8 mismatch samples at tt (30 for bias_ok).
 | im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
 | ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.5, 81.9 deg | ss_cold | schematic cells, extracted loads lumped | run H |
-| ota_dc_gain (R2) | >= 57 dB | 58.2 dB (52.5 at ff_lowv, pending) | ff_hot | schematic | run H |
+| ota_dc_gain (R2) | >= 57 dB | 58.2 dB (51.1 at the crossing ff_lowv, pending; doc/crossings.md, 2026-12-25 08:48) | ff_hot | schematic | run H |
 | ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 5e-5, 3.96 mV | ss_cold | schematic | run H |
 | ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1161 uA (missed, pending; attempt 3 recorded) | ss_cold, ff_hot | schematic | run H |
 | bias_start, bias_ok_time | <= 0.5 us | 0.416, 0.271 us | ss_cold | schematic | run H |

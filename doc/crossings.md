@@ -19,19 +19,21 @@ clkgen --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 4` with the cells c
 make target's first step with 4 cores). Schematic. The table was typed out by scripts/crossings_table.py
 from that run's values.csv.
 
-The ota_* rows (ota_pm to ota_idd) are of a later run: 2026-12-25, 04:56 to 04:59 UTC, `signoff sim
-benches/crossings.toml ota_loop --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 1` (one corner at
-a time) on the OTA 5/3 as wide (doc/failures.md, 34) and the bias cell with its buffered references
-(doc/failures.md, 35), as committed in 69e7484; schematic cells with the extracted section's wiring as
-lumped loads (cells/wires.sp). scripts/crossings_table.py typed those seven rows from that run's
-values.csv, and they stand here in place of the first-cut OTA's.
+The ota_* rows (ota_pm to ota_idd) are of a later run: 2026-12-25, 08:48 to 08:51 UTC, `signoff sim
+benches/crossings.toml ota_loop --corner ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 5 --out
+build/crossings/ota_loop` on the OTA 5/3 as wide (doc/failures.md, 34) and the bias cell with its
+two-stage reference buffers and the detector at half the design current (doc/failures.md, 42 to 47), as
+committed in 140e2fd (the bench builds each OTA with its own bias cell); schematic cells with the
+extracted section's wiring as lumped loads (cells/wires.sp). scripts/crossings_table.py typed those
+seven rows from that run's values.csv, and they stand here in place of the first-cut OTA's. The same
+bench on the single-stage buffers (04:56, commit 69e7484) read ota_dc_gain 52.5 dB at ff_lowv.
 
 | row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|
-| ota_pm | deg | 82.93306 | 84.6256 | 84.51374 | 82.13741 | 84.28463 |
-| ota_cm_pm | deg | 82.35649 | 85.31455 | 83.41947 | 82.48384 | 81.9356 |
+| ota_pm | deg | 82.94219 | 84.94349 | 84.53926 | 81.42125 | 84.30641 |
+| ota_cm_pm | deg | 82.31101 | 85.05349 | 83.42627 | 82.62757 | 81.91264 |
 | bias_start | us | 0.1596 | 0.1106 | 0.0584 | 0.2023 | 0.14 |
-| ota_dc_gain | dB | 57.79833 | 52.53621 | 62.38932 | 61.10981 | 60.66851 |
+| ota_dc_gain | dB | 57.68814 | 51.0893 | 62.33574 | 61.10096 | 60.49227 |
 | tgate_ron | Ohm | 417.9161 | 258.51 | 105.2071 | 768.9062 | 123.5276 |
 | tgate_ref_ron | Ohm | 2299.365 | 1342.99 | 696.9973 | 5031.143 | 707.4591 |
 | nsw_ron | Ohm | 940.4161 | 564.0072 | 193.302 | 823.9926 | 284.7293 |
@@ -42,10 +44,10 @@ values.csv, and they stand here in place of the first-cut OTA's.
 | clk_t_after_e | ns | 0.3664 | 0.273 | 0.1912 | 0.4114 | 0.2033 |
 | clk_idd | uA | 110.438 | 126.793 | 132.011 | 97.4494 | 152.545 |
 | clk_pd | uA | 0.00886396 | 0.0154295 | 0.00910583 | 0.00821502 | 0.0173904 |
-| ota_op_vod | mV | 0.00012100447788 | 5.9031946553e-05 | 6.8119390462e-05 | 9.9318695934e-05 | 6.1206524293e-05 |
-| ota_op_vocm | mV | 6.6863416771 | 0.14541411666 | 2.097032767 | 6.4350888181 | 4.5597691102 |
-| ota_slew | V/ns | 0.056431210539 | 0.075298938639 | 0.074151417629 | 0.066738425113 | 0.062867504745 |
-| ota_idd | uA | 780.69352649 | 1084.4474419 | 841.91910863 | 802.76024164 | 813.79932787 |
+| ota_op_vod | mV | 8.8358889094e-05 | 1.1897197338e-05 | 5.1081658792e-05 | 8.7889611255e-05 | 5.5965049151e-05 |
+| ota_op_vocm | mV | 6.1280346981 | 1.2152113186 | 2.290449841 | 6.1204994463 | 5.0499219728 |
+| ota_slew | V/ns | 0.056333179181 | 0.073183270957 | 0.074253908185 | 0.067277859534 | 0.062989084558 |
+| ota_idd | uA | 783.08238181 | 1090.8452585 | 843.12922746 | 804.53014548 | 816.16869256 |
 | bias_vbp_psr | dB | 37.059250377 | 36.464344379 | 36.088561753 | 33.728620516 | 39.287668213 |
 | bias_vbcp_psr | dB | 34.061698732 | 32.222252959 | 32.47036647 | 31.149324773 | 35.175280415 |
 | vcm_psr | dB | 32.083017211 | 27.891345571 | 27.422192259 | 27.101827128 | 32.371416252 |
@@ -54,12 +56,12 @@ values.csv, and they stand here in place of the first-cut OTA's.
 
 Misses (each on signoff/pending with its figure):
 
-- ota_dc_gain: 52.5 dB at ff_lowv against 57 (57.8 at ss_hot; 51.0 with the first-cut OTA). Not
+- ota_dc_gain: 51.1 dB at ff_lowv against 57 (57.7 at ss_hot; 51.0 with the first-cut OTA, 52.5 on the single-stage buffers). Not
   mended; signoff/pending (crossing_ota_dc_gain) has the cause found on the first cut and the lever.
 - nsw_ron: 940 Ohm at ss_hot against 850 (824 at ss_cold). The lvt nfet at 0.3 to 0.7 V loses more to
   the hot mobility than it gains from the lower threshold. Mended: 6 x 1 um (below, "Switches as drawn").
-- ota_slew misses at every crossing (0.056 V/ns worst, ss_hot; 0.075 best, ff_lowv) and ota_idd at
-  every crossing (781 uA at ss_hot to 1084 at ff_lowv), as at the CI corners (signoff/pending).
+- ota_slew misses at every crossing (0.056 V/ns worst, ss_hot; 0.074 best, ff_cold) and ota_idd at
+  every crossing (783 uA at ss_hot to 1091 at ff_lowv), as at the CI corners (signoff/pending).
 
 Every other block row holds at every crossing: the clock generator's gaps (0.562 ns worst, ff_cold),
 skew (34.4 ps, ff_cold), errors (0), the references' rejection and settling, the bias start and the OTA's
