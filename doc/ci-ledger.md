@@ -5,6 +5,17 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-25 08:52 UTC (`.ci/run` on a clean clone of commit ccb8a06, empty HOME): stopped (run I)
+
+Started after run H to cover the commits after it (meas/tone.py and benches/post_psrr.py simplified, the
+figures unchanged on recorded waveforms); stopped at 09:13 by its own process group, 20 minutes in, so
+that it would not run past the session: it gave no verdict. pip, the build and pytest (381 passed) and
+signoff/section.toml (SIGNOFF PASS) had run. Nothing else ran on the machine, yet its runs were about
+1.5 times slower than run H's: the response took 708 to 735 s a corner (run H: 466 to 500) and the first
+psrr samples up to 740 s (run H: 446 to 511). On the machine as it ran then, the slowest run of run H
+would take about 850 s, over the 800 s aimed at: run H's margin holds only on the machine as it ran at
+08:09 (signoff/pending, ci_time).
+
 ## CI run of 2026-12-25 08:09 UTC (`.ci/run` on a clean clone of commit d77c9de, empty HOME): SIGNOFF OPEN (run H)
 
 The fixes of design review W1 to W10: the response's tones in two superposed pairs (6.9 us), wake at a
