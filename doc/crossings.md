@@ -85,31 +85,31 @@ tgate_ron and tgate_ref_ron.
 
 ## Whole macro (response), on the extracted section
 
-Run of 2026-12-25, 05:07 to 05:24 UTC: `signoff sim benches/crossings.toml response --corner
-ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 5 --out build/crossings/response`, on the cells, the drawn
-and extracted section (build/extracted/section_sim.spice) and the paired-tone response deck of commit
-63ef710 (doc/failures.md, 39); bias, clock generator and sequencer as schematics, which is why signoff
-labels the rows "schematic". Each run took 10.2 to 16.6 minutes with nine simulations sharing the
-machine. The table was typed out by scripts/crossings_table.py from that run's values.csv.
+Run of 2026-12-25, 10:20 to 11:22 UTC, on commit 473d3a1 (the two-stage reference buffers, the
+good-detector at about half the design current, the paired-tone response deck): `signoff sim
+benches/crossings.toml response --corner ff_lowv,ss_hot -j 2`, then `--corner ff_cold,ss_rclow -j 2`, then
+`--corner ff_rchigh` (three run folders under /tmp/runs/, not kept), on the cells, the drawn and extracted
+section (build/extracted/section_sim.spice); bias, clock generator and sequencer as schematics, which is
+why signoff labels the rows "schematic". Each run took 877 to 1321 s (run.sp written to run.log last
+written) with seven other simulations sharing the machine. The table was typed out by
+scripts/crossings_table.py from the three runs' values.csv.
 
-| row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+| row | unit | ff_lowv | ss_hot | ff_cold | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|
-| function_tt | MHz | 10.6576 | 10.6514 | 10.661 | 10.63 | 10.6651 |
-| fc | MHz | 10.6576 | 10.6514 | 10.661 | 10.63 | 10.6651 |
-| gain | dB | -0.6342 | -0.4637 | 0.1246 | -0.0951 | -0.224 |
-| atten_lo | dB | 22.637 | 22.8255 | 23.2588 | 22.9716 | 22.9577 |
-| atten_hi | dB | 22.8746 | 22.9806 | 23.3115 | 23.1464 | 23.1399 |
-| power | mW | 3.11225814 | 4.22736084 | 4.19226786 | 3.18052008 | 4.1084505 |
-| response_settled | dB | 0.0199 | 0.0101 | 0.0161 | 0.0206 | 0.0129 |
+| function_tt | MHz | 10.6532 | 10.6605 | 10.6613 | 10.6378 | 10.6651 |
+| fc | MHz | 10.6532 | 10.6605 | 10.6613 | 10.6378 | 10.6651 |
+| gain | dB | -0.4546 | -0.6101 | 0.1226 | -0.0876 | -0.2278 |
+| atten_lo | dB | 22.8283 | 22.663 | 23.2464 | 23.0056 | 22.9532 |
+| atten_hi | dB | 22.9888 | 22.8907 | 23.3106 | 23.1382 | 23.1357 |
+| power | mW | 4.29991092 | 3.15725526 | 4.25539026 | 3.21784974 | 4.16739114 |
+| response_settled | dB | 0.0195 | 0.0124 | 0.0219 | 0.0083 | 0.0106 |
 
-Every row holds at every crossing: fc 10.630 to 10.665 MHz (ss_rclow lowest, still 0.7% from its
-+-2% edge), gain -0.634 dB at worst (ss_hot) against +-1, both attenuations over 22.6 dB against 18,
-power at most 4.23 mW (ff_lowv) against 6, and each window's drift at most 0.021 dB against
-response_settled's 0.05. The misses of the crossings run of 2026-12-24 08:14 (on the schematic section,
-the first-cut OTA and the five-tone deck: ss_hot's centre window drifting 0.126 dB, ff_lowv and
-ff_rchigh not finishing in 30 minutes) do not recur. Not run at the crossings on this section: psrr,
-image, wake, powerup and pd (CI runs them at tt, ss_cold and ff_hot, and psrr and image on mismatch at
-tt).
+Every row holds at every crossing: fc 10.638 to 10.665 MHz (ss_rclow lowest, 1.6% inside its +-2%),
+gain -0.610 dB at worst (ss_hot) against +-1, both attenuations over 22.6 dB against 18, power at most
+4.30 mW (ff_lowv) against 6, and each window's drift at most 0.022 dB against response_settled's 0.05.
+Against the run of 05:07 on the single-stage buffers and the former detector, fc moved by at most 0.008
+MHz and the gain by at most 0.024 dB. Not run at the crossings on this section: psrr, image, wake,
+powerup and pd (CI runs them at tt, ss_cold and ff_hot, and psrr and image on mismatch at tt).
 
 ## Bias and references after the two-stage reference buffers
 
