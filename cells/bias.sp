@@ -22,12 +22,19 @@
 * a DC current from both. A fast charge path (two more strings with the same ratios, about 100 and
 * 200 uA, one joined to the taps and one to the references by nfets) is on for a timed pulse after en
 * rises (an RC timer reset by power-down: 0.29, 0.36, 0.25 us at tt, ss_cold, ff_hot), while the
-* buffers' output stages are held neutral; it draws nothing in power-down and nothing once the pulse is
-* over. Power-down: nfets hold the taps and the references at vss, and every pfet source of the buffers
-* is cut by a switch. Figures: bias_start, with the sections' DC draw on both references (doc/bias.md).
+* buffers' output stages are held neutral and vbp's replica runs four times over (the boost), so that
+* vbp, on which the buffers run, has settled well before the pulse ends; it draws nothing in power-down
+* and nothing once the pulse is over. Power-down: nfets hold the taps and the references at vss, and
+* every pfet source of the buffers is cut by a switch. Figures: bias_start, with the sections' DC draw on
+* both references (doc/bias.md): the references within 0.5% of their values 0.35, 0.41, 0.30 us after
+* en at tt, ss_cold, ff_hot (0.34, 0.41, 0.31 at 1.62 V; 0.22 to 0.51 at the crossings, over 0.5 only
+* at ff_rchigh at 1.62 V), the OTAs' current within 5% after 0.11, 0.39, 0.10 us (`signoff sim
+* benches/crossings.toml bias_start --corner ss_cold,tt,ff_hot,ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh
+* -j 2 --samples 0`, 2026-12-25 11:01 UTC).
 * Supply current at tt: core 20, vbn 10, vbp 20, vbcn 10, vbcp 10, bias_ok 14, divider 10, the two
 * reference buffers 120 (20 in each first stage, 40 in each output stage): about 210 uA (bias_start:
-* bias_ua), over the plan's 100 uA for the bias cell.
+* bias_ua), over the plan's 100 uA for the bias cell. During the pulse only: the fast strings about 300
+* and vbp's boost 60 more.
 * Pins: en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 .subckt bias en vdd vss vbn vbcn vbp vbcp vcm vrefin bias_ok
 
@@ -68,7 +75,7 @@ XMSEN sx en na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * ---- start-up kicks on the bias lines (only while st is high and en is high) ----
 * The two OTAs put about 2.5 pF of gate on vbcp and vbcn and 1 pF on vbn: a 10 uA branch alone would
 * take about 0.3 us to slew a cascode line. While the start-up is active, each is driven towards its
-* running side; its diode then settles it (vbp needs no kick: its 20 uA replica slews its 8.5 pF).
+* running side; its diode then settles it (vbp is not kicked: the boost below slews and settles it).
 * vbcp pulled down: kick nfet (gate st) in series with an en switch so it is off in power-down; W 1
 * moves the line's 5 pF in tens of ns.
 XMKC1 vbcp st kc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,6 +123,40 @@ XMRPC vbp vbcp pb4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=3.866 as=
 XMRPS pb4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 0.2 pF to vdd; the OTAs' PMOS sources add their own gate-source capacitance to vdd.
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ---- vbp boost: three more copies of vbp's replica, joined to vbp during the fast-charge pulse ----
+* vbp carries about 10 pF of gate (both OTAs' tails and PMOS sources, the buffers' sources). Its 20 uA
+* replica alone slewed it down from vdd at about 2.8 V/us and then settled it with a time constant of
+* about 40 ns (that capacitance over the diode's gm): at ss_cold vbp was still 15 mV (about 17% of the
+* OTAs' current) from its value when the pulse ended at 0.36 us, the buffers' output stages on vbp were
+* not neutral, and the references stood 1.3 to 3.5% high and rose to 2.3 to 5.9% after the pulse
+* (doc/failures.md, 54). During the pulse (fx low), three more copies of the whole replica run in
+* parallel with it (60 uA at tt): four times the current slews vbp four times as fast, and four times
+* the width at four times the current holds it at its own level with a quarter of the time constant
+* (vbp within about 3 mV of its value 0.2 us after en at ss_cold, against 0.45 us before). Outside the
+* pulse both ends are open: no current.
+* PMOS side: three fingers of the source replica (W 25 L 1 each, as XMRPS) and six of its cascode (W 6.67
+* L 1 each, as XMRPC's two): the replica's current density, so its level; opened by a pfet in the
+* cascode's drain (its drop moves no current), gate fx, W 10 L 0.35 like the buffers' switches (off, its
+* gate and source at vdd, vbp about 1 V below: L 0.35 leaks far less than L 0.15).
+XMBPS pbb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=3 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMBPC pbc vbcp pbb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=6 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBPW vbp fx pbc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NMOS side: six fingers of the sink replica (W 2.25 L 0.5 each, as XMRPN) under a small cascode on vbcn
+* (W 10 L 0.5 in two fingers, not three copies of XMRPNC, W 30 L 1): when the branch stops, its
+* cascode's gate takes a sixth of the charge from vbcn (three copies of XMRPNC took vbcn 10 mV down at
+* the end of the pulse at ss_cold, and vbp 3.4 mV up with it; without a cascode the sink, its drain at
+* vbp, ran 6 mV of vbp below the replica's level). Opened by a pfet in the cascode's drain, gate fx like
+* the PMOS side's, so that both ends open on one edge of fx (vbp then steps about 5 mV up at ss_cold and
+* 3 mV down at tt as the replica alone takes over). The sink side on fc, an inverter after fx, left the
+* sink pulling vbp down alone for a few ns (6 mV low 40 ns after the pulse at ss_cold); on fcb, an
+* inverter of fc, the bench's .op at ff_cold fell back to a transient op that left the pulse on
+* (doc/failures.md, 55). lvt, W 20 L 0.35: its gate-source voltage is vbp's, 0.83 V at ss_cold, where a
+* regular pfet W 20 L 0.15 could not carry the 60 uA and left vbp 86 mV high through the pulse; off, its
+* gate at vdd sits 0.6 V or more above its source.
+XMBNW nbc fx vbp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBNC nbc vbcn nbb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBNS nbb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=6 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * ---- power-down switches (on while en is low) ----
 * gate lines to their off rails: small devices, each discharges its MIM in a few ns.

@@ -85,7 +85,7 @@ Figures of the nominal run above (every corner and crossing, doc/crossings.md): 
 of vdd/2 (the string's top switch drops about 0.2%; each buffer within 1 mV of its tap, 2 mV for vrefin
 at ff_lowv), phase margins 75.8 to 81.0 degrees (vcm) and 89.2 to 96.0 (vrefin) with unity gain at 3.0
 to 5.9 MHz, vcm_psr 31.2 to 38.2 dB and vrefin_psr 27.6 to 34.8 dB, ref_settle 0.25 to 0.49 us except
-ss_cold, 0.56 us (signoff/pending). vrefin's rejection is lower than the single stage's (47.5 dB at
+ss_cold, 0.56 us (that run's figures; the vbp boost, below, brought ss_cold to 0.41). vrefin's rejection is lower than the single stage's (47.5 dB at
 tt, now 31.8): the residue of the supply tone on vbp (about 41 dB down) moves the output stage's 40 uA
 source into a 1.8 pF reservoir; vcm's is higher (28.6 dB at tt, now 35.2). The whole macro's psrr was not
 run with these buffers.
@@ -94,6 +94,71 @@ The fast charge: the taps on one string, the references on a second string (w 7)
 0.29 us at tt (0.36 at ss_cold, 0.25 at ff_hot) after en rises; during the pulse each buffer's first
 stage output is joined to bq, a replica of a mirror diode at its balanced current, so that its output
 stage is neutral and its compensation capacitor holds its running voltage when the loop takes over.
+
+## The references' settling at ss_cold: the vbp boost (W1)
+
+ref_settle read 0.562 us at ss_cold against its 0.5 (0.33 at tt), after four tries on the fast charge
+(doc/failures.md, 45). To see which node set it, the bench's own ss_cold netlist (from signoff's run
+folder, with signoff's ngspice start-up file: without its `ngbehavior=hsa` the binned models differ and
+the .op moves) was run in plain ngspice with vcm, vrefin, the taps, every bias line and the buffers'
+inner nodes saved (2026-12-25, 10:31 UTC, one run, outside CI). In the en case:
+
+- vrefin set the figure, leaving the 0.5% band last on its high side at 0.56 us (vcm, also high, at
+  0.53 us).
+- The pulse ended at 0.36 us. vbp was then still 15 mV from its value (the OTAs' current 17% short):
+  its 20 uA replica slews its 10 pF of gates down from vdd at about 2.8 V/us and then settles it with
+  a time constant of about 40 ns.
+- The buffers' output stages run from vbp, so while it moved they were not neutral, and the fast string
+  on the references (about 3 kOhm behind each) did not hold them: vcm stood 1.3% and vrefin 3.5% high
+  0.35 us after en, 2.3% (0.40 us) and 5.9% (0.38 us) just after the pulse, and the loops took that back
+  with a time constant of about 50 ns.
+
+The mend (cells/bias.sp, the boost): while the pulse is on, three more copies of vbp's whole replica
+(sink, cascode, PMOS source and its cascode, at the replica's current density; 60 uA at tt) run in
+parallel with it, joined at both ends by pfets on fx. Four times the current at four times the width
+slews vbp four times as fast and holds it at its own level: at ss_cold vbp is within about 3 mV of its
+value 0.2 us after en (0.45 us before), and the references are inside the band before the pulse ends.
+What did not work (doc/failures.md, 55 and 56): the two ends opened on fx and fc (an inverter apart:
+the sink alone pulled vbp down), the PMOS end on an inverter of fc or a transmission gate (the bench's
+.op at ff_cold, or at ss_cold and tt, fell back to a transient op with the pulse on), the sink end on a
+regular pfet (too little gate voltage at ss_cold), and a full-size NMOS cascode in the boost (its
+channel charge took vbcn 10 mV down at the end of the pulse).
+
+Run `signoff sim benches/crossings.toml bias_start --corner
+ss_cold,tt,ff_hot,ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 2 --samples 0` (2026-12-25, 11:01 to
+11:18 UTC): every bias_start row met at every corner and crossing but one, ref_settle_lowv at ff_rchigh:
+
+| corner | ref_settle, us | at 1.62 V | start, us | bias_ok, us | before the boost (05:53 run), us |
+|---|---|---|---|---|---|
+| tt | 0.347 | 0.340 | 0.106 | 0.099 | 0.334 (start 0.246) |
+| ss_cold (1.62 V) | 0.415 | 0.415 | 0.394 | 0.272 | 0.562 (start 0.416) |
+| ff_hot | 0.295 | 0.305 | 0.095 | 0.041 | 0.289 (start 0.150) |
+| ss_hot (1.62 V) | 0.456 | 0.456 | 0.397 | 0.149 | 0.423 (start 0.294) |
+| ff_lowv (1.62 V) | 0.305 | 0.305 | 0.263 | 0.064 | 0.311 (start 0.216) |
+| ff_cold | 0.256 | 0.224 | 0.148 | 0.064 | 0.246 (start 0.210) |
+| ss_rclow (1.62 V) | 0.334 | 0.334 | 0.274 | 0.171 | 0.484 (start 0.320) |
+| ff_rchigh | 0.496 | **0.507** | 0.119 | 0.064 | 0.492 (start 0.139) |
+
+ref_settle_lowv, the same figure with vdd at 1.62 V at every corner, is missed at one crossing:
+ff_rchigh at 1.62 V (ff, 85 C, high resistors and capacitors), 0.507 us, in its re-enable case
+(signoff/pending, crossing_ref_settle_lowv); at CI's three corners it is met. There the fast-charge
+pulse is longest (its RC timer is on the high resistors and capacitors, about 0.42 us), and the
+references, held during it by the fast string alone against the sections' 7 uA (about 1 to 1.6% low),
+are taken back by their loops after it; a pulse that ends by the bias's state, not by an RC, is the
+lever left. The boost also moved figures the wrong way within their rows: ref_settle at ss_hot (0.423
+to 0.456 us) and the OTAs' start at ss_hot and ff_lowv (0.294 to 0.397 and 0.216 to 0.263 us), and it
+helped the start at ss_cold little (0.416 to 0.394 us): vbp steps about 5 mV as the replica alone
+takes over at the end of the pulse, and the OTAs' current comes back within 5% after it. Loop margins (75.8 to 81.0 and 89.2 to 96.0 degrees), vcm_level (0.20
+to 0.30%), vcm_psr (31.3 dB or more), vrefin_psr (27.7 dB or more) and bias_ok are as before at every
+corner; the bench's .op (and the .op of each loop's AC) found the running state by gmin stepping at every
+corner. The whole macro's power-down bench (pd) was not run on this cell.
+
+The steady state does not move: at tt the .op's vcm 0.89693 V, vrefin 0.50118 V, the OTAs' current
+815.8 uA and the bias cell's running current 207.4 uA are those of the run before the boost (10:28
+UTC, the same bench) to the printed digits; the supply rejections moved by up to 0.6 dB (vbcp_psr 32.96
+to 33.60 dB, vbp_psr 41.23 to 41.74, vcm_psr 35.23 to 35.43, vrefin_psr 31.76 to 31.89: the boost's
+devices on the bias lines), the power-down current of the bench at tt from 4.9 to 8.5 nA,
+at ff_hot 1.11 uA (1.12 before).
 
 ## Power-down (W7)
 

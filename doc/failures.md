@@ -57,3 +57,6 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 51 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
 | 52 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
 | 53 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |
+| 54 | bias (references' settling at ss_cold) | ref_settle 0.562 us at ss_cold against 0.5 (0.33 at tt), after four tries on the fast charge (row 45) | vrefin set it, leaving the 0.5% band last on its high side (0.56 us; vcm on its high side too, 0.53). vbp carries about 10 pF of OTA and buffer gates: its 20 uA replica slewed it down from vdd at about 2.8 V/us and then settled it with a time constant of about 40 ns, so when the pulse ended (0.36 us) vbp was still 15 mV from its value (the OTAs' current 17% short). The buffers' output stages run from vbp, so while it moved they were not neutral, and the weak fast string (about 3 kOhm behind each reference) let vcm and vrefin rise to 1.3 and 3.5% high before the pulse ended, 2.3 and 5.9% just after it; the loops then took them back with a time constant of about 50 ns (a waveform run of the bench's ss_cold netlist, doc/bias.md) | a boost on vbp during the pulse: three more copies of its whole replica (sink, cascode, PMOS source at the replica's current density, 60 uA at tt) joined to vbp by a switch at each end. Four times the current at four times the width slews vbp four times as fast at the same level: ref_settle 0.41 us at ss_cold, 0.35 at tt, 0.30 at ff_hot (0.41, 0.34, 0.31 at 1.62 V), met at every crossing at its own supply (0.256 to 0.496 us) and missed only at ff_rchigh at 1.62 V, 0.507 us, where the RC-timed pulse is longest (`signoff sim benches/crossings.toml bias_start` at the eight corners, 2026-12-25 11:01; signoff/pending, crossing_ref_settle_lowv); the steady state does not change (doc/bias.md) |
+| 55 | bias (vbp boost, its switches) | in waveform runs of the bench's ss_cold netlist (doc/bias.md), the first boost (PMOS side opened by a pfet on fx, sink side by an nfet on fc) read ref_settle 0.47 us at ss_cold, vcm 0.54% low 90 ns after the pulse; with the PMOS side on fcb, an inverter of fc, the bench's .op at ff_cold failed every gmin and source step for the loop's second AC and fell back to a transient op that left the pulse on (loop phase margins 0); a boost with its own diode joined to vbp by a transmission gate lost the .op at ss_cold and tt the same way; with the sink side on a regular pfet (W 20 L 0.15) on fx, vbp stood 86 mV high through the pulse at ss_cold and ref_settle read 0.64 us | fx, a NAND output with a slow rising edge, opened the PMOS side an inverter's delay before fc opened the sink side, which for those ns pulled vbp down alone (6 mV low 40 ns later). A switch gate that the bench's .nodeset does not fix (fcb), or a node left to float between two open switches, gave the solver a path to the bias's zero state; the transmission gate also sat at mid-rail, where both its devices are weak at ss_cold. A regular pfet with its source at vbp has 0.83 V of gate-source voltage at ss_cold, too little for 60 uA with the cascode in saturation | both ends open on fx, the PMOS side through a regular pfet in its cascode's drain, the sink side through an lvt pfet (W 20 L 0.35) in its cascode's drain: one edge, one nodeset node, the .op found by gmin stepping at ff_cold (an .op-only copy of the bench's deck, 0 failed steps); ref_settle 0.41 us at ss_cold, 0.35 at tt in the waveform runs |
+| 56 | bias (vbp boost, its sink) | with three copies of the replica's NMOS cascode (W 30 L 1) in the boost, ref_settle read 0.42 us at ss_cold and vbp stood 3.4 mV high after the pulse; without a cascode, 0.45 us (the same waveform runs) | at the end of the pulse the cascode's source and drain fall to vss and its channel takes its charge from vbcn (10 mV down, slow to recover through its weak diode), which moved the replica's sink and vbp; without a cascode the sink's drain sits at vbp, and its channel-length modulation held vbp 6 mV below the replica's level during the pulse | a small cascode (W 10 L 0.5 in 2 fingers): vbcn does not move at the end of the pulse, vbp steps about 2 mV (the level of the replica, whose cascode lines are still settling), ref_settle 0.40 us at ss_cold in the same waveform runs (on the fcb switches of row 55) |
