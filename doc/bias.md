@@ -153,6 +153,12 @@ to 0.30%), vcm_psr (31.3 dB or more), vrefin_psr (27.7 dB or more) and bias_ok a
 corner; the bench's .op (and the .op of each loop's AC) found the running state by gmin stepping at every
 corner. The whole macro's power-down bench (pd) was not run on this cell.
 
+CI's draw after the boost, `signoff sim signoff/tyrian.toml bias_start --corner tt -j 2` (2026-12-25,
+11:18 to 11:54 UTC; tt_sample_1 to tt_sample_30, CI's own seed): bias_ok_mismatch met, bias_ok 0.083 to
+0.118 us (sample 3 the latest); on the same samples, outside any row, ref_settle 0.332 to 0.417 us, start
+0.096 to 0.319 us, vcm_level 0.008 to 0.803%, and every .op found the running state. The wider draw at a
+seed CI does not use (32 samples) was not run on the boosted cell.
+
 The steady state does not move: at tt the .op's vcm 0.89693 V, vrefin 0.50118 V, the OTAs' current
 815.8 uA and the bias cell's running current 207.4 uA are those of the run before the boost (10:28
 UTC, the same bench) to the printed digits; the supply rejections moved by up to 0.6 dB (vbcp_psr 32.96
