@@ -120,7 +120,9 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
   (21.3 dB at 10.7 MHz against the vcm_psr row's 20, and 12 to 13 dB at 1 MHz, where the output's
   coupling at fc moved with vcm's swing: doc/failures.md, 51) the first lever, in the bias cell. Not
   checked by a run: an ideal vcm (as doc/failures.md row 18 did for the first references, +6 dB) on this
-  sample and on the review's 38.0 dB sample.
+  sample and on the review's 38.0 dB sample. Later refuted on the wider draw's worst sample: with vcm and
+  vrefin ideal it read 40.24 dB against 40.62 (below, 'The path on the worst sample of the wider draw';
+  doc/failures.md, 58).
 - The clock lines: with clkgen on a quiet rail the review's 38.0 dB sample read 40.1 (design review W10),
   a part of it. Their high level is vdd; a quieter level would cost switch resistance (nsw_ron is 768 Ohm
   at ss_hot against 850) or a reservoir of hundreds of pF, so no change was tried in clkgen.
@@ -128,6 +130,105 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
   superposition) was started on this sample outside signoff (ngspice on a copy of run T05's deck with the
   blocks' vdd pins moved): with the bias, clkgen and the sequencer on the quiet rail it had not finished
   its 3.84 us after 1506 s (T05's whole 7.78 us took 836 s) and was stopped; it gave no figure.
+
+## The path on the worst sample of the wider draw (2026-12-25, 10:22 to 11:37 UTC)
+
+Sample 12250024 of the wider draw (SEED_HOLLY), the worst at 40.62 dB, at tt. Each run is a copy of the
+deck that `signoff sim signoff/tyrian.toml psrr --corner tt --samples 2 --seed 1225 -j 1` wrote for
+its first sample (run.sp and its cells.spice; the extracted section), with `.option seed=12250024`,
+run by ngspice on one thread outside the tree, 2 at a time beside 2 to 4 runs of other work (load 5 to
+7). One part at a time is made quiet and the output's change is that part's share (superposition: the
+tone is 50 mVpp, a small signal). Every run saves the first section's output (m1p, m1n), the
+references, the bias lines and the supply besides the output. Each is read as benches/post_psrr.py reads
+the two windows at fc (the same meas/tone.py calls: 24 samples, rectangular, a line and the paths'
+products beside), split into A S and B S* (worst phase, design review W3) and referred to the gain at fc
+of run p0. The variant runs stop 30 ns after the phase-b window (3.84 us, with the step limit of 0.5 ns
+unchanged) and take their gain from p0.
+
+p0 reproduces the wider draw's reading of this sample: psrr_fc_db 40.6167 (40.62 in the draw), phase a
+45.32, b 41.20, mirror -8.65 dB, gain_fc -0.1054 dB, drift_fc 0.29 dB (benches/post_psrr.py on it).
+
+| run | start (UTC) | seconds | made quiet (the rest on the 50 mVpp tone) | out A S | out B S* | psrr_fc_db |
+|---|---|---|---|---|---|---|
+| p0 | 10:22 | 934 | nothing (the whole deck, 6.84 us) | 0.336 mV at 100 deg | 0.124 at -127 | 40.62 |
+| p2 | 10:38 | 570 | clkgen's vdd pin on a quiet 1.8 V source | 0.242 at 100 | 0.022 at -29 | 45.45 |
+| p3 | 10:42 | 541 | bias cell and both sections on the quiet source (clkgen and the sequencer on the tone) | 0.093 at 118 | 0.088 at -129 | 48.71 |
+| p4 | 10:48 | 519 | vcm and vrefin ideal: DC sources at p0's levels (0.89943, 0.50169 V) | 0.329 at 104 | 0.151 at -128 | 40.24 |
+| p5 | 10:51 | 550 | bias lines ideal: vbn, vbcn DC at p0's levels; vbp, vbcp exactly vdd less p0's drops | 0.221 at 94 | 0.090 at -133 | 44.03 |
+| p6 | 10:58 | 559 | both sections' vdd pin and all four bias lines quiet (vcm, vrefin, clkgen on the tone) | 0.070 at 75 | 0.112 at -122 | 48.65 |
+| p7 | 11:00 | 573 | the OTAs' devices and their wiring's capacitance to vdd on the quiet source, all four bias lines quiet | 0.153 at 81 | 0.111 at -129 | 45.44 |
+| p8 | 11:08 | 585 | vbn and vbcn alone ideal (DC) | 0.235 at 110 | 0.121 at -124 | 42.85 |
+| p9 | 11:11 | 530 | vbp and vbcp alone ideal (vdd less p0's drops) | 0.281 at 88 | 0.083 at -132 | 42.65 |
+| p1 | 10:32 | 492 | the bias cell alone on the quiet source | 1.512 at 117 | 0.087 at -144 | 29.80 |
+| p10 | 11:18 | 536 | nothing: vbn's and vbcn's MIMs to vss four times the area (below) | 0.273 at 93 | 0.120 at -120 | 42.00 |
+| p11 | 11:21 | 511 | nothing: as p10, and vbp's MIM to vdd nine times the area (below) | 0.267 at 92 | 0.117 at -106 | 42.18 |
+| p12 | 11:28 | 534 | clkgen's vdd pin quiet and the bias lines ideal (p2 and p5 together) | 0.169 at 95 | 0.027 at 56 | 48.01 |
+
+(mVpp at the output for 50 mVpp of supply; angles on the deck's absolute time. p1 is not a part: on a
+quiet rail the PMOS gate lines no longer ride with the sections' supply, and the OTAs' sources see the
+whole tone, 66 mV of common mode on the outputs; it shows why vbp and vbcp are decoupled to vdd, design
+review R4.)
+
+Each part is the base run less the run with that part quiet:
+
+| part | at the output: A S | B S* | alone (dB) | of it, the first section's own (at m1): A S | B S* |
+|---|---|---|---|---|---|
+| clkgen's supply: the phase lines' levels and edges (p0 - p2) | 0.094 mV at 101 deg | 0.129 at -137 | 46.9 | 0.100 | 0.095 |
+| the bias lines' own tone (p0 - p5) | 0.119 at 111 | 0.036 at -113 | 50.1 | 0.040 | 0.034 |
+| of it vbn and vbcn (p0 - p8) | 0.113 at 78 | 0.007 at 172 | 52.3 | | |
+| of it vbp and vbcp (p0 - p9) | 0.084 at 143 | 0.042 at -117 | 51.9 | | |
+| the OTAs' own supply pins, bias lines ideal (p5 - p7) | 0.079 at 119 | 0.023 at 69 | 53.7 | 0.064 | 0.022 |
+| the rest of the sections' vdd: the switches' and CMFB's n-wells, the wiring's capacitance to vdd (p7 - p6) | 0.084 at 87 | 0.013 at 138 | 54.2 | 0.074 | 0.012 |
+| vcm and vrefin (p0 - p4) | 0.026 at 27 | 0.027 at 51 | 59.4 | 0.014 | 0.029 |
+
+What carries the tone on this sample:
+- No single path. Four parts of about the same size (0.08 to 0.12 mV of A S each) add within about 40
+  degrees of each other, and clkgen's part brings nearly all of the mirror B S* (0.129 mV against the
+  whole output's 0.124; with clkgen quiet the mirror fell from -8.7 to -20.8 dB). Made quiet one at a time, each gains 2 to
+  5 dB (p2 +4.8, p5 +3.4, p8 +2.2, p7 against p5 +1.4); the 46 dB aimed at needs at least two of them.
+- The references are not the path. With vcm and vrefin ideal (p4) the outputs' common-mode tone fell from
+  2.67 to 1.04 mV and psrr_fc read 40.24 dB against 40.62: the differential tone does not come from the
+  outputs' common mode through the CMFB or the OTA's halves, as the section above supposed (doc/failures.md,
+  58). The references carry 0.03 mV (59 dB alone).
+- The first section carries about two thirds: its own tone at m1 is 0.233 mV (A) and 0.103 (B); the
+  second section turns it by -91.8 deg at fc (gain 1.003, read in p0's gain window) to 0.233 at 86 deg at
+  the output, where the second section's own part is 0.122 at 127 deg (B: 0.103 at -108 against 0.043 at
+  -179). The first section's input is the bench's source (1 kOhm and 1 pF a side); the second's is the
+  first section's output.
+- clkgen's supply also puts tone on the references through the sections' switches (vcm 3.86 mV with clkgen
+  on the tone, 2.19 with it quiet), which does not reach the output (p4).
+- The bias lines' part splits into vbn and vbcn (1.86 and 2.34 mVpp at fc in p0; decoupled to vss by 0.8
+  and 0.45 pF behind diodes of about 10 uA) and vbp and vbcp (which follow vdd to within about 1.05 and
+  2.0 mV), 0.113 and 0.084 mV at the output, 65 degrees apart, so that each alone gains about 2 dB (p8
+  +2.2, p9 +2.0) and both together 3.4 (p5).
+
+Mends, on this sample (the short deck; none is in the cells):
+- In the bias cell (not changed here; copies of the deck's bias subcircuit with MIMs made larger):
+  p10 (11:18, 536 s), vbn's MIM to vss 20 x 20 um to 40 x 40 um and vbcn's 15 x 15 to 30 x 30 (about 3.2
+  and 1.8 pF): vbn's tone 1.86 to 1.10 mVpp, vbcn's 2.34 to 1.19, psrr_fc 42.00 dB (+1.4; A S 0.273 mV at
+  93 deg, B S* 0.120). p11 (11:21, 511 s), the same and vbp's MIM to vdd 10 x 10 to 30 x 30 um (about 1.8
+  pF): 42.18 dB (+1.6). Larger decoupling buys about half of what ideal lines give (p5, +3.4). Both
+  drift over psrr_settled's 1 dB in the phase-a window (p10 1.14 dB, p11 -1.31; p0 0.22): the window
+  opens on the tail of the wake's ring-down (24-sample phasors ending at 1.99, 2.17, 2.36 us read 308, 272,
+  268 uV in p0 and 249, 197, 184 in p10), which a smaller tone leaves a larger share of. So neither is a
+  mend yet. Not run with them: bias_start, wake, power-down, the section bench, CI's draw.
+- Two parts together: p12 (11:28, 534 s), clkgen quiet and the bias lines ideal: 48.01 dB (+7.4; A S
+  0.169 mV, B S* 0.027), over the 46 aimed at, with drifts of 1.70 and -1.24 dB in the two windows (the
+  same ring-down tail under a smaller tone). These are ideal parts, not circuits: the size of what two
+  mends together could give on this sample.
+- In clkgen (the largest part and nearly all of the mirror): not tried. Its phase lines' high level is
+  vdd; a quieter level costs switch resistance or a reservoir of hundreds of pF (above), and which of
+  the level or the edges' timing carries it was not split.
+- In the OTA: its share with ideal bias lines is 0.079 mV (53.7 dB alone); not tried.
+
+The slow part after the phase step (psrr_settled): on this sample the windows were settled (drift 0.22
+and -0.29 dB). 24-sample phasors every 4 samples after the phase step rise from 0.27 to 0.43 mV and
+the window that ends 1.11 us after the step reads 1.1% under the last one; with vcm and vrefin ideal (p4)
+the same shape (0.26 to 0.44 mV, 1.6% under the last at 1.11 us), so on this sample the references are
+not the slow part. The samples with the large drifts (12250017, 12250031: 7.95 and 7.53 dB) were not run.
+
+Not run: a mend in any cell; CI's draw and the section bench (no cell changed); the other samples of
+the wider draw; the review's 38.0 dB sample.
 
 ## The wider draw (make mismatch-wide)
 
