@@ -57,6 +57,6 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 51 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
 | 52 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
 | 53 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |
-| 57 | psrr on the wider draw (design review W10) | the worst sample of the wider draw, 12250024, read psrr_fc 40.62 dB, 0.6 dB over the row and 5.4 under the 46 aimed at, with a mirror abs(B/A) of -8.7 dB | no single path: made quiet one at a time on copies of signoff's deck (doc/psrr.md, runs p0 to p12), clkgen's supply (the phase lines' levels and edges) carries 0.094 + 0.129 mV at the output (46.9 dB alone, nearly all of the mirror), the bias lines' own tone 0.119 + 0.036 (50.1; vbn and vbcn 0.113, vbp and vbcp 0.084, 65 deg apart), the OTAs' own supply pins 0.079 + 0.023 (53.7), the rest of the sections' vdd (n-wells, wiring capacitance to vdd) 0.084 + 0.013 (54.2), vcm and vrefin 0.026 + 0.027 (59.4); the first four add within about 40 deg, and the first section carries about two thirds | (open) each part made quiet alone gains 2 to 5 dB (clkgen quiet 45.45, bias lines ideal 44.03), so 46 dB needs at least two of them (clkgen quiet with ideal bias lines read 48.01 dB, drifts 1.70 and -1.24 dB); the bias lines' decoupling measured in row 59; clkgen and the OTA not tried |
+| 57 | psrr on the wider draw (design review W10) | the worst sample of the wider draw, 12250024, read psrr_fc 40.62 dB, 0.6 dB over the row and 5.4 under the 46 aimed at, with a mirror abs(B/A) of -8.7 dB | no single path: made quiet one at a time on copies of signoff's deck (doc/psrr.md, runs p0 to p13), clkgen's supply (the phase lines' levels and edges) carries 0.094 + 0.129 mV at the output (46.9 dB alone, nearly all of the mirror), the bias lines' own tone 0.119 + 0.036 (50.1; vbn and vbcn 0.113, vbp and vbcp 0.084, 65 deg apart), the OTAs' own supply pins 0.079 + 0.023 (53.7), the rest of the sections' vdd (n-wells, wiring capacitance to vdd) 0.084 + 0.013 (54.2), vcm and vrefin 0.026 + 0.027 (59.4); the first four add within about 40 deg, and the first section carries about two thirds | (open) each part made quiet alone gains 2 to 5 dB (clkgen quiet 45.45, bias lines ideal 44.03), so 46 dB needs at least two of them (clkgen quiet with ideal bias lines read 48.01 dB, drifts 1.70 and -1.24 dB); the bias lines' decoupling measured in row 59; clkgen and the OTA not tried; clkgen's part is its lines' levels (47.3 dB alone) partly cancelled by its edges' timing (51.1) |
 | 58 | psrr diagnosis (design review W10) | the references were the first suspect: the first section's differential tone was about 4% of the outputs' common-mode tone, which follows vcm (doc/psrr.md, read on the earlier buffers) | refuted on sample 12250024: with vcm and vrefin ideal DC sources the outputs' common-mode tone fell from 2.67 to 1.04 mV and psrr_fc read 40.24 dB against 40.62 (run p4); the differential tone does not come through the outputs' common mode | vcm's rejection is not the lever for psrr_fc; the bias lines' and clkgen's supply are (row 57) |
 | 59 | bias lines (psrr, design review W10) | vbn and vbcn carry 1.86 and 2.34 mVpp at fc for 50 mVpp of supply, and vbp and vbcp sit 1.05 and 2.0 mV off the supply's tone; together 0.119 mV at the output of sample 12250024 (3.4 dB of psrr_fc) | vbn and vbcn are decoupled to vss by 0.8 and 0.45 pF behind 10 uA diodes; vbp's own MIM to vdd is 0.2 pF | (open, in the bias cell) larger MIMs measured on that sample (a copy of the deck's bias subcircuit): vbn's to vss 20 x 20 to 40 x 40 um and vbcn's 15 x 15 to 30 x 30 took their tones to 1.10 and 1.19 mVpp and psrr_fc to 42.00 dB (+1.4); with vbp's to vdd 10 x 10 to 30 x 30 as well, 42.18 (+1.6), about half of what ideal lines give (+3.4). Not kept as a mend: their phase-a windows drifted 1.14 and -1.31 dB (over psrr_settled's 1 dB), the wake's ring-down a larger share of a smaller tone; bias_start, wake and power-down not run with them (doc/psrr.md) |

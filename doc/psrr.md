@@ -131,7 +131,7 @@ split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
   blocks' vdd pins moved): with the bias, clkgen and the sequencer on the quiet rail it had not finished
   its 3.84 us after 1506 s (T05's whole 7.78 us took 836 s) and was stopped; it gave no figure.
 
-## The path on the worst sample of the wider draw (2026-12-25, 10:22 to 11:37 UTC)
+## The path on the worst sample of the wider draw (2026-12-25, 10:22 to 11:49 UTC)
 
 Sample 12250024 of the wider draw (SEED_HOLLY), the worst at 40.62 dB, at tt. Each run is a copy of the
 deck that `signoff sim signoff/tyrian.toml psrr --corner tt --samples 2 --seed 1225 -j 1` wrote for
@@ -163,6 +163,7 @@ p0 reproduces the wider draw's reading of this sample: psrr_fc_db 40.6167 (40.62
 | p10 | 11:18 | 536 | nothing: vbn's and vbcn's MIMs to vss four times the area (below) | 0.273 at 93 | 0.120 at -120 | 42.00 |
 | p11 | 11:21 | 511 | nothing: as p10, and vbp's MIM to vdd nine times the area (below) | 0.267 at 92 | 0.117 at -106 | 42.18 |
 | p12 | 11:28 | 534 | clkgen's vdd pin quiet and the bias lines ideal (p2 and p5 together) | 0.169 at 95 | 0.027 at 56 | 48.01 |
+| p13 | 11:38 | 585 | clkgen on the quiet source except the eight final drivers of each phase's lines (p, pb, e, eb, t, tb, r, rb), whose pull-ups and wells stay on vdd | 0.396 at 96 | 0.052 at -126 | 40.85 |
 
 (mVpp at the output for 50 mVpp of supply; angles on the deck's absolute time. p1 is not a part: on a
 quiet rail the PMOS gate lines no longer ride with the sections' supply, and the OTAs' sources see the
@@ -216,9 +217,14 @@ Mends, on this sample (the short deck; none is in the cells):
   0.169 mV, B S* 0.027), over the 46 aimed at, with drifts of 1.70 and -1.24 dB in the two windows (the
   same ring-down tail under a smaller tone). These are ideal parts, not circuits: the size of what two
   mends together could give on this sample.
-- In clkgen (the largest part and nearly all of the mirror): not tried. Its phase lines' high level is
-  vdd; a quieter level costs switch resistance or a reservoir of hundreds of pF (above), and which of
-  the level or the edges' timing carries it was not split.
+- In clkgen (the largest part and nearly all of the mirror): not tried. p13 splits its part: the phase
+  lines' levels (their final drivers' rail, p13 - p2) carry 0.156 mV at 90 deg (A S) and 0.059 (B S*),
+  47.3 dB alone, and the edges' timing (the logic before them, p0 - p13) 0.065 at -105 deg and 0.072,
+  51.1 dB alone: the two partly cancel in A S and add in B S*, so clkgen's whole part (0.094 and 0.129)
+  is smaller than its levels' part. A quieter high level for the lines costs switch resistance or a
+  reservoir of hundreds of pF (above); quieting the levels alone, on this sample, would give up the
+  cancellation. (p2's and p13's operating points needed gmin stepping, as their logs say; the macro wakes
+  from en at 0.2 us in both, its references and bias lines at p0's levels within 0.1 mV in the windows.)
 - In the OTA: its share with ideal bias lines is 0.079 mV (53.7 dB alone); not tried.
 
 The slow part after the phase step (psrr_settled): on this sample the windows were settled (drift 0.22
