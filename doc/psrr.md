@@ -224,7 +224,7 @@ Mends, on this sample (the short deck; none is in the cells):
   is smaller than its levels' part. A quieter high level for the lines costs switch resistance or a
   reservoir of hundreds of pF (above); quieting the levels alone, on this sample, would give up the
   cancellation. (p2's and p13's operating points needed gmin stepping, as their logs say; the macro wakes
-  from en at 0.2 us in both, its references and bias lines at p0's levels within 0.1 mV in the windows.)
+  from en at 0.2 us in both, its references and bias lines at p0's levels within 0.2 mV in the windows.)
 - In the OTA: its share with ideal bias lines is 0.079 mV (53.7 dB alone); not tried.
 
 The slow part after the phase step (psrr_settled): on this sample the windows were settled (drift 0.22
