@@ -60,3 +60,6 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 54 | bias (references' settling at ss_cold) | ref_settle 0.562 us at ss_cold against 0.5 (0.33 at tt), after four tries on the fast charge (row 45) | vrefin set it, leaving the 0.5% band last on its high side (0.56 us; vcm on its high side too, 0.53). vbp carries about 10 pF of OTA and buffer gates: its 20 uA replica slewed it down from vdd at about 2.8 V/us and then settled it with a time constant of about 40 ns, so when the pulse ended (0.36 us) vbp was still 15 mV from its value (the OTAs' current 17% short). The buffers' output stages run from vbp, so while it moved they were not neutral, and the weak fast string (about 3 kOhm behind each reference) let vcm and vrefin rise to 1.3 and 3.5% high before the pulse ended, 2.3 and 5.9% just after it; the loops then took them back with a time constant of about 50 ns (a waveform run of the bench's ss_cold netlist, doc/bias.md) | a boost on vbp during the pulse: three more copies of its whole replica (sink, cascode, PMOS source at the replica's current density, 60 uA at tt) joined to vbp by a switch at each end. Four times the current at four times the width slews vbp four times as fast at the same level: ref_settle 0.41 us at ss_cold, 0.35 at tt, 0.30 at ff_hot (0.41, 0.34, 0.31 at 1.62 V), met at every crossing at its own supply (0.256 to 0.496 us) and missed only at ff_rchigh at 1.62 V, 0.507 us, where the RC-timed pulse is longest (`signoff sim benches/crossings.toml bias_start` at the eight corners, 2026-12-25 11:01; signoff/pending, crossing_ref_settle_lowv); the steady state does not change (doc/bias.md) |
 | 55 | bias (vbp boost, its switches) | in waveform runs of the bench's ss_cold netlist (doc/bias.md), the first boost (PMOS side opened by a pfet on fx, sink side by an nfet on fc) read ref_settle 0.47 us at ss_cold, vcm 0.54% low 90 ns after the pulse; with the PMOS side on fcb, an inverter of fc, the bench's .op at ff_cold failed every gmin and source step for the loop's second AC and fell back to a transient op that left the pulse on (loop phase margins 0); a boost with its own diode joined to vbp by a transmission gate lost the .op at ss_cold and tt the same way; with the sink side on a regular pfet (W 20 L 0.15) on fx, vbp stood 86 mV high through the pulse at ss_cold and ref_settle read 0.64 us | fx, a NAND output with a slow rising edge, opened the PMOS side an inverter's delay before fc opened the sink side, which for those ns pulled vbp down alone (6 mV low 40 ns later). A switch gate that the bench's .nodeset does not fix (fcb), or a node left to float between two open switches, gave the solver a path to the bias's zero state; the transmission gate also sat at mid-rail, where both its devices are weak at ss_cold. A regular pfet with its source at vbp has 0.83 V of gate-source voltage at ss_cold, too little for 60 uA with the cascode in saturation | both ends open on fx, the PMOS side through a regular pfet in its cascode's drain, the sink side through an lvt pfet (W 20 L 0.35) in its cascode's drain: one edge, one nodeset node, the .op found by gmin stepping at ff_cold (an .op-only copy of the bench's deck, 0 failed steps); ref_settle 0.41 us at ss_cold, 0.35 at tt in the waveform runs |
 | 56 | bias (vbp boost, its sink) | with three copies of the replica's NMOS cascode (W 30 L 1) in the boost, ref_settle read 0.42 us at ss_cold and vbp stood 3.4 mV high after the pulse; without a cascode, 0.45 us (the same waveform runs) | at the end of the pulse the cascode's source and drain fall to vss and its channel takes its charge from vbcn (10 mV down, slow to recover through its weak diode), which moved the replica's sink and vbp; without a cascode the sink's drain sits at vbp, and its channel-length modulation held vbp 6 mV below the replica's level during the pulse | a small cascode (W 10 L 0.5 in 2 fingers): vbcn does not move at the end of the pulse, vbp steps about 2 mV (the level of the replica, whose cascode lines are still settling), ref_settle 0.40 us at ss_cold in the same waveform runs (on the fcb switches of row 55) |
+| 57 | psrr on the wider draw (design review W10) | the worst sample of the wider draw, 12250024, read psrr_fc 40.62 dB, 0.6 dB over the row and 5.4 under the 46 aimed at, with a mirror abs(B/A) of -8.7 dB | no single path: made quiet one at a time on copies of signoff's deck (doc/psrr.md, runs p0 to p13), clkgen's supply (the phase lines' levels and edges) carries 0.094 + 0.129 mV at the output (46.9 dB alone, nearly all of the mirror), the bias lines' own tone 0.119 + 0.036 (50.1; vbn and vbcn 0.113, vbp and vbcp 0.084, 65 deg apart), the OTAs' own supply pins 0.079 + 0.023 (53.7), the rest of the sections' vdd (n-wells, wiring capacitance to vdd) 0.084 + 0.013 (54.2), vcm and vrefin 0.026 + 0.027 (59.4); the first four add within about 40 deg, and the first section carries about two thirds | (open) each part made quiet alone gains 2 to 5 dB (clkgen quiet 45.45, bias lines ideal 44.03), so 46 dB needs at least two of them (clkgen quiet with ideal bias lines read 48.01 dB, drifts 1.70 and -1.24 dB); the bias lines' decoupling measured in row 59; clkgen and the OTA not tried; clkgen's part is its lines' levels (47.3 dB alone) partly cancelled by its edges' timing (51.1) |
+| 58 | psrr diagnosis (design review W10) | the references were the first suspect: the first section's differential tone was about 4% of the outputs' common-mode tone, which follows vcm (doc/psrr.md, read on the earlier buffers) | refuted on sample 12250024: with vcm and vrefin ideal DC sources the outputs' common-mode tone fell from 2.67 to 1.04 mV and psrr_fc read 40.24 dB against 40.62 (run p4); the differential tone does not come through the outputs' common mode | vcm's rejection is not the lever for psrr_fc; the bias lines' and clkgen's supply are (row 57) |
+| 59 | bias lines (psrr, design review W10) | vbn and vbcn carry 1.86 and 2.34 mVpp at fc for 50 mVpp of supply, and vbp and vbcp sit 1.05 and 2.0 mV off the supply's tone; together 0.119 mV at the output of sample 12250024 (3.4 dB of psrr_fc) | vbn and vbcn are decoupled to vss by 0.8 and 0.45 pF behind 10 uA diodes; vbp's own MIM to vdd is 0.2 pF | (open, in the bias cell) larger MIMs measured on that sample (a copy of the deck's bias subcircuit): vbn's to vss 20 x 20 to 40 x 40 um and vbcn's 15 x 15 to 30 x 30 took their tones to 1.10 and 1.19 mVpp and psrr_fc to 42.00 dB (+1.4); with vbp's to vdd 10 x 10 to 30 x 30 as well, 42.18 (+1.6), about half of what ideal lines give (+3.4). Not kept as a mend: their phase-a windows drifted 1.14 and -1.31 dB (over psrr_settled's 1 dB), the wake's ring-down a larger share of a smaller tone; bias_start, wake and power-down not run with them (doc/psrr.md) |
