@@ -1,18 +1,30 @@
 wake: enable to gain within 1 dB of final, sequencer included, from every en rise of a burst
 * A 200 mVpp tone at fc throughout. en rises three times: cold (vcm, vrefin and every bias discharged),
 * after 30 ns low (under a clk period, ending just before a clk edge) and after 1 us low; each rise has
-* 2.5 us to settle. benches/post_wake.py times each rise to the last two-period window of samples outside
+* tspan to settle. benches/post_wake.py times each rise to the last two-period window of samples outside
 * 1 dB of its final gain, fails a final gain outside +-1 dB, and prints the longest as wake_us.
+* tspan = tread + 24 samples. tread is the longest wake the bench can read: 1.2 us + cnt clk periods
+* (1.574 us at cnt = 8, the design's (2 + cnt) x 46.7 ns of reset growing with the count, so that the
+* recorded cnt sweep still reads), 20% over the slowest corner's 1.31 us (ss_cold, run H). The final
+* (meas/wake.py: 16 windows of 8 samples, all starting after the last window outside the band) needs
+* 22 samples after that last window, one more for the sample grid and one of slack: 24 (0.561 us).
+* A wake longer than tread leaves no room for the final and reads 99, a failure of the wake row: at
+* cnt = 8 the bench judges wake <= 1.574 us, inside the row's 2 us (the 2.5 us spans of the earlier deck
+* read up to about 1.96 us).
 .include $ROOT/benches/macro_env.sp
 .param fc = 10.7meg
 .param ton1 = 0.2u
-* the 30 ns drop ends (en back at mid-swing) 0.5 ns before clk edge 116 (a rising edge), so that an edge
-* comes just as en returns to the clock gate and the synchronisers
-.param ton2 = {t_clk0 + 116*ts - 0.5n - tr/2}
+.param tread = {1.2u + cnt*tclk}
+.param tspan = {tread + 24*ts}
+* the 30 ns drop ends (en back at mid-swing) 0.5 ns before the first rising clk edge (an even count of
+* ts from t_clk0) that leaves the cold rise its tspan, so that an edge comes just as en returns to the
+* clock gate and the synchronisers
+.param nedge = {2*ceil((ton1 + tspan + 30n + 0.5n + tr/2 - t_clk0)/(2*ts))}
+.param ton2 = {t_clk0 + nedge*ts - 0.5n - tr/2}
 .param toff1 = {ton2 - 30n}
-.param toff2 = {ton2 + 2.5u}
+.param toff2 = {ton2 + tspan}
 .param ton3 = {toff2 + 1u}
-.param tend = {ton3 + 2.5u}
+.param tend = {ton3 + tspan}
 .csparam fc = {fc}
 .csparam ton1 = {ton1}
 .csparam toff1 = {toff1}
@@ -21,6 +33,8 @@ wake: enable to gain within 1 dB of final, sequencer included, from every en ris
 .csparam ton3 = {ton3}
 .csparam tend = {tend}
 .csparam tr = {tr}
+.csparam nedge = {nedge}
+.csparam tread = {tread}
 Vsup vsup 0 {vdd}
 * the logic that drives clk and the cnt pins, on a quiet rail of its own
 Vlogic vlogic 0 {vdd}
@@ -57,5 +71,7 @@ echo "rise_3 $&r" >> plan.txt
 echo "end_1 $&toff1" >> plan.txt
 echo "end_2 $&toff2" >> plan.txt
 echo "end_3 $&tend" >> plan.txt
+echo "nedge $&nedge" >> plan.txt
+echo "tread $&tread" >> plan.txt
 .endc
 .end
