@@ -1,15 +1,18 @@
 psrr: rejection of a 50 mVpp supply tone at 1 MHz and at 10.7 MHz, referred to the passband gain
-* One run a sample, in three segments, the supply tone at 10.7 MHz first, while the macro wakes, and the
-* input tone last, so that no window at 10.7 MHz holds its ring-down (design review V2):
-*   t2a (0.61 us)  50 mVpp at 10.7 MHz on the supply, phase a: zero-crossing rising at each rising clk edge
-*   t2b (2.37 us)  the same tone 90 degrees later against clk, phase b (design review V3, W3)
-*   t3 (3.81 us)   the 10.7 MHz tone off; 200 mVpp at fc at the input and 50 mVpp at 1 MHz on the supply,
-*                  together to the end (6.81 us)
-* Windows: s2a the last 24 samples (0.561 us) before t2b, 1.2 us after the supply tone starts and about
-* 1.2 us after the sequencer's release (tt); s2b the last 24 samples before t3, 0.88 us after the phase
-* step (the cascade's envelope (1 + t/tau) exp(-t/tau), tau = 127 ns, under 1%); g (the gain) 24 samples
-* from t3 + 0.88 us; s1 (1 MHz) t3 + 0.9 us to the end, 2.1 periods, Hann, so that each half, for the
-* drift, holds a whole period, with the input tone and the paths' products fitted beside it.
+* One run a sample, in three segments, the supply tone at 10.7 MHz first, while the macro wakes (en rises
+* at the start), and the input tone last, so that no window at 10.7 MHz holds its ring-down (design
+* review V2):
+*   t2a (0.42 us)  50 mVpp at 10.7 MHz on the supply, phase a: zero-crossing rising at each rising clk edge
+*   t2b (2.47 us)  the same tone 90 degrees later against clk, phase b (design review V3, W3)
+*   t3 (3.90 us)   the 10.7 MHz tone off; 200 mVpp at fc at the input and 50 mVpp at 1 MHz on the supply,
+*                  together to the end (6.80 us)
+* Windows: s2a the last 24 samples (0.561 us) before t2b, 1.9 us after en and 1.5 us after the supply
+* tone starts: on sample 5 of CI's draw the phase-a reading still moved by 1.0 dB between halves at 1.67
+* us after en and by 0.26 dB at 1.9 (doc/failures.md, 60); s2b the last 24 samples before t3, 0.88 us
+* after the phase step (the cascade's envelope (1 + t/tau) exp(-t/tau), tau = 127 ns, under 1%); g (the
+* gain) 24 samples from t3 + 0.88 us; s1 (1 MHz) t3 + 0.9 us to the end, 2.0 periods (86 samples), Hann,
+* so that each half, for the drift, holds a whole period (43 samples, 1.005 us), with the input tone and
+* the paths' products fitted beside it.
 * The 1 MHz tone runs beside the input tone (design review W2): the gain read the same within 0.005 dB
 * with and without it. It does not run beside the 10.7 MHz supply tone: the supply's coupling at fc
 * follows the operating point that the 1 MHz tone moves, and the readings at fc moved by up to 7.6 dB
@@ -27,8 +30,8 @@ psrr: rejection of a 50 mVpp supply tone at 1 MHz and at 10.7 MHz, referred to t
 * sin x = -cos x), so that no segment change steps the supply; t2a at a zero of phase a, t2b where phase a
 * and phase b are equal (x = 3 pi/4 + k pi), t3 at a zero of phase b (and the start of the two tones that
 * follow, each from its own zero)
-.param t2a = {t_clk0 + 13*tclk} t2b = {t_clk0 + 50.75*tclk} t3 = {t_clk0 + 81.5*tclk}
-.param tg = {t3 + 0.88u} tw0 = {t3 + 0.9u} tend = {t3 + 3.0u}
+.param t2a = {t_clk0 + 9*tclk} t2b = {t_clk0 + 52.75*tclk} t3 = {t_clk0 + 83.5*tclk}
+.param tg = {t3 + 0.88u} tw0 = {t3 + 0.9u} tend = {t3 + 2.9u}
 .csparam fc = {fc}
 .csparam fs1 = {fs1}
 .csparam t2b = {t2b}
@@ -44,7 +47,8 @@ Vlogic vlogic 0 {vdd}
 Bsup vsup 0 V = {vdd} + (time >= t2a && time < t2b ? 0.025*sin({2*pi*fc}*(time-t_clk0)) : 0)
 + + (time >= t2b && time < t3 ? 0.025*sin({2*pi*fc}*(time-t_clk0) - {pi/2}) : 0)
 + + (time >= t3 ? 0.025*sin({2*pi*fs1}*(time-t3)) : 0)
-Ven ens 0 pwl(0 0 0.2u 0 {0.2u+tr} {vdd})
+* en rises at the start: the .op is the macro in power-down
+Ven ens 0 pwl(0 0 {tr} {vdd})
 * the input tone from t3, starting at a zero
 Bip sip 0 V = 0.9 + (time >= t3 ? 0.05*sin({2*pi*fc}*(time-t3)) : 0)
 Bin sin 0 V = 0.9 - (time >= t3 ? 0.05*sin({2*pi*fc}*(time-t3)) : 0)

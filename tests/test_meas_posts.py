@@ -319,8 +319,8 @@ def test_wake_wrong_final_gain_fails(tmp_path):
 # ---- psrr ----
 
 TCLK = 2 * TS
-PSRR_T2A, PSRR_T2B, PSRR_T3 = T_CLK0 + 13 * TCLK, T_CLK0 + 50.75 * TCLK, T_CLK0 + 81.5 * TCLK
-PSRR_END = PSRR_T3 + 3.0e-6
+PSRR_T2A, PSRR_T2B, PSRR_T3 = T_CLK0 + 9 * TCLK, T_CLK0 + 52.75 * TCLK, T_CLK0 + 83.5 * TCLK
+PSRR_END = PSRR_T3 + 2.9e-6
 PSRR_SEGS = {"s2a": (PSRR_T2A, PSRR_T2B), "s2b": (PSRR_T2B, PSRR_T3), "s1": (PSRR_T3, 1.0), "g": (PSRR_T3, 1.0)}
 PSRR_WIN = {"s1": (PSRR_T3 + 0.9e-6, PSRR_END), "s2a": (PSRR_T2B - 24 * TS, PSRR_T2B),
             "s2b": (PSRR_T3 - 24 * TS, PSRR_T3), "g": (PSRR_T3 + 0.88e-6, PSRR_T3 + 0.88e-6 + 24 * TS)}
