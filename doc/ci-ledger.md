@@ -5,6 +5,65 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## Decks of 2026-12-25 (wake, response, psrr): not a CI run
+
+What the three longest whole-macro decks simulate, before and after, and the seconds of runs made side
+by side at the same moment (`signoff sim`, one ngspice a run, out folders under /tmp/runs), while 4 to 6
+ngspice runs of other work shared the machine (load about 7). The machine ran 1.3 to 1.6 times slower
+than in run H (wake at ss_cold 907 s on run H's deck against 567 s there), so only the ratios of runs
+made side by side are claimed.
+
+| deck | simulated us before | after | side by side (deck before, deck after) | figures |
+|---|---|---|---|---|
+| wake | 8.71 | 7.65 | ss_cold, 10:21 UTC: 907 s, 759 s (0.84) | the same wake times, finals 0.012 to 0.018 dB apart (below) |
+| response | 6.9 | 6.9 (unchanged) | not side by side: at tt, 2 ns 768 s (10:37), 0.5 ns 985 s (11:28) | not used (doc/failures.md, 62) |
+| psrr | 6.839 | 6.832 | sample 1 of each, 11:44 UTC: PSRRTIME | samples 1 to 5 below |
+
+wake (`signoff sim signoff/tyrian.toml wake --corner ss_cold -j 1`, both started 10:21:41 UTC, run H's
+deck from a copy of the tree at 473d3a1): each en rise now has tspan = tread + 24 samples, tread = 1.2 us
++ cnt clk periods (1.574 us at cnt = 8), so the record is 7.65 us in place of 8.71. Run H's deck read
+wake_cold 1.2952, wake_short 1.3086, wake_long 1.3133 us (wake_us 1.3133), finals -0.310, -0.308,
+-0.305 dB; the new deck 1.2952, 1.3086, 1.3049 us (wake_us 1.3086), finals -0.322, -0.326, -0.322 dB.
+Its finals are read about 0.4 us earlier after each rise and sit 0.012 to 0.018 dB lower: the envelope still moves by that much
+between 1.6 and 2.5 us after a rise, inside the final's 0.1 dB spread rule; wake_long moved by 8 ns, under one sample. The bench now reads a
+wake up to 1.574 us at cnt = 8 (20% over ss_cold's 1.31); a longer wake reads 99 and fails the row,
+where the old deck read up to about 1.94 to 1.96 us. At run H's speed the new deck would take about 475 s at
+ss_cold (567 x 0.84), short of the 450 s aimed at.
+
+response: a 2 ns step limit (`signoff sim signoff/tyrian.toml response --corner tt -j 1` on a copy of
+the tree with only the step changed, 10:37 UTC, 768 s) read fc 10.6623 MHz, gain -0.1001 dB, atten_lo
+23.064, atten_hi 23.191 dB, against 10.6620 MHz, -0.1207 dB, 23.047 and 23.177 dB at 0.5 ns (the same
+command on the deck as committed, from a copy of the tree at 473d3a1, 11:28 UTC, 985 s): the gain 0.021 dB apart, the attenuations 0.014 and 0.017,
+gain_lo1 and gain_hi1 0.012 and 0.016, over the 0.01 dB asked, so ss_cold was not run and the 0.5 ns limit
+stays (doc/failures.md, 62). The two runs were not side by side (the 0.5 ns one beside psrr's sample 5),
+so their 0.78 is not claimed. The record was not cut: en at 0
+(0.2 us, 3%) is the one cut that keeps every window's ring-down wait, and it was not run.
+
+psrr (`signoff sim signoff/tyrian.toml psrr --corner tt --samples 5 -j 2`, CI's draw, started 10:54
+UTC): en rises at 0, the phase-a window opens 1.90 us after en (was 1.61), the phase-b window keeps its
+0.88 us after the phase step, and the 1 MHz window is 2.0 us (was 2.1), so that the record does not
+grow (6.832 us, was 6.839). Against run H's deck on the same samples (its run of 07:06 UTC, the figures
+that doc/psrr.md sums up):
+
+| sample | psrr_fc_db before, after | drift_s2a_db before, after | drift_s2b_db before, after | drift_fc_db before, after | psrr_1m_db before, after |
+|---|---|---|---|---|---|
+| 1 | 49.31, 49.13 | 0.160, 0.009 | 0.440, -0.524 | 0.440, 0.524 | 65.67, 65.94 |
+| 2 | 44.43, 44.59 | -0.166, 0.005 | 0.064, 0.140 | 0.166, 0.140 | 65.73, 63.17 |
+| 3 | 45.32, 45.42 | 0.936, -0.386 | 0.017, 0.102 | 0.936, 0.386 | 58.54, 58.19 |
+| 4 | 47.92, 46.99 | -0.565, 0.019 | -0.187, 1.067 | 0.565, 1.067 | 74.40, 70.38 |
+| 5 | 47.29, 47.38 | 2.168, 0.256 | 1.680, -1.383 | 2.168, 1.383 | 72.39, 82.33 |
+
+psrr_fc moved by 0.10 to 0.18 dB on the samples settled in both decks (1 to 3); 0.93 dB on sample 4,
+whose phase-b window is now unsettled, and 0.09 on sample 5 (unsettled in both). Every phase-a window is
+now settled (0.005 to 0.39 dB). psrr_settled still misses, now in the phase-b window: 1.38 dB on sample 5
+and 1.07 on sample 4 (doc/failures.md, 61: a part near fc at phase b that does not decay, which a later
+window does not mend). The 1 MHz window's drift grew (6.9 and 8.3 dB on samples 5 and 4; it gates
+nothing) and psrr_1m moved by -4.0 to +9.9 dB (58.19 to 82.33, against the row's 40 dB): the output at 1 MHz is 30 dB
+and more under the row's level, where the references' wander moves it. Samples 6 to 8 were not run on
+this deck. Seconds a sample (run.sp written to run.log last written, two side by side): 1021, 984, 1009,
+988, 960: over the 800 s a CI run must stay under, on the machine as it ran this morning (1.6 times
+slower than in run H by wake's deck), though the record is run H's length.
+
 ## CI run of 2026-12-25 08:52 UTC (`.ci/run` on a clean clone of commit ccb8a06, empty HOME): stopped (run I)
 
 Started after run H to cover the commits after it (meas/tone.py and benches/post_psrr.py simplified, the

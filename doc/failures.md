@@ -57,3 +57,6 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 51 | psrr bench | the 1 MHz supply tone run beside the 10.7 MHz one (to shorten the record) moved the 10.7 MHz readings by up to 7.6 dB (phase a 55.46 to 47.91 dB, phase b 52.47 to 55.90 on the same sample) | the supply's coupling into the differential output at fc depends on the operating point: with the 1 MHz tone on, vcm swings 11 mVpp at 1 MHz, the output at fc grew from 0.084 to 0.198 mV and grew sidebands at fc +- 1 MHz of 0.06 to 0.07 mV, under a bin from fc in a 24-sample window | not kept: the two supply tones in series |
 | 52 | psrr bench | the 1 MHz supply tone run beside the input tone, its window opening 0.3 us after the input tone starts, read psrr_1m 80.1 dB and drifted -18.6 dB between halves (the same sample read 73.6 dB, drift -0.37, in run G's deck) | the input tone's envelope was still about 30% short of its final value there ((1 + t/tau) exp(-t/tau), tau = 127 ns), a 0 dB tone changing under a window whose own tone is 70 dB down; fitted beside as a steady tone, its change leaked into the 1 MHz reading | the 1 MHz window opens 0.9 us after the input tone starts (the envelope within 0.7%): 76.5 dB, drift 3.4 dB on the same sample, where the 1 MHz output (10 to 25 uV) wanders with the references in every arrangement tried (70.8 to 76.5 dB); its drift is printed and gates nothing (doc/psrr.md) |
 | 53 | psrr bench on the wider draw | sample 12250001 of the wider draw (make mismatch-wide) drifted 8.0 dB in the phase-a window, and read psrr_fc 42.7 dB with a mirror as large as A (abs(B/A) -0.3 dB) | the sample wakes late: the output at fc still rang at 3.4 mV 1.2 us after en and settled only at about 2.0 us, and the phase-a window opens at 1.81 us, 1.2 us after a normal release; a late bias_ok (design review W9) delays the release | (open) psrr_settled fails such a sample rather than passing an unsettled reading; W9's good-detector is the cure at the cause, a later phase-a window the bench's own (it lengthens the record, design review W2) |
+| 60 | psrr bench (psrr_settled) | sample 5 of CI's draw drifted 2.17 dB in the phase-a window and 1.68 dB in the phase-b window (run H's deck, 2026-12-25 07:06; row psrr_settled, 1 dB) | the phase-a window opened 1.61 us after en while that sample's reading at fc still rose (0.07 mV 1.2 us after en, 0.14 mV at 1.8 us). A run of sample 5 outside the project with phase a held for 2.9 us and en at 0 read the window's drift 4.33 dB 1.30 us after en, 1.00 dB at 1.67, 0.55 at 1.77, 0.26 at 1.90 and 0.02 at 2.27 | en rises at 0 (the .op is the macro in power-down), the phase-a window opens 1.90 us after en, the phase-b window keeps its 0.88 us after the phase step, and the 1 MHz window is 2.0 us (was 2.1), so the record stays 6.83 us. On CI's draw, samples 1 to 4, the phase-a drifts read 0.009, 0.005, -0.386 and 0.019 dB (were 0.160, -0.166, 0.936 and -0.565); sample 5 0.256 (was 2.168; `signoff sim signoff/tyrian.toml psrr --corner tt --samples 5 -j 2`, 2026-12-25 10:54 UTC, doc/ci-ledger.md, decks) |
+| 61 | psrr bench (phase b) | in the run of row 60, phase b held for 3.26 us: sample 5's reading at fc swung between 0.149 and 0.20 mV, about 1.5 us a swing, and its window's drift between -2.4 and +3.1 dB through 3 us after the phase step, without settling; on the deck of row 60 sample 4's phase-b window drifted 1.07 dB (-0.19 on run H's deck) at the same 0.88 us after the step, the step now 0.3 us later after en | not the step's ring-down (phase a in the same run settled to 0.02 dB): a part near fc at phase b that does not decay within 3 us. Cause not found; a 2 ns step limit moved phase b by 3 dB on one sample (row 50), so the solver's accuracy at phase b is a suspect beside the circuit | open: no later phase-b window mends it inside the record (psrr_settled, signoff/pending) |
+| 62 | response bench (CI time) | a 2 ns step limit at tt on today's deck read gain -0.1001 dB against -0.1207 at 0.5 ns, atten_lo 23.064 against 23.047, atten_hi 23.191 against 23.177, fc 10.6623 against 10.6620 MHz (`signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25 10:37 and 11:28 UTC) | not traced: a 2 ns limit leaves the solver fewer points inside each 23 ns phase, and the gains move by up to 0.021 dB (the power read the same, 3.698 mW) | not used: the response stays at 0.5 ns (the rule: every figure within 0.01 dB and 1 kHz of 0.5 ns at tt and ss_cold); ss_cold was not run |
