@@ -17,7 +17,7 @@ made side by side are claimed.
 |---|---|---|---|---|
 | wake | 8.71 | 7.65 | ss_cold, 10:21 UTC: 907 s, 759 s (0.84) | the same wake times, finals 0.012 to 0.018 dB apart (below) |
 | response | 6.9 | 6.9 (unchanged) | not side by side: at tt, 2 ns 768 s (10:37), 0.5 ns 985 s (11:28) | not used (doc/failures.md, 62) |
-| psrr | 6.839 | 6.832 | sample 1 of each, 11:44 UTC: PSRRTIME | samples 1 to 5 below |
+| psrr | 6.839 | 6.832 | sample 1 of each (`--samples 2 -j 1`, stopped after sample 1), 11:47 UTC: 910 s, 911 s (1.00) | samples 1 to 5 below |
 
 wake (`signoff sim signoff/tyrian.toml wake --corner ss_cold -j 1`, both started 10:21:41 UTC, run H's
 deck from a copy of the tree at 473d3a1): each en rise now has tspan = tread + 24 samples, tread = 1.2 us
