@@ -63,3 +63,7 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 57 | psrr on the wider draw (design review W10) | the worst sample of the wider draw, 12250024, read psrr_fc 40.62 dB, 0.6 dB over the row and 5.4 under the 46 aimed at, with a mirror abs(B/A) of -8.7 dB | no single path: made quiet one at a time on copies of signoff's deck (doc/psrr.md, runs p0 to p13), clkgen's supply (the phase lines' levels and edges) carries 0.094 + 0.129 mV at the output (46.9 dB alone, nearly all of the mirror), the bias lines' own tone 0.119 + 0.036 (50.1; vbn and vbcn 0.113, vbp and vbcp 0.084, 65 deg apart), the OTAs' own supply pins 0.079 + 0.023 (53.7), the rest of the sections' vdd (n-wells, wiring capacitance to vdd) 0.084 + 0.013 (54.2), vcm and vrefin 0.026 + 0.027 (59.4); the first four add within about 40 deg, and the first section carries about two thirds | (open) each part made quiet alone gains 2 to 5 dB (clkgen quiet 45.45, bias lines ideal 44.03), so 46 dB needs at least two of them (clkgen quiet with ideal bias lines read 48.01 dB, drifts 1.70 and -1.24 dB); the bias lines' decoupling measured in row 59; clkgen and the OTA not tried; clkgen's part is its lines' levels (47.3 dB alone) partly cancelled by its edges' timing (51.1) |
 | 58 | psrr diagnosis (design review W10) | the references were the first suspect: the first section's differential tone was about 4% of the outputs' common-mode tone, which follows vcm (doc/psrr.md, read on the earlier buffers) | refuted on sample 12250024: with vcm and vrefin ideal DC sources the outputs' common-mode tone fell from 2.67 to 1.04 mV and psrr_fc read 40.24 dB against 40.62 (run p4); the differential tone does not come through the outputs' common mode | vcm's rejection is not the lever for psrr_fc; the bias lines' and clkgen's supply are (row 57) |
 | 59 | bias lines (psrr, design review W10) | vbn and vbcn carry 1.86 and 2.34 mVpp at fc for 50 mVpp of supply, and vbp and vbcp sit 1.05 and 2.0 mV off the supply's tone; together 0.119 mV at the output of sample 12250024 (3.4 dB of psrr_fc) | vbn and vbcn are decoupled to vss by 0.8 and 0.45 pF behind 10 uA diodes; vbp's own MIM to vdd is 0.2 pF | (open, in the bias cell) larger MIMs measured on that sample (a copy of the deck's bias subcircuit): vbn's to vss 20 x 20 to 40 x 40 um and vbcn's 15 x 15 to 30 x 30 took their tones to 1.10 and 1.19 mVpp and psrr_fc to 42.00 dB (+1.4); with vbp's to vdd 10 x 10 to 30 x 30 as well, 42.18 (+1.6), about half of what ideal lines give (+3.4). Not kept as a mend: their phase-a windows drifted 1.14 and -1.31 dB (over psrr_settled's 1 dB), the wake's ring-down a larger share of a smaller tone; bias_start, wake and power-down not run with them (doc/psrr.md) |
+| 60 | psrr bench (psrr_settled) | sample 5 of CI's draw drifted 2.17 dB in the phase-a window and 1.68 dB in the phase-b window (run H's deck, 2026-12-25 07:06; row psrr_settled, 1 dB) | the phase-a window opened 1.61 us after en while that sample's reading at fc still rose (0.07 mV 1.2 us after en, 0.14 mV at 1.8 us). A run of sample 5 outside the project with phase a held for 2.9 us and en at 0 read the window's drift 4.33 dB 1.30 us after en, 1.00 dB at 1.67, 0.55 at 1.77, 0.26 at 1.90 and 0.02 at 2.27 | en rises at 0 (the .op is the macro in power-down), the phase-a window opens 1.90 us after en, the phase-b window keeps its 0.88 us after the phase step, and the 1 MHz window is 2.0 us (was 2.1), so the record stays 6.83 us. On CI's draw, samples 1 to 4, the phase-a drifts read 0.009, 0.005, -0.386 and 0.019 dB (were 0.160, -0.166, 0.936 and -0.565); sample 5 0.256 (was 2.168; `signoff sim signoff/tyrian.toml psrr --corner tt --samples 5 -j 2`, 2026-12-25 10:54 UTC, doc/ci-ledger.md, decks) |
+| 61 | psrr bench (phase b) | in the run of row 60, phase b held for 3.26 us: sample 5's reading at fc swung between 0.149 and 0.20 mV, about 1.5 us a swing, and its window's drift between -2.4 and +3.1 dB through 3 us after the phase step, without settling; on the deck of row 60 sample 4's phase-b window drifted 1.07 dB (-0.19 on run H's deck) at the same 0.88 us after the step, the step now 0.3 us later after en | not the step's ring-down (phase a in the same run settled to 0.02 dB): a part near fc at phase b that does not decay within 3 us. Cause not found; a 2 ns step limit moved phase b by 3 dB on one sample (row 50), so the solver's accuracy at phase b is a suspect beside the circuit | open: no later phase-b window mends it inside the record (psrr_settled, signoff/pending) |
+| 62 | response bench (CI time) | a 2 ns step limit at tt on today's deck read gain -0.1001 dB against -0.1207 at 0.5 ns, atten_lo 23.064 against 23.047, atten_hi 23.191 against 23.177, fc 10.6623 against 10.6620 MHz (`signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25 10:37 and 11:28 UTC) | not traced: a 2 ns limit leaves the solver fewer points inside each 23 ns phase, and the gains move by up to 0.021 dB (the power read the same, 3.698 mW) | not used: the response stays at 0.5 ns (the rule: every figure within 0.01 dB and 1 kHz of 0.5 ns at tt and ss_cold); ss_cold was not run |
+| 63 | bias (ref_settle at ff_rchigh, 1.62 V) | ref_settle_lowv 0.507 us at the crossing ff_rchigh run at 1.62 V (crossing_ref_settle_lowv); a trial with the references' fast string twice as wide (w 14, its bottom switch W 80) read 0.509 (en) and 0.512 us (re-enable), worse (`signoff sim benches/crossings.toml bias_start --corner ff_rchigh --samples 0`, 2026-12-25 11:56 UTC, on a copy of the cell) | not the string's resistance: a waveform run of that corner's own deck (signoff's netlist and start-up file, vcm, vrefin, vbp and the taps saved, 12:15 UTC) shows the taps at +0.27% (vcm's) and +0.6% (vrefin's) of their final values from 0.2 us after en, while the references sit 1 to 3% low through the whole pulse and approach slowly: with the output stages held neutral from vbp, something still sinks from the references at this corner, which the fast string at half or a quarter of its resistance does not overcome; the loops then need about 0.15 us after the pulse ends (0.38 us) | not kept (the w 7 string stays); open on signoff/pending: the output stage's balance during the pulse at ff with high resistors, or a pulse that ends on the bias's state, are the levers left |
