@@ -147,3 +147,34 @@ at ss_cold, 0.56 us against 0.5 (signoff/pending). The bias cell's own power-dow
 is 0.25 uA (0.31 before the switches of doc/failures.md, 44); bias_start's power-down figure for the
 whole bench, bias and two OTAs, is 0.85 uA at ff_lowv and 1.20 at ff_rchigh (0.95 and 1.27 before),
 most of it the two OTAs'.
+
+## Bias and references with vbp's boost during the fast charge
+
+Run of 2026-12-25, 11:01 to 11:16 UTC: `signoff sim benches/crossings.toml bias_start --corner
+ss_cold,tt,ff_hot,ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh -j 2 --samples 0` on the bias cell with
+three more copies of vbp's replica switched in during the fast-charge pulse (doc/failures.md, 54 to 56;
+doc/bias.md), schematic, the same bench as above. Figures from that run's values.csv (typed out by
+scripts/crossings_table.py, rounded here). The steady state did not change (at tt vcm, vrefin, the OTA's
+design current and the bias current read the same to the printed digits); ota_loop, which builds each OTA
+from its own bias cell at its operating point, was not run again after it.
+
+| row | unit | ss_cold | tt | ff_hot | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_start | us | 0.394 | 0.106 | 0.095 | 0.397 | 0.263 | 0.148 | 0.274 | 0.119 |
+| bias_ok_time | us | 0.272 | 0.099 | 0.041 | 0.149 | 0.064 | 0.064 | 0.171 | 0.064 |
+| ref_settle | us | 0.415 | 0.347 | 0.295 | 0.456 | 0.305 | 0.256 | 0.334 | 0.496 |
+| ref_settle_lowv (at 1.62 V) | us | 0.415 | 0.340 | 0.305 | 0.456 | 0.305 | 0.224 | 0.334 | 0.507 |
+| vcm_level | % | 0.246 | 0.240 | 0.241 | 0.276 | 0.305 | 0.201 | 0.287 | 0.214 |
+| vcm_psr | dB | 32.7 | 35.4 | 37.2 | 33.7 | 33.5 | 36.5 | 31.3 | 38.4 |
+| vrefin_psr | dB | 29.1 | 31.9 | 33.3 | 29.9 | 29.0 | 35.0 | 27.7 | 34.5 |
+| vcm_loop_pm | deg | 80.5 | 78.7 | 76.8 | 78.3 | 75.8 | 80.0 | 77.8 | 81.0 |
+| vrefin_loop_pm | deg | 94.4 | 93.5 | 91.7 | 93.0 | 89.2 | 95.1 | 91.1 | 96.0 |
+| bias_vbp_psr | dB | 40.8 | 41.7 | 42.0 | 42.5 | 41.6 | 40.9 | 38.4 | 44.5 |
+| bias_vbcp_psr | dB | 34.4 | 33.6 | 32.7 | 33.9 | 32.2 | 33.0 | 32.1 | 34.8 |
+
+ref_settle is met at every corner and crossing at its own supply (0.256 to 0.496 us) and at 1.62 V at
+every one but ff_rchigh, 0.507 us against 0.5 (crossing_ref_settle_lowv on signoff/pending; a trial with
+a stiffer fast string read 0.512, doc/failures.md 63). bias_start in this table is the time for the
+current the bench reads through the OTAs' bias (i(vmeas)) to stay within 5% of its design value, which
+the boost shortened at tt and ff_hot and lengthened at ss_hot and ff_lowv (0.294 to 0.397 and 0.216 to
+0.263 us), inside its 0.5 us everywhere.
