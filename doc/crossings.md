@@ -176,5 +176,5 @@ ref_settle is met at every corner and crossing at its own supply (0.256 to 0.496
 every one but ff_rchigh, 0.507 us against 0.5 (crossing_ref_settle_lowv on signoff/pending; a trial with
 a stiffer fast string read 0.512, doc/failures.md 63). bias_start in this table is the time for the
 current the bench reads through the OTAs' bias (i(vmeas)) to stay within 5% of its design value, which
-the boost shortened at tt and ff_hot and lengthened at ss_hot and ff_lowv (0.294 to 0.397 and 0.216 to
+the boost shortened at six of the eight corners and lengthened at ss_hot and ff_lowv (0.294 to 0.397 and 0.216 to
 0.263 us), inside its 0.5 us everywhere.
