@@ -10,16 +10,19 @@ post, on this machine while 4 to 9 other ngspice runs of other work shared its 8
 ## The bench
 
 One run a sample, three segments, the supply tone at 10.7 MHz first while the macro wakes, the input tone
-last (design review V2):
+last (design review V2). The deck of commit 6ac5210 on (en at 0, doc/failures.md 60):
 
 | segment | from | supply | input | windows |
 |---|---|---|---|---|
-| 10.7 MHz, phase a | 0.61 us (en at 0.2 us) | 50 mVpp at fc, rising zeros on rising clk edges | none | s2a: the last 24 samples before 2.37 us |
-| 10.7 MHz, phase b | 2.37 us | the same, 90 degrees later | none | s2b: the last 24 samples before 3.81 us |
-| gain and 1 MHz | 3.81 us to 6.81 us | 50 mVpp at 1 MHz | 200 mVpp at fc | g: 24 samples from 4.69 us; s1: 4.71 to 6.81 us, Hann |
+| 10.7 MHz, phase a | 0.42 us (en at 0) | 50 mVpp at fc, rising zeros on rising clk edges | none | s2a: the last 24 samples before 2.47 us (1.9 us after en) |
+| 10.7 MHz, phase b | 2.47 us | the same, 90 degrees later | none | s2b: the last 24 samples before 3.90 us |
+| gain and 1 MHz | 3.90 us to 6.80 us | 50 mVpp at 1 MHz | 200 mVpp at fc | g: 24 samples from t3 + 0.88 us; s1: t3 + 0.9 us to the end, 2.0 periods, Hann |
 
+The deck before it (the wider draw below, run H, and the path's runs of 10:22 to 11:49) had en at 0.2
+us, the segments at 0.61, 2.37 and 3.81 us, the 1 MHz window 2.1 periods and the record 6.84 us: its
+phase-a window opened 1.61 us after en, where sample 5 of CI's draw still moved by 1.0 dB between halves.
 Segment changes fall on the supply tones' zeros (at the phase step, where the two phases are equal), so
-no change steps the supply. The record is 6.84 us (run G's deck: 7.98 us). The windows at fc read
+no change steps the supply. The record is 6.83 us (run G's deck: 7.98 us). The windows at fc read
 rectangular over 24 samples with a straight line and the paths' products (fs/12, fs/3, 5 fs/12) fitted
 beside the tone; the 1 MHz window reads through a Hann window with the input tone and the products fitted
 beside it.
