@@ -45,7 +45,8 @@ that start before the envelope's last window outside the band) or was outside 0 
 Each count adds 46.7 ns (0.846 to 1.173 us over 7 counts), as designed. At cnt = 26 the wake would come
 about 2.01 us after en by that arithmetic (design review R7 predicted a miss for cnt >= 27 with one
 synchroniser flop, one count earlier with two); the bench reads 99 there by its final rule (design review V4):
-the final windows, 2.0 to 2.5 us after each rise, do not hold a settled final when ready comes that late
+the final windows, 2.0 to 2.5 us after each rise on that run's deck (2.5 us a rise; from commit 6ac5210 on, each
+rise has 1.2 us + cnt clk periods and the final's 24 samples), do not hold a settled final when ready comes that late
 (the post's log in the run folder was not broken down further). Either way the 2 us row is missed. The cnt pins' description keeps cnt at most 16 for the 2 us row at every corner.
 
 The run of 2026-12-24 00:40 (commit e2e1659, one synchroniser flop) read 0.746, 0.793, 1.120, 1.494,
