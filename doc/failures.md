@@ -66,4 +66,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 60 | psrr bench (psrr_settled) | sample 5 of CI's draw drifted 2.17 dB in the phase-a window and 1.68 dB in the phase-b window (run H's deck, 2026-12-25 07:06; row psrr_settled, 1 dB) | the phase-a window opened 1.61 us after en while that sample's reading at fc still rose (0.07 mV 1.2 us after en, 0.14 mV at 1.8 us). A run of sample 5 outside the project with phase a held for 2.9 us and en at 0 read the window's drift 4.33 dB 1.30 us after en, 1.00 dB at 1.67, 0.55 at 1.77, 0.26 at 1.90 and 0.02 at 2.27 | en rises at 0 (the .op is the macro in power-down), the phase-a window opens 1.90 us after en, the phase-b window keeps its 0.88 us after the phase step, and the 1 MHz window is 2.0 us (was 2.1), so the record stays 6.83 us. On CI's draw, samples 1 to 4, the phase-a drifts read 0.009, 0.005, -0.386 and 0.019 dB (were 0.160, -0.166, 0.936 and -0.565); sample 5 0.256 (was 2.168; `signoff sim signoff/tyrian.toml psrr --corner tt --samples 5 -j 2`, 2026-12-25 10:54 UTC, doc/ci-ledger.md, decks) |
 | 61 | psrr bench (phase b) | in the run of row 60, phase b held for 3.26 us: sample 5's reading at fc swung between 0.149 and 0.20 mV, about 1.5 us a swing, and its window's drift between -2.4 and +3.1 dB through 3 us after the phase step, without settling; on the deck of row 60 sample 4's phase-b window drifted 1.07 dB (-0.19 on run H's deck) at the same 0.88 us after the step, the step now 0.3 us later after en | not the step's ring-down (phase a in the same run settled to 0.02 dB): a part near fc at phase b that does not decay within 3 us. Cause not found; a 2 ns step limit moved phase b by 3 dB on one sample (row 50), so the solver's accuracy at phase b is a suspect beside the circuit | open: no later phase-b window mends it inside the record (psrr_settled, signoff/pending) |
 | 62 | response bench (CI time) | a 2 ns step limit at tt on today's deck read gain -0.1001 dB against -0.1207 at 0.5 ns, atten_lo 23.064 against 23.047, atten_hi 23.191 against 23.177, fc 10.6623 against 10.6620 MHz (`signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25 10:37 and 11:28 UTC) | not traced: a 2 ns limit leaves the solver fewer points inside each 23 ns phase, and the gains move by up to 0.021 dB (the power read the same, 3.698 mW) | not used: the response stays at 0.5 ns (the rule: every figure within 0.01 dB and 1 kHz of 0.5 ns at tt and ss_cold); ss_cold was not run |
-| 63 | bias (ref_settle at ff_rchigh, 1.62 V) | ref_settle_lowv 0.507 us at the crossing ff_rchigh run at 1.62 V (crossing_ref_settle_lowv); a trial with the references' fast string twice as wide (w 14, its bottom switch W 80) read 0.509 (en) and 0.512 us (re-enable), worse (`signoff sim benches/crossings.toml bias_start --corner ff_rchigh --samples 0`, 2026-12-25 11:56 UTC, on a copy of the cell) | not the string's resistance: waveform runs of that corner's own deck (signoff's netlist and start-up file, the references, the taps, the fast strings' own taps and the buffers' first-stage outputs saved, 12:05 and 12:12 UTC) show the slow strings' taps at +0.27% (vcm's) and +0.6% (vrefin's) of their final values from 0.2 us after en, while the second fast string's own taps (fa2, fb2) and with them the references sit 1 to 4% low through the pulse and approach their values with a time constant of about 0.15 us, far longer than the string's resistance with the reservoirs (about 30 ns); the buffers' first-stage outputs sit within 5 mV of the neutral level bq, so the output stages are not the cause. The cause of the slow approach is not found (a string twice as wide, half the resistance at twice the body capacitance, was no faster); the loops then need about 0.15 us after the pulse ends (0.38 us) | not kept (the w 7 string stays); open on signoff/pending: the output stage's balance during the pulse at ff with high resistors, or a pulse that ends on the bias's state, are the levers left |
+| 63 | bias (ref_settle at ff_rchigh, 1.62 V) | ref_settle_lowv 0.507 us at the crossing ff_rchigh run at 1.62 V (crossing_ref_settle_lowv); a trial with the references' fast string twice as wide (w 14, its bottom switch W 80) read 0.509 (en) and 0.512 us (re-enable), worse (`signoff sim benches/crossings.toml bias_start --corner ff_rchigh --samples 0`, 2026-12-25 11:55 UTC, on a copy of the cell) | not the string's resistance: waveform runs of that corner's own deck (signoff's netlist and start-up file, the references, the taps, the fast strings' own taps and the buffers' first-stage outputs saved, about 12:00 and 12:08 UTC) show the slow strings' taps at +0.27% (vcm's) and +0.6% (vrefin's) of their final values from 0.2 us after en, while the second fast string's own taps (fa2, fb2) and with them the references sit 1 to 4% low through the pulse and approach their values with a time constant of about 0.15 us, far longer than the string's resistance with the reservoirs (about 30 ns); the buffers' first-stage outputs sit within 5 mV of the neutral level bq, so the output stages are not the cause. The cause of the slow approach is not found (a string twice as wide, half the resistance at twice the body capacitance, was no faster); the loops then need about 0.15 us after the pulse ends (0.38 us) | not kept (the w 7 string stays); open on signoff/pending: the output stage's balance during the pulse at ff with high resistors, or a pulse that ends on the bias's state, are the levers left |
