@@ -102,10 +102,11 @@ or over 8 mismatch samples at tt (30 for bias_ok).
 | ref_settle, ref_settle_lowv (V1, W1) | <= 0.5 us | 0.562 us (missed at ss_cold, pending) | ss_cold | schematic | run H |
 
 At the five crossings the whole macro's response on the extracted section met every row (doc/crossings.md,
-2026-12-25 05:07, before the bias cell's two-stage buffers). signoff/pending holds what is not met or not
-built: the model and sequencer rows, ota_slew and ota_idd, the OTA gain at ff_lowv, ref_settle at
-ss_cold, psrr_settled, the thin psrr margin of the wider draw, the section's residue and open layout
-items, the bias cell's current against its budget, and ci_time (35.8 minutes against R10's 30).
+2026-12-25 10:20 to 11:22, on the two-stage reference buffers, before vbp's boost during the fast charge,
+which leaves the steady state as it was). signoff/pending holds what is not met or not built: the model
+and sequencer rows, ota_slew and ota_idd, the OTA gain at ff_lowv, ref_settle at 1.62 V at the crossing
+ff_rchigh (0.507 us), psrr_settled, the thin psrr margin of the wider draw, the section's residue and open
+layout items, the bias cell's current against its budget, and ci_time.
 
 ## Use
 
