@@ -10,6 +10,8 @@
 #                 tables typed out by scripts/crossings_table.py into build/crossings/table.md)
 #   make mismatch-wide  psrr and image over 32 mismatch samples of a draw that CI does not use, side
 #                 by side at low priority (outside CI; results in doc/psrr.md with the run)
+#   make mismatch-start  wake and bias_start over 32 mismatch samples each of draws that CI does not
+#                 use (outside CI; results in doc/bias.md with the run)
 #   make layout   the section's layout: build/layout/section.gds and layout/section.png
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -17,7 +19,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout mismatch-wide
+.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout mismatch-wide mismatch-start
 all: build
 build: build/seq/seq.sp build/layout/section.gds build/extracted/section_sim.spice
 
@@ -79,6 +81,17 @@ mismatch-wide: build
 	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml psrr --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j $(WIDE_JOBS_PSRR) --out build/wide/holly_psrr > build/wide/holly_psrr.log 2>&1 & p=$$!; \
 	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml image --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_HOLLY) -j $(WIDE_JOBS_IMAGE) --out build/wide/holly_image > build/wide/holly_image.log 2>&1 & q=$$!; \
 	wait $$p; a=$$?; wait $$q; b=$$?; cat build/wide/holly_psrr.log build/wide/holly_image.log; test $$a -eq 0 -a $$b -eq 0
+
+# the start-ups on a draw that CI does not use (CI's wake runs at the corners only, without mismatch):
+# wake on 32 mismatch samples at tt, the draw SEED_MISTLETOE (signoff's --seed 1226), and bias_start's
+# bias_ok on 32 samples of the draw SEED_W9 (--seed 9000001); results in doc/bias.md with the run
+SEED_MISTLETOE := 1226
+SEED_W9 := 9000001
+WIDE_JOBS_WAKE := 6
+mismatch-start: build
+	mkdir -p build/wide
+	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml wake --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_MISTLETOE) -j $(WIDE_JOBS_WAKE) --out build/wide/mistletoe_wake | tee build/wide/mistletoe_wake.log
+	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml bias_start --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_W9) -j $(WIDE_JOBS_WAKE) --out build/wide/w9_bias_start | tee build/wide/w9_bias_start.log
 
 # the section drawn with klayout.db (signed off by signoff/section.toml)
 layout: build/layout/section.gds

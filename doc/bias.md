@@ -25,41 +25,62 @@ crossings (doc/crossings.md, last section).
 
 ### The wider draw (outside CI)
 
-Draw "W9-wide": `signoff sim signoff/tyrian.toml bias_start --corner tt --samples 32 --seed 9000001 -j 1
---out /tmp/runs/bias/mc_w9` (started 2026-12-25 06:13 UTC). signoff names its samples tt_sample_10001 to
-tt_sample_10032 for this seed; CI's draw (no seed) is tt_sample_1 to tt_sample_30, so none of these is
-one of CI's.
+Draw "W9-wide" (SEED_W9 in the Makefile, signoff's --seed 9000001; `make mismatch-start` runs it):
+signoff names its samples tt_sample_10001 to tt_sample_10032 for this seed; CI's draw (no seed) is
+tt_sample_1 to tt_sample_30, so none of these is one of CI's.
 
-The draw was stopped after 24 of its 32 samples, so it falls short of the 32 that a mismatch figure needs: 24 samples had run (07:08 UTC; each took 1.5 to 3 minutes on a machine shared with other runs). Figures from each sample's run.log and post.log; bias_ok is the latest of the three en rises.
+Run of 2026-12-25, 11:55 to 12:19 UTC, on the cell with vbp's boost (commit ef6c580 and after; the cell
+has not changed since): `signoff sim signoff/tyrian.toml bias_start --corner tt --samples 32 --seed
+9000001 -j 4 --out /tmp/runs/lead/mc_w9b`. All 32 samples ran; bias_ok_mismatch met on all 32 (signoff's
+own summary: 32 values from 0.0798 to 0.1122 us, worst sample 10031). Figures from each sample's run.log
+and post.log, typed out by a short script that reads them; bias_ok is the latest of the three en rises.
+The boost added devices with mismatch of their own, so the same seed gives other values per device than
+in the run below: it is another draw, not a rerun of the same samples.
 
-Over those samples (design review W9 read 0.1 to 0.43 us on 30 of 32, 0.97 us on one and never on one with the former detector): bias_ok, us 0.083 to 0.112; start, us 0.238 to 0.260; ref_settle, us 0.310 to 0.369; vcm_level, % 0.019 to 0.968 (within its 1% on every sample, with 0.03% to spare on one); vcm_loop_pm, deg 76.3 to 80.8; vrefin_loop_pm, deg 90.1 to 95.9.
+Over the 32 samples: bias_ok 0.080 to 0.112 us; start 0.096 to 0.326 us; ref_settle 0.327 to 0.419 us;
+vcm_level 0.016 to 0.897% (within its 1% on every sample, 0.10% to spare on the worst); vcm_loop_pm 76.9
+to 80.7 degrees; vrefin_loop_pm 90.6 to 95.7 degrees: each within its row's limit on every sample (the
+supply-rejection figures of the samples were not gathered here).
 
 | sample | bias_ok, us | start, us | ref_settle, us | vcm_level, % | vcm_loop_pm, deg | vrefin_loop_pm, deg |
 |---|---|---|---|---|---|---|
-| 10001 | 0.093 | 0.241 | 0.336 | 0.287 | 78.8 | 93.5 |
-| 10002 | 0.103 | 0.244 | 0.337 | 0.225 | 77.4 | 92.4 |
-| 10003 | 0.094 | 0.245 | 0.310 | 0.683 | 78.2 | 93.0 |
-| 10004 | 0.112 | 0.248 | 0.328 | 0.360 | 78.8 | 94.3 |
-| 10005 | 0.103 | 0.238 | 0.346 | 0.527 | 78.3 | 93.8 |
-| 10006 | 0.098 | 0.246 | 0.319 | 0.684 | 79.7 | 95.5 |
-| 10007 | 0.096 | 0.247 | 0.336 | 0.406 | 78.7 | 95.1 |
-| 10008 | 0.097 | 0.248 | 0.353 | 0.377 | 78.7 | 93.2 |
-| 10009 | 0.106 | 0.244 | 0.323 | 0.157 | 79.1 | 94.4 |
-| 10010 | 0.096 | 0.241 | 0.337 | 0.209 | 79.9 | 95.4 |
-| 10011 | 0.090 | 0.246 | 0.322 | 0.182 | 78.5 | 92.9 |
-| 10012 | 0.104 | 0.242 | 0.349 | 0.318 | 79.9 | 93.8 |
-| 10013 | 0.097 | 0.254 | 0.349 | 0.968 | 78.8 | 91.8 |
-| 10014 | 0.103 | 0.250 | 0.323 | 0.125 | 77.9 | 92.3 |
-| 10015 | 0.101 | 0.260 | 0.343 | 0.533 | 76.5 | 91.9 |
-| 10016 | 0.096 | 0.240 | 0.314 | 0.201 | 80.8 | 95.2 |
-| 10017 | 0.101 | 0.245 | 0.328 | 0.041 | 77.8 | 92.6 |
-| 10018 | 0.083 | 0.248 | 0.369 | 0.029 | 77.9 | 93.0 |
-| 10019 | 0.093 | 0.245 | 0.320 | 0.019 | 78.8 | 94.7 |
-| 10020 | 0.110 | 0.251 | 0.348 | 0.390 | 76.3 | 90.1 |
-| 10021 | 0.105 | 0.248 | 0.337 | 0.061 | 78.1 | 93.7 |
-| 10022 | 0.106 | 0.242 | 0.341 | 0.122 | 79.3 | 95.9 |
-| 10023 | 0.097 | 0.242 | 0.338 | 0.607 | 80.7 | 95.7 |
-| 10024 | 0.089 | 0.238 | 0.310 | 0.306 | 79.1 | 94.4 |
+| 10001 | 0.091 | 0.301 | 0.346 | 0.331 | 79.1 | 94.1 |
+| 10002 | 0.096 | 0.320 | 0.397 | 0.508 | 78.3 | 91.8 |
+| 10003 | 0.096 | 0.103 | 0.358 | 0.348 | 77.5 | 93.7 |
+| 10004 | 0.107 | 0.112 | 0.346 | 0.282 | 78.9 | 93.0 |
+| 10005 | 0.107 | 0.306 | 0.369 | 0.016 | 77.8 | 92.8 |
+| 10006 | 0.094 | 0.100 | 0.341 | 0.897 | 80.6 | 94.6 |
+| 10007 | 0.098 | 0.207 | 0.344 | 0.177 | 79.7 | 94.0 |
+| 10008 | 0.097 | 0.107 | 0.351 | 0.509 | 78.4 | 93.5 |
+| 10009 | 0.109 | 0.107 | 0.342 | 0.312 | 78.3 | 93.8 |
+| 10010 | 0.100 | 0.109 | 0.362 | 0.075 | 79.8 | 94.8 |
+| 10011 | 0.087 | 0.096 | 0.347 | 0.460 | 77.6 | 92.6 |
+| 10012 | 0.096 | 0.287 | 0.339 | 0.197 | 78.9 | 94.6 |
+| 10013 | 0.105 | 0.112 | 0.343 | 0.231 | 77.2 | 92.1 |
+| 10014 | 0.102 | 0.117 | 0.362 | 0.499 | 77.4 | 92.7 |
+| 10015 | 0.093 | 0.295 | 0.376 | 0.115 | 76.9 | 90.6 |
+| 10016 | 0.098 | 0.100 | 0.327 | 0.389 | 80.5 | 95.5 |
+| 10017 | 0.095 | 0.303 | 0.369 | 0.368 | 77.6 | 92.1 |
+| 10018 | 0.084 | 0.101 | 0.354 | 0.181 | 78.1 | 92.6 |
+| 10019 | 0.103 | 0.099 | 0.334 | 0.753 | 80.1 | 94.3 |
+| 10020 | 0.100 | 0.303 | 0.374 | 0.769 | 76.9 | 91.6 |
+| 10021 | 0.105 | 0.326 | 0.419 | 0.635 | 78.9 | 93.1 |
+| 10022 | 0.103 | 0.290 | 0.342 | 0.068 | 80.0 | 95.3 |
+| 10023 | 0.095 | 0.302 | 0.327 | 0.034 | 80.4 | 95.2 |
+| 10024 | 0.080 | 0.311 | 0.374 | 0.019 | 79.1 | 94.5 |
+| 10025 | 0.096 | 0.109 | 0.334 | 0.349 | 77.4 | 91.4 |
+| 10026 | 0.112 | 0.104 | 0.363 | 0.797 | 77.9 | 92.4 |
+| 10027 | 0.094 | 0.100 | 0.331 | 0.167 | 80.2 | 94.7 |
+| 10028 | 0.109 | 0.296 | 0.356 | 0.500 | 79.7 | 93.7 |
+| 10029 | 0.100 | 0.104 | 0.356 | 0.626 | 79.4 | 93.7 |
+| 10030 | 0.099 | 0.111 | 0.332 | 0.586 | 80.7 | 95.7 |
+| 10031 | 0.112 | 0.103 | 0.343 | 0.079 | 79.9 | 95.5 |
+| 10032 | 0.080 | 0.100 | 0.339 | 0.281 | 79.6 | 94.8 |
+
+The first run of this draw, on the cell before the boost (started 06:13 UTC, `-j 1 --out
+/tmp/runs/bias/mc_w9`), was stopped after 24 of its 32 samples (07:08 UTC): bias_ok 0.083 to 0.112 us,
+start 0.238 to 0.260 us, ref_settle 0.310 to 0.369 us, vcm_level 0.019 to 0.968%, vcm_loop_pm 76.3 to
+80.8 degrees, vrefin_loop_pm 90.1 to 95.9 degrees (its table is in this file's history, commit 0fea41c).
 
 ## The reference buffers (W1)
 
