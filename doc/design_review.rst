@@ -240,8 +240,9 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        ref_settle_lowv; doc/bias.md, doc/crossings.md
      - vcm_psr 31.2 to 38.2 dB, vrefin_psr 27.6 to 34.8, vcm within 0.20 to 0.31% of vdd/2, phase
        margins 75.8 to 81.0 (vcm) and 89.2 to 96.0 degrees (vrefin) at the eight corners and crossings
-       (sim 2026-12-25, doc/crossings.md); ref_settle 0.562 us at ss_cold against 0.5 (missed, on
-       signoff/pending); run H: vcm_psr 32.6 dB, vrefin_psr 29.0, vcm_level 0.25%, loop margins 76.8 and 91.7 degrees at worst, the 1.62 V rows met except ref_settle_lowv (0.562 us at ss_cold, pending)
+       (sim 2026-12-25, doc/crossings.md); ref_settle 0.562 us at ss_cold against 0.5 before vbp's boost
+       during the fast charge, 0.415 us with it, met at every corner and crossing but ff_rchigh at 1.62 V
+       (0.507 us, signoff/pending crossing_ref_settle_lowv; sim 2026-12-25 11:01, doc/crossings.md); run H: vcm_psr 32.6 dB, vrefin_psr 29.0, vcm_level 0.25%, loop margins 76.8 and 91.7 degrees at worst, the 1.62 V rows met except ref_settle_lowv (0.562 us at ss_cold, pending)
    * - W2
      - one run at 95% of signoff's time-out on a slower machine (response 1705 s); response 1112 to 1138
        s, psrr 810 to 882 s and wake 769 to 824 s in run G
@@ -318,8 +319,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - cells/bias.sp; benches/bias_start.sp (rows bias_ok_time, bias_ok_mismatch); doc/bias.md (the
        wider draw); the psrr wider draw (doc/psrr.md), whose late-waking samples it mends
      - bias_ok 0.041 to 0.271 us at the eight corners and crossings; 0.085 to 0.120 us on CI's 30
-       samples (sim 2026-12-25 07:43) and 0.083 to 0.112 on 24 of the 32 samples of a draw CI does not
-       use (doc/bias.md; 8 not run); the wider psrr draw's late-waking samples of the earlier detector
+       samples (sim 2026-12-25 07:43); 0.080 to 0.112 us on all 32 samples of a draw CI does not use, on
+       the boosted cell (sim 2026-12-25 11:55 to 12:19, doc/bias.md); the wider psrr draw's late-waking samples of the earlier detector
        wake; run H: bias_ok_time 0.271 us at worst (ss_cold), bias_ok_mismatch 0.085 to 0.120 us on 30 samples, wake 1.313 us at worst, all met
    * - W10
      - psrr_fc passes on CI's draw only (38.0 dB on another draw's sample)
