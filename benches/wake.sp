@@ -42,10 +42,11 @@ Ven ens 0 pwl(0 0 {ton1} 0 {ton1+tr} {vdd} {toff1} {vdd} {toff1+tr} 0 {ton2} 0 {
 + {toff2} {vdd} {toff2+tr} 0 {ton3} 0 {ton3+tr} {vdd})
 Vip sip 0 sin(0.9 0.05 {fc})
 Vin sin 0 sin(0.9 -0.05 {fc})
-* A 2 ns step limit: the clock's edges set the time points, and the wake rows read a 1 dB band and a
-* 0.1 dB spread; at ss_cold 2 ns and 0.5 ns gave the same wake times (1.342, 1.355, 1.360 us) and finals
-* 0.04 dB apart, in 17% less time (doc/failures.md, 39)
-.tran 2n {tend}
+* A 0.5 ns step limit, as in every other whole-macro bench. bias_ok releases the sequencer's reset and
+* opens clkgen's clock gate within about 2 ns of each other; at a 2 ns limit the solver took both in two
+* steps and left some of seq's flops in the wrong state (s2 and a count bit high with D low), so that
+* ready rose one edge after the release on some mismatch samples (doc/failures.md, 64)
+.tran 0.5n {tend}
 .save v(outp) v(outn)
 .control
 run
