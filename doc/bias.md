@@ -82,6 +82,62 @@ The first run of this draw, on the cell before the boost (started 06:13 UTC, `-j
 start 0.238 to 0.260 us, ref_settle 0.310 to 0.369 us, vcm_level 0.019 to 0.968%, vcm_loop_pm 76.3 to
 80.8 degrees, vrefin_loop_pm 90.1 to 95.9 degrees (its table is in this file's history, commit 0fea41c).
 
+## wake on the draw MISTLETOE (outside CI)
+
+Draw "MISTLETOE" (SEED_MISTLETOE in the Makefile, signoff's --seed 1226; `make mismatch-start` runs it):
+samples tt_sample_12260001 to tt_sample_12260032, none of them one of CI's (CI runs wake at its three
+corners without mismatch). wake_cold, wake_short and wake_long are the three en rises of the bench (the
+first start, after 30 ns low, after 1 us low), final_k the gain each settles to; a wake longer than the
+bench's span (1.574 us at cnt = 8) or a final still moving reads 99.
+
+### The run at the 0.5 ns step limit
+
+`signoff sim signoff/tyrian.toml wake --corner tt --samples 32 --seed 1226 -j 6 --out
+/tmp/runs/lead/wake_wide05` on commit 0ab812a (the deck at a 0.5 ns step limit): WAKE05_RESULT
+
+A first run of the same command (started 13:30 UTC, 7 side by side) was lost with the machine's restart
+at about 14:40, after the nominal run and samples 12260001 to 12260011 had ended (833 to 999 s each): all
+twelve woke normally, wake_cold, wake_short and wake_long between 1.12 and 1.165 us except 12260008's
+cold start at 1.062 us, read off their post.log files as they ended; their tables were not kept.
+
+### The first run, at the 2 ns step limit (a solver fault)
+
+`signoff sim signoff/tyrian.toml wake --corner tt --samples 32 --seed 1226 -j 7 --out
+/tmp/runs/lead/wake_wide` on commit 7f7cdaf (the deck at a 2 ns step limit), 2026-12-25 12:46 UTC,
+stopped at 13:30 after the nominal run and samples 1 to 20 (samples 21 to 27 were running and were lost
+with it; 28 to 32 had not started), when the readings below were traced to the solver (doc/failures.md,
+64). Figures from each run's post.log, typed out by a short script that reads them. Four of the 20 read
+a start that the sequencer cannot make: 12260004's cold start (0.688 us), 12260008's and 12260012's long
+starts (0.744 and 0.931 us), and 12260010's short start (99: its output released about 0.42 us late, and
+the final was not reached within the span). These are not the circuit's: at the 2 ns limit the reset's
+release by bias_ok, 2 ns before clkgen's first edge, left flops of seq with D low in the high state;
+copies of the same decks at 0.5 ns (and 0.1 ns on 12260004) counted from 0. Runs took 516 to 765 s, 7
+side by side.
+
+| sample | wake_cold, us | wake_short, us | wake_long, us | final_1, dB | final_2, dB | final_3, dB |
+|---|---|---|---|---|---|---|
+| tt | 1.108 | 1.122 | 1.118 | -0.104 | -0.106 | -0.106 |
+| 12260001 | 1.155 | 1.122 | 1.118 | -0.069 | -0.063 | -0.069 |
+| 12260002 | 1.155 | 1.122 | 1.165 | -0.093 | -0.087 | -0.092 |
+| 12260003 | 1.108 | 1.122 | 1.118 | -0.041 | -0.044 | -0.043 |
+| 12260004 | 0.688 | 1.122 | 1.118 | -0.102 | -0.107 | -0.108 |
+| 12260005 | 1.108 | 1.122 | 1.118 | -0.055 | -0.058 | -0.057 |
+| 12260006 | 1.155 | 1.122 | 1.118 | -0.108 | -0.102 | -0.108 |
+| 12260007 | 1.108 | 1.122 | 1.118 | -0.133 | -0.133 | -0.134 |
+| 12260008 | 1.108 | 1.122 | 0.744 | -0.105 | -0.104 | -0.102 |
+| 12260009 | 1.108 | 1.122 | 1.118 | -0.144 | -0.145 | -0.143 |
+| 12260010 | 1.155 | 99.000 | 1.165 | -0.246 | -0.328 | -0.246 |
+| 12260011 | 1.155 | 1.122 | 1.118 | -0.080 | -0.076 | -0.079 |
+| 12260012 | 1.108 | 1.122 | 0.931 | -0.050 | -0.053 | -0.049 |
+| 12260013 | 1.108 | 1.122 | 1.118 | -0.036 | -0.035 | -0.036 |
+| 12260014 | 1.108 | 1.122 | 1.118 | -0.126 | -0.127 | -0.127 |
+| 12260015 | 1.108 | 1.122 | 1.118 | -0.093 | -0.091 | -0.095 |
+| 12260016 | 1.155 | 1.122 | 1.165 | -0.110 | -0.109 | -0.110 |
+| 12260017 | 1.155 | 1.122 | 1.165 | -0.136 | -0.131 | -0.136 |
+| 12260018 | 1.108 | 1.122 | 1.118 | -0.123 | -0.126 | -0.125 |
+| 12260019 | 1.155 | 1.122 | 1.165 | -0.108 | -0.106 | -0.111 |
+| 12260020 | 1.155 | 1.122 | 1.165 | -0.070 | -0.066 | -0.069 |
+
 ## The reference buffers (W1)
 
 vcm (vdd/2) and vrefin (0.28 vdd) are each a two-stage unit-gain buffer of a tap of a res_high_po
