@@ -272,7 +272,10 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        psrr_fc); doc/psrr.md
      - drift_fc 0.08 to 0.94 dB on seven of CI's samples and 2.17 on sample 5; over 1 dB on 11 of the
        wider draw's 32 (cause of the slow part after the phase step not found): psrr_settled on
-       signoff/pending; run H: psrr_settled 2.17 dB at sample 5 against 1, on signoff/pending
+       signoff/pending; run H: psrr_settled 2.17 dB at sample 5 against 1, on signoff/pending; on
+       the deck with vbp's boost (sim 2026-12-25 14:43, CI's draw, doc/psrr.md): every phase-a window
+       settled (0.23 dB at worst), phase b over 1 dB on samples 2, 7 and 3 (3.98, 1.24, 1.12 dB); the
+       drifts move by up to 0.4 dB with the solver's tolerance alone (doc/failures.md 65)
    * - W5
      - every row simulates a rewritten extraction (fingers merged), its equivalence not on record;
        fingers of unequal width would merge silently
@@ -330,4 +333,7 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - `make mismatch-wide` (32 samples of psrr and image at the draw SEED_HOLLY), doc/psrr.md
      - wider draw: psrr_fc 40.62 dB at worst on 32 samples (11 under 46, 11 readings unsettled), image
        -47.35 dBc at worst on 32 (doc/psrr.md): the row holds on this draw with a thin margin; not
-       mended (signoff/pending, psrr_fc_wider_draw)
+       mended (signoff/pending, psrr_fc_wider_draw); CI's draw on the deck with vbp's boost 43.25 to
+       55.37 dB (sim 2026-12-25 14:43); psrr_fc at ngspice's default tolerance read 1.8 and 3.6 dB under
+       reltol 3e-4 on two samples, the size of the single paths' effects above (doc/failures.md 65,
+       signoff/pending psrr_tolerance)

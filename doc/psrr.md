@@ -239,6 +239,60 @@ not the slow part. The samples with the large drifts (12250017, 12250031: 7.95 a
 Not run: a mend in any cell; CI's draw and the section bench (no cell changed); the other samples of
 the wider draw; the review's 38.0 dB sample.
 
+## The solver's tolerance (2026-12-25)
+
+The deck runs at ngspice's default relative tolerance (reltol 1e-3). The reading at fc is the outputs'
+differential tone, 0.1 to 0.2 mV for 50 mVpp on vdd, while the nodes sit near 0.5 to 1.3 V, where the
+default lets the solver's error reach 0.5 to 1.3 mV a node. Copies of signoff's psrr deck at tt with only
+`.option reltol` added (`.option seed` as signoff writes it for CI's samples 4 and 5), run by hand
+between about 12:50 and 14:40 UTC side by side with other work, read with benches/post_psrr.py; the
+default readings are signoff's own runs of the same deck (`signoff sim signoff/tyrian.toml psrr --corner
+tt --samples 8 --seed 0 -j 2`, 14:43 UTC, below) and, for sample 4, a hand copy that read the same
+figures. Seconds: run.sp written to the last write of its output.
+
+| sample | reltol | psrr_fc_db | drift_s2a_db | drift_s2b_db | psrr_1m_db | seconds |
+|---|---|---|---|---|---|---|
+| 4 | 1e-3 (default) | 51.76 | 0.012 | 0.003 | 71.40 | 1212 (hand copy), 1382 (signoff) |
+| 4 | 3e-4 | 55.37 | 0.065 | -0.367 | 70.62 | 1459 |
+| 5 | 1e-3 (default) | 45.41 | 0.043 | 0.418 | 65.24 | 1504 (signoff) |
+| 5 | 3e-4 | 47.18 | 0.205 | -0.003 | not kept | 1491 |
+| 5 | 1e-4 | 47.17 | 0.061 | -0.023 | 68.40 | 1741 |
+
+So psrr_fc at the default reads 1.8 and 3.6 dB under the tighter tolerance on these two samples, and at
+3e-4 sample 5 agrees with 1e-4 within 0.01 dB; whether 3e-4 has converged on sample 4 too is not shown
+(its run at 1e-4 was lost with the machine's restart at about 14:40). The drifts move by up to 0.4 dB
+with the tolerance, so psrr_settled reads the solver as well as the circuit at that level. Every psrr_fc
+and psrr_settled figure in this file, CI's and the wider draw's, is a reading at the default, and so
+are the part-by-part runs above (W10's paths, whose single effects of 2 to 5 dB are of the same size
+as this error). The deck is not changed: 3e-4 costs about 1.2 times the run (1459 and 1491 s against
+1212 s beside them), and the runs already took 1382 to 1620 s at the default on this machine at the
+time, against signoff's 1800 s time-out (doc/failures.md, 65; signoff/pending, psrr_tolerance).
+
+### CI's draw on today's deck (the cell with vbp's boost)
+
+`signoff sim signoff/tyrian.toml psrr --corner tt --samples 8 --seed 0 -j 2 --out /tmp/runs/lead/psrr_ci`
+on the deck of commit ee443bd (the same as CI's), 2026-12-25 14:43 UTC, side by side with the wake draw
+of doc/bias.md (8 ngspice on the 8 cores). Figures from each run's post.log.
+
+| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | drift_s2a_db | drift_s2b_db | drift_fc_db | psrr_1m_db | gain_fc_db | seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 43.31 | 43.58 | 49.58 | -7.7 | -0.001 | -0.508 | 0.508 | 70.12 | -0.070 | 1579 |
+| 2 | 55.37 | 57.80 | 56.20 | -12.9 | 0.163 | 3.980 | 3.980 | 70.44 | -0.126 | 1609 |
+| 3 | 53.31 | 53.48 | 55.59 | -16.7 | -0.002 | -1.120 | 1.120 | 78.38 | -0.121 | 1620 |
+| 4 | 51.76 | 56.10 | 52.74 | -7.5 | 0.012 | 0.003 | 0.041 | 71.40 | -0.204 | 1382 |
+| 5 | 45.41 | 58.46 | 45.62 | -0.9 | 0.043 | 0.418 | 0.418 | 65.24 | -0.135 | 1504 |
+| 6 | 43.25 | 44.06 | 43.33 | -25.7 | 0.228 | -0.007 | 0.228 | 65.13 | -0.149 | 1442 |
+| 7 | 45.67 | 46.26 | 53.38 | -3.7 | 0.000 | -1.236 | 1.236 | 63.66 | -0.175 | 1444 |
+| 8 | 47.98 | 53.77 | 49.30 | -0.7 | -0.098 | 0.339 | 0.339 | 77.51 | -0.122 | 1332 |
+
+signoff's verdicts on this run: psrr_fc met on all 8 (43.25 dB at worst, sample 6), psrr_1m met (63.66
+dB at worst), psrr_settled missed on 3 of 8 (3.98 dB on sample 2, 1.24 on sample 7, 1.12 on sample 3),
+each in the phase-b window; every phase-a window settled (0.228 dB at worst). Against the deck before
+vbp's boost (the run of 10:54 UTC, doc/ci-ledger.md, decks) psrr_fc moved by -5.8 dB (sample 1), +10.8
+(2), +7.9 (3), +4.8 (4) and -2.0 (5): the boost's devices sit on vbp, vbcp and vbcn outside the pulse
+too (their gates and junctions, a part of the bias lines' coupling to vdd that W10's paths count), and
+the readings carry the solver's error above, so these moves are not taken apart here.
+
 ## The wider draw (make mismatch-wide)
 
 Draw SEED_HOLLY (signoff's --seed 1225; its samples are numbered 12250001 to 12250032, CI's draw with
