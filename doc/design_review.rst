@@ -26,6 +26,8 @@ Runs named in the last column:
 - run G: the CI run of 2026-12-24 23:23 UTC on commit 1e8dce6, the capacitor map that gives the three
   arrays the same wiring, SIGNOFF OPEN (doc/ci-ledger.md).
 - run H: the CI run of 2026-12-25 on the commit that carries W1 to W10's fixes (doc/ci-ledger.md).
+- run J: the CI run of 2026-12-25 17:01 UTC on commit 497eb3d, wake at a 0.5 ns step limit and vbp's
+  boost, SIGNOFF OPEN (doc/ci-ledger.md).
 - wider draw: `make mismatch-wide`, psrr and image on 32 samples of the draw SEED_HOLLY (doc/psrr.md).
 
 Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in the last run of the suite.
@@ -242,7 +244,7 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        margins 75.8 to 81.0 (vcm) and 89.2 to 96.0 degrees (vrefin) at the eight corners and crossings
        (sim 2026-12-25, doc/crossings.md); ref_settle 0.562 us at ss_cold against 0.5 before vbp's boost
        during the fast charge, 0.415 us with it, met at every corner and crossing but ff_rchigh at 1.62 V
-       (0.507 us, signoff/pending crossing_ref_settle_lowv; sim 2026-12-25 11:01, doc/crossings.md); run H: vcm_psr 32.6 dB, vrefin_psr 29.0, vcm_level 0.25%, loop margins 76.8 and 91.7 degrees at worst, the 1.62 V rows met except ref_settle_lowv (0.562 us at ss_cold, pending)
+       (0.507 us, signoff/pending crossing_ref_settle_lowv; sim 2026-12-25 11:01, doc/crossings.md); run H: vcm_psr 32.6 dB, vrefin_psr 29.0, vcm_level 0.25%, loop margins 76.8 and 91.7 degrees at worst, the 1.62 V rows met except ref_settle_lowv (0.562 us at ss_cold, pending); run J (with the boost): ref_settle and ref_settle_lowv 0.415 us at worst (ss_cold), met; vcm_psr 32.7 dB, vrefin_psr 29.1, vcm_level 0.30%, loop margins 75.8 and 91.7 degrees at worst, all met
    * - W2
      - one run at 95% of signoff's time-out on a slower machine (response 1705 s); response 1112 to 1138
        s, psrr 810 to 882 s and wake 769 to 824 s in run G
@@ -252,7 +254,10 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        tried and refused (doc/failures.md 39, 50)
      - doc/ci-ledger.md (every run's seconds and simulated us, the slowest run's margin)
      - response at tt 963 s for the five-tone deck, 584 s for the paired one, gains within 0.01 dB
-       (sim 2026-12-25, doc/failures.md 39); run H: .ci/run 35.8 minutes, slowest run 567 s (wake, ss_cold), response 466 to 500 s, psrr 446 to 511 s
+       (sim 2026-12-25, doc/failures.md 39); run H: .ci/run 35.8 minutes, slowest run 567 s (wake, ss_cold), response 466 to 500 s, psrr 446 to 511 s;
+       wake back to a 0.5 ns step limit (its flops at the reset's release, doc/failures.md 64); run J
+       (the machine about 2.7 times slower): .ci/run 86.0 minutes, slowest run 1392 s (response,
+       ff_hot), every whole-macro run over 800 s: not met (signoff/pending, ci_time)
    * - W3
      - psrr_fc reads the worse of two supply phases, up to 3 dB above the worst phase
      - high
@@ -324,7 +329,10 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
      - bias_ok 0.041 to 0.271 us at the eight corners and crossings; 0.085 to 0.120 us on CI's 30
        samples (sim 2026-12-25 07:43); 0.080 to 0.112 us on all 32 samples of a draw CI does not use, on
        the boosted cell (sim 2026-12-25 11:55 to 12:19, doc/bias.md); the wider psrr draw's late-waking samples of the earlier detector
-       wake; run H: bias_ok_time 0.271 us at worst (ss_cold), bias_ok_mismatch 0.085 to 0.120 us on 30 samples, wake 1.313 us at worst, all met
+       wake; run H: bias_ok_time 0.271 us at worst (ss_cold), bias_ok_mismatch 0.085 to 0.120 us on 30 samples, wake 1.313 us at worst, all met;
+       wake on the 32 samples of the draw MISTLETOE at tt at the 0.5 ns step limit: wake_us 1.122 to 1.168 us, every sample woke, no final moving (sim
+       2026-12-25 14:43 to 18:50, doc/bias.md); run J: bias_ok_time 0.272 us (ss_cold),
+       bias_ok_mismatch 0.083 to 0.118 us, wake 1.309 us at worst, all met
    * - W10
      - psrr_fc passes on CI's draw only (38.0 dB on another draw's sample)
      - high

@@ -62,7 +62,7 @@ signoff/pending.
 
 ## Results
 
-Run H: the CI run of 2026-12-25 08:09 UTC, `.ci/run` on a clean clone of commit d77c9de (doc/ci-ledger.md):
+Run J: the CI run of 2026-12-25 17:01 UTC, `.ci/run` on a clean clone of commit 497eb3d (doc/ci-ledger.md):
 signoff/section.toml SIGNOFF PASS, signoff/tyrian.toml SIGNOFF OPEN. The view: the section as drawn and
 extracted (wiring capacitance, signoff/section.toml), inside the macro whose bias, clock generator,
 sequencer and top level are still schematics (signoff labels such a row's view "schematic", since not
@@ -71,41 +71,42 @@ or over 8 mismatch samples at tt (30 for bias_ok).
 
 | row | limit | value (worst) | where | view | run |
 |---|---|---|---|---|---|
-| fc | 10.486 to 10.914 MHz | 10.653 to 10.662 MHz | ss_cold, tt | extracted section | run H |
-| gain | 0 +-1 dB | -0.347 dB | ss_cold | extracted section | run H |
-| atten_lo, atten_hi | >= 18 dB | 22.81, 23.00 dB | ss_cold | extracted section | run H |
-| power | <= 6 mW | 3.70 mW | tt | extracted section | run H |
-| response_settled | <= 0.05 dB | 0.021 dB | ss_cold | extracted section | run H |
-| psrr_1m | >= 40 dB | 58.5 dB | tt sample 3 | extracted section | run H |
-| psrr_fc (worst supply phase) | >= 40 dB | 44.4 dB (44.4 to 56.1 over the 8 samples; 40.62 worst of 32 on the wider draw, doc/psrr.md) | tt sample 2 | extracted section | run H |
-| psrr_settled | <= 1 dB | 2.17 dB (missed on one sample, pending) | tt sample 5 | extracted section | run H |
-| image | <= -40 dBc | -48.3 dBc (-47.35 worst of 32 on the wider draw) | tt sample 3 | extracted section | run H |
-| wake | <= 2 us | 1.31 us | ss_cold | extracted section | run H |
-| pd_current (stretch), pd_settled | <= 2 uA at 85 C, <= 0.05 uA | 1.15 uA, 0.026 uA | ff_hot | extracted section | run H |
-| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 466 ns, 1.18 us | tt, ss_cold | extracted section | run H |
-| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | met (SIGNOFF PASS); residue of the previous sample 1.0 to 1.4% (doc/extraction.md) | all | extracted section | run H |
+| fc | 10.486 to 10.914 MHz | 10.653 to 10.662 MHz | ss_cold, tt | extracted section | run J |
+| gain | 0 +-1 dB | -0.347 dB | ss_cold | extracted section | run J |
+| atten_lo, atten_hi | >= 18 dB | 22.81, 23.00 dB | ss_cold | extracted section | run J |
+| power | <= 6 mW | 3.70 mW | tt | extracted section | run J |
+| response_settled | <= 0.05 dB | 0.021 dB | ss_cold | extracted section | run J |
+| psrr_1m | >= 40 dB | 63.7 dB | tt sample 7 | extracted section | run J |
+| psrr_fc (worst supply phase) | >= 40 dB | 43.2 dB (43.2 to 55.4 over the 8 samples; 40.62 worst of 32 on the wider draw on an earlier deck; all read at the solver's default tolerance, which read 1.8 and 3.6 dB low on two samples, pending; doc/psrr.md) | tt sample 6 | extracted section | run J |
+| psrr_settled | <= 1 dB | 3.98 dB (missed on 3 of 8 samples, pending) | tt sample 2 | extracted section | run J |
+| image | <= -40 dBc | -48.4 dBc (-47.35 worst of 32 on the wider draw) | tt sample 1 | extracted section | run J |
+| wake | <= 2 us | 1.31 us (1.06 to 1.17 us at tt on 32 samples of a draw that CI does not use, doc/bias.md) | ss_cold | extracted section | run J |
+| pd_current (stretch), pd_settled | <= 2 uA at 85 C, <= 0.05 uA | 1.13 uA, 0.030 uA | ff_hot | extracted section | run J |
+| powerup_ready, powerup_wake (R8) | >= 420 ns, <= 2 us | 466 ns, 1.18 us | tt, ss_cold | extracted section | run J |
+| section_gain, section_settled (signoff/section.toml) | +-0.5 dB, <= 0.05 dB | met (SIGNOFF PASS); residue of the previous sample 1.0 to 1.4% (doc/extraction.md) | all | extracted section | run J |
 | im3 (stretch), model_agreement | <= -45 dBc, <= 0.7 dB | not built (model) | - | model | - |
 | seq_bench, seq_reset, seq_*_slack, seq_violations | 0, >= 0 ns | not built | - | - | - |
-| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.5, 81.9 deg | ss_cold | schematic cells, extracted loads lumped | run H |
-| ota_dc_gain (R2) | >= 57 dB | 58.2 dB (51.1 at the crossing ff_lowv, pending; doc/crossings.md, 2026-12-25 08:48) | ff_hot | schematic | run H |
-| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 5e-5, 3.96 mV | ss_cold | schematic | run H |
-| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1161 uA (missed, pending; attempt 3 recorded) | ss_cold, ff_hot | schematic | run H |
-| bias_start, bias_ok_time | <= 0.5 us | 0.416, 0.271 us | ss_cold | schematic | run H |
-| bias_ok_mismatch (W9) | <= 0.5 us on 30 samples | 0.120 us | tt sample 13 | schematic | run H |
-| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run H |
-| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run H |
-| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run H |
-| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run H |
-| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.3, 32.0 dB | ss_cold, ff_hot | schematic | run H |
-| vcm_psr, vrefin_psr (V1, W1) | >= 20 dB | 32.6, 29.0 dB | ss_cold | schematic | run H |
-| vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V rows (W1) | <= 1%, >= 60, >= 60 deg | 0.30%, 75.8, 91.7 deg | ff_hot at 1.62 V | schematic | run H |
-| ref_settle, ref_settle_lowv (V1, W1) | <= 0.5 us | 0.562 us (missed at ss_cold, pending) | ss_cold | schematic | run H |
+| ota_pm, ota_cm_pm | >= 60, >= 45 deg | 81.5, 81.9 deg | ss_cold | schematic cells, extracted loads lumped | run J |
+| ota_dc_gain (R2) | >= 57 dB | 58.2 dB (51.1 at the crossing ff_lowv, pending; doc/crossings.md, 2026-12-25 08:48) | ff_hot | schematic | run J |
+| ota_op_vod, ota_op_vocm (R5, V9) | <= 1, <= 10 mV | 5e-5, 3.96 mV | ss_cold | schematic | run J |
+| ota_slew, ota_idd (V10) | >= 0.08 V/ns, <= 500 uA | 0.046 V/ns, 1161 uA (missed, pending; attempt 3 recorded) | ss_cold, ff_hot | schematic | run J |
+| bias_start, bias_ok_time | <= 0.5 us | 0.394, 0.272 us | ss_cold | schematic | run J |
+| bias_ok_mismatch (W9) | <= 0.5 us on 30 samples | 0.118 us (0.080 to 0.112 us on 32 samples of a draw that CI does not use, doc/bias.md) | tt sample 3 | schematic | run J |
+| tgate_ron, tgate_ref_ron, nsw_ron (R3, V8) | <= 850, 9900, 850 Ohm | 803, 4815, 727 Ohm | ss_cold | schematic (drawn fingers) | run J |
+| clk_nonoverlap, clk_skew (R1) | >= 0.5 ns, <= 50 ps | 0.742 ns, 33.9 ps | ff_hot, ss_cold | schematic | run J |
+| clk_errors, clk_early, clk_t_after_e, clk_idd, clk_pd (V7) | 0, >= 0.5 ns, >= 0.1 ns, <= 300 uA, <= 0.5 uA | 0, 1.067 ns, 0.224 ns, 173 uA, 0.017 uA | ff_hot | schematic | run J |
+| clk_recover (R8) | <= 3 edges | 3 | all corners | schematic | run J |
+| bias_vbp_psr, bias_vbcp_psr (R4) | >= 31 dB | 40.8, 32.7 dB | ss_cold, ff_hot | schematic | run J |
+| vcm_psr, vrefin_psr (V1, W1) | >= 20 dB | 32.7, 29.1 dB | ss_cold | schematic | run J |
+| vcm_level, vcm_loop_pm, vrefin_loop_pm and their 1.62 V rows (W1) | <= 1%, >= 60, >= 60 deg | 0.30%, 75.8, 91.7 deg | ff_hot at 1.62 V | schematic | run J |
+| ref_settle, ref_settle_lowv (V1, W1) | <= 0.5 us | 0.415 us (0.507 at the crossing ff_rchigh at 1.62 V, pending; doc/crossings.md) | ss_cold | schematic | run J |
 
 At the five crossings the whole macro's response on the extracted section met every row (doc/crossings.md,
 2026-12-25 10:20 to 11:22, on the two-stage reference buffers, before vbp's boost during the fast charge,
-which leaves the steady state as it was). signoff/pending holds what is not met or not built: the model
+whose devices are off outside the pulse and leave the operating point as it was). signoff/pending holds what is not met or not built: the model
 and sequencer rows, ota_slew and ota_idd, the OTA gain at ff_lowv, ref_settle at 1.62 V at the crossing
-ff_rchigh (0.507 us), psrr_settled, the thin psrr margin of the wider draw, the section's residue and open
+ff_rchigh (0.507 us), psrr_settled, psrr read at the solver's default tolerance, the thin psrr margin of the
+wider draw, the section's residue and open
 layout items, the bias cell's current against its budget, and ci_time.
 
 ## Use
@@ -119,9 +120,10 @@ PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending w
     make check    # build, the project's tests (`python3 -m pytest -q tests`), `signoff run` on each
                   # configuration, then signoff/pending
 
-`make demo` is one run of 6.9 simulated us (about 10 minutes at tt beside four to eight other runs); what
+`make demo` is one run of 6.9 simulated us (10 to 23 minutes at tt with other runs beside it, as this machine's speed varied; doc/ci-ledger.md); what
 `make check` costs is in doc/ci-ledger.md. `make mismatch-wide` runs psrr and image on 32 mismatch samples
-of a draw that CI does not use (outside CI; results in doc/psrr.md).
+of a draw that CI does not use (outside CI; results in doc/psrr.md), and `make mismatch-start` runs wake and
+bias_start on 32 samples each of such draws (results in doc/bias.md).
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
 crossings` runs each block's shortest bench and the whole macro's response at the crossing corners
 (outside CI; results in doc/sweeps.md and doc/crossings.md). `make layout` draws the section.

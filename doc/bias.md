@@ -93,7 +93,61 @@ bench's span (1.574 us at cnt = 8) or a final still moving reads 99.
 ### The run at the 0.5 ns step limit
 
 `signoff sim signoff/tyrian.toml wake --corner tt --samples 32 --seed 1226 -j 6 --out
-/tmp/runs/lead/wake_wide05` on commit 0ab812a (the deck at a 0.5 ns step limit): WAKE05_RESULT
+/tmp/runs/lead/wake_wide05` on commit 0ab812a (the deck at a 0.5 ns step limit, unchanged since), started 2026-12-25 14:43 UTC, 6 side by
+side, with psrr's CI draw (2 more runs, doc/psrr.md) beside it. The nominal run and samples 12260001 to
+12260017 and 12260024 to 12260029 ran in it. Samples 12260018 to 12260023 were stopped by signoff's
+30-minute time-out at about 16:28: three copies of the deck (samples 30 to 32 below) had been started
+beside them at 16:11, 11 ngspice on the 8 cores. Those samples, and 12260030 to 12260032, ran as copies
+of signoff's deck for the sample with only `.option seed` changed to the sample's number (the decks of
+the draw differ in nothing else), read with benches/post_wake.py as signoff reads them, marked (h); signoff's
+run was ended at 16:57 after sample 29 had ended, before its own runs of 30 to 32. Samples 12260020 to 12260023 ran last, after CI run J, 4 side by side (18:28 to 18:47 UTC).
+Figures from each run's post.log, typed out by a short script that reads them; seconds from run.sp
+written to the last write of the run's output, with 6 to 11 runs on the 8 cores.
+
+| sample | wake_cold, us | wake_short, us | wake_long, us | final_1, dB | final_2, dB | final_3, dB | seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 1.108 | 1.122 | 1.118 | -0.124 | -0.123 | -0.126 | 1487 |
+| 12260001 | 1.155 | 1.122 | 1.118 | -0.086 | -0.083 | -0.087 | 1744 |
+| 12260002 | 1.155 | 1.122 | 1.165 | -0.112 | -0.106 | -0.111 | 1540 |
+| 12260003 | 1.108 | 1.122 | 1.118 | -0.055 | -0.060 | -0.057 | 1595 |
+| 12260004 | 1.108 | 1.122 | 1.118 | -0.128 | -0.130 | -0.130 | 1553 |
+| 12260005 | 1.108 | 1.122 | 1.118 | -0.071 | -0.075 | -0.072 | 1523 |
+| 12260006 | 1.155 | 1.122 | 1.118 | -0.131 | -0.125 | -0.131 | 1487 |
+| 12260007 | 1.155 | 1.122 | 1.118 | -0.157 | -0.156 | -0.156 | 1421 |
+| 12260008 | 1.062 | 1.122 | 1.118 | -0.123 | -0.123 | -0.126 | 1612 |
+| 12260009 | 1.108 | 1.122 | 1.118 | -0.165 | -0.167 | -0.164 | 1544 |
+| 12260010 | 1.155 | 1.122 | 1.165 | -0.274 | -0.269 | -0.273 | 1674 |
+| 12260011 | 1.155 | 1.122 | 1.118 | -0.098 | -0.096 | -0.098 | 1485 |
+| 12260012 | 1.108 | 1.122 | 1.118 | -0.065 | -0.071 | -0.067 | 1556 |
+| 12260013 | 1.155 | 1.122 | 1.118 | -0.047 | -0.044 | -0.046 | 1580 |
+| 12260014 | 1.108 | 1.122 | 1.118 | -0.146 | -0.148 | -0.149 | 1537 |
+| 12260015 | 1.108 | 1.122 | 1.071 | -0.113 | -0.113 | -0.113 | 1405 |
+| 12260016 | 1.155 | 1.122 | 1.165 | -0.129 | -0.126 | -0.130 | 1408 |
+| 12260017 | 1.155 | 1.168 | 1.165 | -0.158 | -0.154 | -0.158 | 1374 |
+| 12260018 (h) | 1.108 | 1.122 | 1.118 | -0.145 | -0.148 | -0.148 | 1416 |
+| 12260019 (h) | 1.155 | 1.122 | 1.118 | -0.129 | -0.121 | -0.130 | 1397 |
+| 12260020 (h) | 1.155 | 1.122 | 1.165 | -0.088 | -0.085 | -0.088 | 1105 |
+| 12260021 (h) | 1.108 | 1.122 | 1.118 | -0.179 | -0.175 | -0.179 | 1130 |
+| 12260022 (h) | 1.155 | 1.168 | 1.165 | -0.157 | -0.152 | -0.156 | 1105 |
+| 12260023 (h) | 1.155 | 1.122 | 1.118 | -0.059 | -0.058 | -0.059 | 1087 |
+| 12260024 | 1.155 | 1.122 | 1.118 | -0.103 | -0.099 | -0.101 | 1745 |
+| 12260025 | 1.108 | 1.122 | 1.118 | -0.085 | -0.084 | -0.087 | 1665 |
+| 12260026 | 1.155 | 1.122 | 1.118 | -0.163 | -0.156 | -0.162 | 1563 |
+| 12260027 | 1.155 | 1.122 | 1.118 | -0.139 | -0.137 | -0.139 | 1567 |
+| 12260028 | 1.108 | 1.122 | 1.118 | -0.130 | -0.135 | -0.132 | 1518 |
+| 12260029 | 1.108 | 1.122 | 1.118 | -0.109 | -0.104 | -0.111 | 1534 |
+| 12260030 (h) | 1.062 | 1.122 | 1.118 | -0.104 | -0.103 | -0.107 | 1467 |
+| 12260031 (h) | 1.155 | 1.168 | 1.165 | -0.092 | -0.089 | -0.091 | 1513 |
+| 12260032 (h) | 1.155 | 1.122 | 1.118 | -0.125 | -0.121 | -0.126 | 1344 |
+
+Every one of the 32 samples woke: wake_cold 1.062 to 1.155 us, wake_short 1.122 to 1.168 us, wake_long
+1.071 to 1.165 us, so wake_us 1.122 to 1.168 us against the 2 us row, and no final still moving (finals
+-0.274 to -0.044 dB, each sample's three within 0.009 dB). The times differ by whole clock periods (46.7 ns),
+as a start that is counted from a later or earlier clk edge would (where bias_ok rises against clk; not
+checked on a waveform). The four samples that read a
+start the sequencer cannot make at the 2 ns limit (below) read as the others at 0.5 ns: 12260004 1.108,
+1.122, 1.118 us; 12260008 1.062, 1.122, 1.118; 12260010 1.155, 1.122, 1.165; 12260012 1.108, 1.122,
+1.118.
 
 A first run of the same command (started 13:30 UTC, 7 side by side) was lost with the machine's restart
 at about 14:40, after the nominal run and samples 12260001 to 12260011 had ended (833 to 999 s each): all

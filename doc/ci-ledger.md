@@ -5,6 +5,40 @@ What `signoff run signoff/tyrian.toml` costs, bench by bench (design review R10:
 timestamps (start: run.sp written; end: run.log last written) under build/signoff/tyrian/spec/, with 8
 runs in parallel on this machine (nproc 8). Simulated us is the length of each transient.
 
+## CI run of 2026-12-25 17:01 UTC (`.ci/run` on a clean clone of commit 497eb3d, empty HOME): SIGNOFF OPEN (run J)
+
+The decks of 2026-12-25 (wake 7.65 us, now at a 0.5 ns step limit after the 2 ns limit's fault,
+doc/failures.md 64; psrr re-timed, 6.83 us), vbp's boost in the bias cell. Nothing else ran on the
+machine (nproc 8); the runs of other work had ended by 17:01 and the next started at 18:28, after it.
+.ci/run took 5163 s (86.0 minutes, 17:01:40 to 18:27:43), and make check printed signoff/pending after
+signoff's verdict, so signoff exited 0: pip, the build and pytest (381 passed) first;
+signoff/section.toml SIGNOFF PASS (its spec group 197 s, the layout fault caught); signoff/tyrian.toml
+SIGNOFF OPEN (spec group 4653 s, 45 of 54 items passed, every failed item on the pending list; faults
+245 s, 3 of 3 caught). Seconds as above (run.sp written to run.log last written).
+
+| bench | runs | simulated us a run | seconds a run |
+|---|---|---|---|
+| response | 3 corners | 6.9 | 1298 to 1392 |
+| psrr | 8 samples at tt | 6.83 | 1208 to 1390 |
+| wake | 3 corners | 7.65 (0.5 ns step limit) | 1134 to 1305 |
+| image | 8 samples at tt | 3.8 | 636 to 728 |
+| powerup | 3 corners | 4.5 | 552 to 670 |
+| pd | 3 corners at 85 C | 4.1 | 419 to 512 |
+| bias_start | 3 corners, 3 at 1.62 V, 30 samples at tt | short | 43 to 440 |
+| clkgen_states | 3 corners | 0.25 (five clkgen copies) | 251 to 255 |
+| clkgen, ota_loop, tgate | 3 corners each | short | 0 to 149 |
+| section (signoff/section.toml) | 3 corners | 2.6 | 173 to 190 |
+
+The slowest run, the response at ff_hot, took 1392 s: over the 800 s that a run must stay under, and
+77% of signoff's 30-minute time-out, 408 s in hand. The whole CI took 86.0 minutes against the 45 asked
+of it here. The machine ran about 2.7 times slower than in run H: the same psrr and response decks took
+1208 to 1392 s against 446 to 511 and 466 to 500 there, image 636 to 728 against 244 to 330, the
+section 173 to 190 s against a 67 s group. At run H's speed this run's slowest would be about 515 s
+(1392 / 2.7), not a figure of this run. On the same day, six runs of the wake draw of doc/bias.md
+were stopped by signoff's time-out at about 16:28 when 11 runs shared the 8 cores (the draw's other
+runs took 1374 to 1745 s with 6 to 8 side by side): at this speed a whole-macro run has little room
+against the time-out once the cores are shared (signoff/pending, ci_time).
+
 ## Decks of 2026-12-25 (wake, response, psrr): not a CI run
 
 What the three longest whole-macro decks simulate, before and after, and the seconds of runs made side
