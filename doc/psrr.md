@@ -257,6 +257,19 @@ figures. Seconds: run.sp written to the last write of its output.
 | 5 | 1e-3 (default) | 45.41 | 0.043 | 0.418 | 65.24 | 1504 (signoff) |
 | 5 | 3e-4 | 47.18 | 0.205 | -0.003 | not kept | 1491 |
 | 5 | 1e-4 | 47.17 | 0.061 | -0.023 | 68.40 | 1741 |
+| 2 | 1e-3 (default) | 55.37 | 0.163 | 3.980 | 70.44 | 1609 (signoff) |
+| 2 | 3e-4 | 55.55 | -0.106 | -0.185 | 70.86 | 1921 |
+| 6 | 1e-3 (default) | 43.25 | 0.228 | -0.007 | 65.13 | 1442 (signoff) |
+| 6 | 3e-4 | 44.98 | -0.049 | 0.030 | 64.77 | 1889 |
+| 7 | 1e-3 (default) | 45.67 | 0.000 | -1.236 | 63.66 | 1444 (signoff) |
+| 7 | 3e-4 | 49.71 | 0.332 | -0.116 | 64.47 | 1901 |
+
+Samples 2, 6 and 7 at 3e-4 are copies of CI run J's decks (its build folder) with only the tolerance
+added, run 3 side by side alone on the machine from 18:51 UTC. At 3e-4 the phase-b drifts that miss
+psrr_settled at the default go: sample 2 -0.185 dB (3.98 at the default), sample 7 -0.116 (1.24), and
+every window of the three is within 0.34 dB; psrr_fc reads 0.2 to 4.0 dB higher (sample 6, the worst of
+CI's draw, 44.98 against 43.25). So the phase-b drift of doc/failures.md 61 is at least in part the
+solver's: sample 3 (1.12 dB at the default) was not run at 3e-4.
 
 So psrr_fc at the default reads 1.8 and 3.6 dB under the tighter tolerance on these two samples, and at
 3e-4 sample 5 agrees with 1e-4 within 0.01 dB; whether 3e-4 has converged on sample 4 too is not shown
