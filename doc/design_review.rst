@@ -280,7 +280,8 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
        signoff/pending; run H: psrr_settled 2.17 dB at sample 5 against 1, on signoff/pending; on
        the deck with vbp's boost (sim 2026-12-25 14:43, CI's draw, doc/psrr.md): every phase-a window
        settled (0.23 dB at worst), phase b over 1 dB on samples 2, 7 and 3 (3.98, 1.24, 1.12 dB); the
-       drifts move by up to 0.4 dB with the solver's tolerance alone (doc/failures.md 65)
+       drifts move by up to 4.2 dB with the solver's tolerance alone: at reltol 3e-4 samples 2 and 7
+       read 0.19 and 0.12 dB in phase b (doc/failures.md 65)
    * - W5
      - every row simulates a rewritten extraction (fingers merged), its equivalence not on record;
        fingers of unequal width would merge silently

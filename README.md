@@ -77,7 +77,7 @@ or over 8 mismatch samples at tt (30 for bias_ok).
 | power | <= 6 mW | 3.70 mW | tt | extracted section | run J |
 | response_settled | <= 0.05 dB | 0.021 dB | ss_cold | extracted section | run J |
 | psrr_1m | >= 40 dB | 63.7 dB | tt sample 7 | extracted section | run J |
-| psrr_fc (worst supply phase) | >= 40 dB | 43.2 dB (43.2 to 55.4 over the 8 samples; 40.62 worst of 32 on the wider draw on an earlier deck; all read at the solver's default tolerance, which read 1.8 and 3.6 dB low on two samples, pending; doc/psrr.md) | tt sample 6 | extracted section | run J |
+| psrr_fc (worst supply phase) | >= 40 dB | 43.2 dB (43.2 to 55.4 over the 8 samples; 40.62 worst of 32 on the wider draw on an earlier deck; all read at the solver's default tolerance, which read 0.2 to 4.0 dB low on the five samples also run at 3e-4, pending; doc/psrr.md) | tt sample 6 | extracted section | run J |
 | psrr_settled | <= 1 dB | 3.98 dB (missed on 3 of 8 samples, pending) | tt sample 2 | extracted section | run J |
 | image | <= -40 dBc | -48.4 dBc (-47.35 worst of 32 on the wider draw) | tt sample 1 | extracted section | run J |
 | wake | <= 2 us | 1.31 us (1.06 to 1.17 us at tt on 32 samples of a draw that CI does not use, doc/bias.md) | ss_cold | extracted section | run J |

@@ -68,4 +68,4 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 62 | response bench (CI time) | a 2 ns step limit at tt on today's deck read gain -0.1001 dB against -0.1207 at 0.5 ns, atten_lo 23.064 against 23.047, atten_hi 23.191 against 23.177, fc 10.6623 against 10.6620 MHz (`signoff sim signoff/tyrian.toml response --corner tt`, 2026-12-25 10:37 and 11:28 UTC) | not traced: a 2 ns limit leaves the solver fewer points inside each 23 ns phase, and the gains move by up to 0.021 dB (the power read the same, 3.698 mW) | not used: the response stays at 0.5 ns (the rule: every figure within 0.01 dB and 1 kHz of 0.5 ns at tt and ss_cold); ss_cold was not run |
 | 63 | bias (ref_settle at ff_rchigh, 1.62 V) | ref_settle_lowv 0.507 us at the crossing ff_rchigh run at 1.62 V (crossing_ref_settle_lowv); a trial with the references' fast string twice as wide (w 14, its bottom switch W 80) read 0.509 (en) and 0.512 us (re-enable), worse (`signoff sim benches/crossings.toml bias_start --corner ff_rchigh --samples 0`, 2026-12-25 11:55 UTC, on a copy of the cell) | not the string's resistance: waveform runs of that corner's own deck (signoff's netlist and start-up file, the references, the taps, the fast strings' own taps and the buffers' first-stage outputs saved, about 12:00 and 12:08 UTC) show the slow strings' taps at +0.27% (vcm's) and +0.6% (vrefin's) of their final values from 0.2 us after en, while the second fast string's own taps (fa2, fb2) and with them the references sit 1 to 4% low through the pulse and approach their values with a time constant of about 0.15 us, far longer than the string's resistance with the reservoirs (about 30 ns); the buffers' first-stage outputs sit within 5 mV of the neutral level bq, so the output stages are not the cause. The cause of the slow approach is not found (a string twice as wide, half the resistance at twice the body capacitance, was no faster); the loops then need about 0.15 us after the pulse ends (0.38 us) | not kept (the w 7 string stays); open on signoff/pending: the output stage's balance during the pulse at ff with high resistors, or a pulse that ends on the bias's state, are the levers left |
 | 64 | wake bench (2 ns step limit) | on the draw SEED_MISTLETOE (`signoff sim signoff/tyrian.toml wake --corner tt --samples 32 --seed 1226 -j 7`, 2026-12-25 12:46 to 13:30 UTC, stopped after the nominal run and samples 12260001 to 12260020, before the deck was changed) 4 of 20 samples read a start that the sequencer cannot make: 12260004's cold start 0.688 us and 12260008's and 12260012's long starts 0.744 and 0.931 us (about 1.12 us on the others), and 12260010's short start 99 (its output released about 0.42 us late, the final not reached within the bench's span) | the solver, not the circuit: bias_ok releases seq's reset (arst_n) and opens clkgen's clock gate within about 2 ns of each other, and at the 2 ns step limit the release was taken in one step in which flops with D low came out high. On 12260004 (a 0.45 us copy of the run's deck, saving seq's flops) s2 and count bit 3 rose with the first clock edge, so ready rose one edge after the release (0.328 us against 0.749 on 12260003); on 12260010 (a 3.6 us copy) s2 and count bits 1, 2 and 4 rose at the reset's release itself, before any clock edge, and the counter ran from 22 through its wrap. The same copies at a 0.5 ns limit counted from 0 and raised ready 3 + cnt edges after the release (12260004: count bit 0 at 0.375 us; 12260010: ready at 2.945 us against 3.366 at 2 ns), and a 0.1 ns copy of 12260004 agreed with 0.5 ns. The limit had been checked at ss_cold's nominal run only (row 39), where no flop went wrong | the wake deck runs at 0.5 ns, as every other whole-macro bench; the wider draw is rerun on it (doc/bias.md). The 20 samples at 2 ns are kept in doc/bias.md as the record of the fault |
-| 65 | psrr bench (the solver's tolerance) | psrr_fc on one deck and one sample moved with ngspice's relative tolerance alone: CI's sample 4 read 51.76 dB at the default (reltol 1e-3) and 55.37 at 3e-4; sample 5 read 45.41 at the default and 47.18 and 47.17 at 3e-4 and 1e-4 (copies of signoff's psrr deck with only `.option reltol` added, run side by side with other work on 2026-12-25 between about 12:50 and 14:40 UTC, and the default readings from `signoff sim signoff/tyrian.toml psrr --corner tt --samples 8 --seed 0 -j 2`, 14:43 UTC; doc/psrr.md, 'The solver's tolerance') | the reading is the differential tone at fc on the outputs, about 0.1 to 0.2 mV, while every node sits near 0.5 to 1.3 V: at reltol 1e-3 the solver's error allowance on such a node (0.5 to 1.3 mV) is larger than the tone itself, and psrr_fc at the default read 1.8 and 3.6 dB under the tighter tolerance on these two samples; at 3e-4 sample 5 agreed with 1e-4 within 0.01 dB. The window drifts moved by up to 0.4 dB with the tolerance too (sample 4's phase b 0.003 dB at the default, -0.367 at 3e-4; sample 5's 0.42 and -0.003) | not mended: 3e-4 costs about 1.2 times the run (1459 and 1491 s against 1212 s for the default beside them) and psrr's runs already took 1382 to 1620 s on this machine at the time, against signoff's 1800 s time-out; open on signoff/pending (psrr_tolerance). A run of sample 4 at 1e-4, to show that 3e-4 had converged there, was lost with the machine's restart at about 14:40. Copies of CI run J's decks at 3e-4 (18:51 UTC): sample 2's phase-b drift -0.185 dB (3.98 at the default), sample 7's -0.116 (1.24), psrr_fc 0.2 to 4.0 dB higher on samples 2, 6, 7 (sample 6 44.98 against 43.25), 1889 to 1921 s each, 3 alone: over signoff's 1800 s time-out at this machine's speed |
+| 65 | psrr bench (the solver's tolerance) | psrr_fc on one deck and one sample moved with ngspice's relative tolerance alone: CI's sample 4 read 51.76 dB at the default (reltol 1e-3) and 55.37 at 3e-4; sample 5 read 45.41 at the default and 47.18 and 47.17 at 3e-4 and 1e-4 (copies of signoff's psrr deck with only `.option reltol` added, run side by side with other work on 2026-12-25 between about 12:50 and 14:40 UTC, and the default readings from `signoff sim signoff/tyrian.toml psrr --corner tt --samples 8 --seed 0 -j 2`, 14:43 UTC; doc/psrr.md, 'The solver's tolerance') | the reading is the differential tone at fc on the outputs, about 0.1 to 0.2 mV, while every node sits near 0.5 to 1.3 V: at reltol 1e-3 the solver's error allowance on such a node (0.5 to 1.3 mV) is larger than the tone itself, and psrr_fc at the default read 1.8 and 3.6 dB under the tighter tolerance on these two samples; at 3e-4 sample 5 agreed with 1e-4 within 0.01 dB. The window drifts moved with the tolerance too, by up to 0.4 dB on these two samples (sample 4's phase b 0.003 dB at the default, -0.367 at 3e-4; sample 5's 0.42 and -0.003) | not mended: 3e-4 costs about 1.2 times the run (1459 and 1491 s against 1212 s for the default beside them) and psrr's runs already took 1382 to 1620 s on this machine at the time, against signoff's 1800 s time-out; open on signoff/pending (psrr_tolerance). A run of sample 4 at 1e-4, to show that 3e-4 had converged there, was lost with the machine's restart at about 14:40. Copies of CI run J's decks at 3e-4 (18:51 UTC): sample 2's phase-b drift -0.185 dB (3.98 at the default), sample 7's -0.116 (1.24), psrr_fc 0.2 to 4.0 dB higher on samples 2, 6, 7 (sample 6 44.98 against 43.25), 1889 to 1921 s each, 3 alone: over signoff's 1800 s time-out at this machine's speed |

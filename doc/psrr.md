@@ -274,7 +274,8 @@ solver's: sample 3 (1.12 dB at the default) was not run at 3e-4.
 So psrr_fc at the default reads 1.8 and 3.6 dB under the tighter tolerance on these two samples, and at
 3e-4 sample 5 agrees with 1e-4 within 0.01 dB; whether 3e-4 has converged on sample 4 too is not shown
 (its run at 1e-4 was lost with the machine's restart at about 14:40). The drifts move by up to 0.4 dB
-with the tolerance, so psrr_settled reads the solver as well as the circuit at that level. Every psrr_fc
+with the tolerance on these two samples (by 4.2 dB on sample 2, below), so psrr_settled reads the solver
+as well as the circuit. Every psrr_fc
 and psrr_settled figure in this file, CI's and the wider draw's, is a reading at the default, and so
 are the part-by-part runs above (W10's paths, whose single effects of 2 to 5 dB are of the same size
 as this error). The deck is not changed: 3e-4 costs about 1.2 times the run (1459 and 1491 s against
