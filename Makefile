@@ -12,6 +12,8 @@
 #                 by side at low priority (outside CI; results in doc/psrr.md with the run)
 #   make mismatch-start  wake and bias_start over 32 mismatch samples each of draws that CI does not
 #                 use (outside CI; results in doc/bias.md with the run)
+#   make psrr-draw  psrr_fc on the short deck (the 10.7 MHz supply tone alone, reltol 3e-4) over 32
+#                 mismatch samples of a draw that CI does not use (outside CI; results in doc/psrr.md)
 #   make layout   the section's layout: build/layout/section.gds and layout/section.png
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -19,7 +21,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout mismatch-wide mismatch-start
+.PHONY: all build demo test signoff check clean sweep-duty sweep-cnt crossings layout mismatch-wide mismatch-start psrr-draw
 all: build
 build: build/seq/seq.sp build/layout/section.gds build/extracted/section_sim.spice
 
@@ -92,6 +94,17 @@ mismatch-start: build
 	mkdir -p build/wide
 	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml wake --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_MISTLETOE) -j $(WIDE_JOBS_WAKE) --out build/wide/mistletoe_wake | tee build/wide/mistletoe_wake.log
 	nice -n 5 $(SIGNOFF) sim signoff/tyrian.toml bias_start --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_W9) -j $(WIDE_JOBS_WAKE) --out build/wide/w9_bias_start | tee build/wide/w9_bias_start.log
+
+# the psrr_fc row on the short deck (benches/psrr_draw.toml: benches/psrr_fc_short.sp, the 10.7 MHz supply
+# tone alone at its two phases, reltol 3e-4) over 32 samples at tt of the draw SEED_WREN (signoff's --seed
+# 1227; CI draws with seed 0), seven side by side at low priority; signoff's table and each sample's
+# post.log under build/draw/wren; results in doc/psrr.md with the run. The target fails when a sample
+# misses a row (signoff sim exits 1), and the log keeps every sample's figures.
+SEED_WREN := 1227
+DRAW_JOBS := 7
+psrr-draw: build
+	mkdir -p build/draw
+	nice -n 5 $(SIGNOFF) sim benches/psrr_draw.toml psrr_fc_short --corner tt --samples $(WIDE_SAMPLES) --seed $(SEED_WREN) -j $(DRAW_JOBS) --out build/draw/wren | tee build/draw/wren.log
 
 # the section drawn with klayout.db (signed off by signoff/section.toml)
 layout: build/layout/section.gds

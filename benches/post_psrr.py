@@ -22,44 +22,33 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import MeasError  # noqa: E402
 from meas.io import key  # noqa: E402
 from meas.post import clock, differential, load, main  # noqa: E402
 from meas.sampled import window  # noqa: E402
-from meas.tone import conjugate_split, drift_db, gain_db, phasor, worst_phase_pp  # noqa: E402
-
-WHOLE = 24      # samples: two halves of 12, a whole period of fs/12
+from meas.supply import fc_window, products, rejection  # noqa: E402
+from meas.tone import drift_db, gain_db, phasor  # noqa: E402
 
 
 def figures():
     wave, plan = load(["v(outp)", "v(outn)"])
-    t_clk0, ts, lead, duty = clock(plan)
+    clk = clock(plan)
+    t_clk0, ts, lead, duty = clk
     vd = differential(wave)
-    fs = 1.0 / ts
-    products = (fs / 12.0, fs / 3.0, 5.0 * fs / 12.0)
     ph, drift = {}, {}
-    for seg, f_key in (("g", "f_c"), ("s1", "f_s1"), ("s2a", "f_s2"), ("s2b", "f_s2")):
-        tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, f"win_{seg}_t0"), key(plan, f"win_{seg}_t1"), duty)
-        f = key(plan, f_key)
-        if seg == "s1":
-            # Hann, with the ring-down of the 10.7 MHz supply tone and the paths' products beside it
-            weight, beside, line = "hann", (key(plan, "f_c"),) + products, False
-        else:
-            if len(tk) % WHOLE:
-                raise MeasError(f"window {seg} holds {len(tk)} samples, not a whole number of {WHOLE}")
-            # a line beside the tone; with it the paths' products are no longer orthogonal to the fit,
-            # so they are fitted beside it too
-            weight, beside, line = "rect", products, True
-        ph[seg] = phasor(tk, xk, f, weight, beside, line)
-        drift[seg] = drift_db(tk, xk, f, weight, beside, line)
+    # the input tone's window (the gain) and the supply tone's two phases, all at fc
+    for seg, f_key in (("g", "f_c"), ("s2a", "f_s2"), ("s2b", "f_s2")):
+        ph[seg], drift[seg] = fc_window(wave["time"], vd, plan, clk, seg, f_key)
+    # the 1 MHz window: Hann, with the ring-down of the 10.7 MHz supply tone and the paths' products beside it
+    tk, xk = window(wave["time"], vd, t_clk0, ts, lead, key(plan, "win_s1_t0"), key(plan, "win_s1_t1"), duty)
+    beside = (key(plan, "f_c"),) + products(ts)
+    ph["s1"] = phasor(tk, xk, key(plan, "f_s1"), "hann", beside, False)
+    drift["s1"] = drift_db(tk, xk, key(plan, "f_s1"), "hann", beside, False)
     gain_fc = gain_db(abs(ph["g"]), key(plan, "vin_pp"))
     vsup_pp = key(plan, "vsup_pp")
-    psrr = {seg: gain_fc - gain_db(abs(ph[seg]), vsup_pp) for seg in ("s1", "s2a", "s2b")}
-    worst = gain_fc - gain_db(worst_phase_pp(ph["s2a"], ph["s2b"]), vsup_pp)
-    a_s, b_s = (abs(p) for p in conjugate_split(ph["s2a"], ph["s2b"]))
-    mirror = max(gain_db(b_s, a_s), -200.0) if b_s > 0.0 else -200.0
-    return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr["s1"]), ("psrr_fc_a_db", psrr["s2a"]),
-             ("psrr_fc_b_db", psrr["s2b"]), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", mirror)]
+    psrr_1m = gain_fc - gain_db(abs(ph["s1"]), vsup_pp)
+    psrr_a, psrr_b, worst, mirror, _ = rejection(ph["s2a"], ph["s2b"], gain_fc, vsup_pp)
+    return ([("gain_fc_db", gain_fc), ("psrr_1m_db", psrr_1m), ("psrr_fc_a_db", psrr_a),
+             ("psrr_fc_b_db", psrr_b), ("psrr_fc_db", worst), ("psrr_fc_mirror_db", mirror)]
             + [(f"drift_{seg}_db", drift[seg]) for seg in ("g", "s1", "s2a", "s2b")]
             + [("drift_fc_db", max(abs(drift[seg]) for seg in ("g", "s2a", "s2b")))])
 

@@ -486,6 +486,124 @@ def test_psrr_garbled_or_missing_input_fails(tmp_path):
     assert res.returncode != 0 and res.stdout == ""
 
 
+# ---- psrr_fc_short (the psrr_fc row's draws outside CI) ----
+
+SHORT_T2B = T_CLK0 + 46.75 * TCLK
+SHORT_END = SHORT_T2B + 1.05e-6 + 24 * TS
+SHORT_WIN = {"s2a": (SHORT_T2B - 24 * TS, SHORT_T2B), "s2b": (SHORT_END - 24 * TS, SHORT_END)}
+
+
+def short_folder(d, gain_ref_db, a, b=0.0, spur=0.0, step=0.0, win=None, grow=0.0):
+    """As benches/psrr_fc_short.sp: the supply tone at fc from t_clk0 in phase a, from SHORT_T2B in phase
+    b, no input tone; Y = A S + B S* as in psrr_folder. spur: the paths' fixed tone at fs/3 and its
+    products (as psrr_folder). step: the phase step's ring-down, that fraction of the phase-b output's
+    change, decaying with the cascade's envelope from SHORT_T2B. win: windows other than the deck's. grow:
+    the output's tone that fraction larger over the second half of the deck's window s2b."""
+    y = {"s2a": a * S_A + b * np.conj(S_A), "s2b": a * (-1j * S_A) + b * np.conj(-1j * S_A)}
+
+    def value(t):
+        v = spur * (math.cos(2 * math.pi * F3 * t + 0.7) + 0.5 * math.cos(2 * math.pi * (F3 - FC) * t - 0.4)
+                    + 0.5 * math.cos(2 * math.pi * (F3 + FC) * t + 1.9))
+        seg = "s2a" if t < SHORT_T2B else "s2b"
+        scale = 1.0 + grow if t >= SHORT_END - 12 * TS - 1e-12 else 1.0
+        v += 0.5 * scale * float(np.real(y[seg] * np.exp(2j * math.pi * FC * t)))
+        if t >= SHORT_T2B:
+            x = (t - SHORT_T2B) / TAU
+            v -= step * 0.5 * float(np.real((y["s2b"] - y["s2a"]) * np.exp(2j * math.pi * FC * t))) * (1 + x) * math.exp(-x)
+        return v
+
+    write_wave(d, held_output(value, SHORT_END + TS))
+    keys = clock_keys()
+    keys.update({"vsup_pp": "50m", "f_s2": "10.7e6", "gain_ref_db": f"{gain_ref_db}"})
+    for seg, (t0, t1) in (win or SHORT_WIN).items():
+        keys[f"win_{seg}_t0"] = f"{t0:.6e}"
+        keys[f"win_{seg}_t1"] = f"{t1:.6e}"
+    write_plan(d, keys)
+
+
+@pytest.mark.parametrize("gain_ref_db", [-0.125, -0.5])
+def test_psrr_fc_short_known_answer(tmp_path, gain_ref_db):
+    # no mirror, the output 47 dB under the supply tone: the rejection is the reference gain less that
+    a = 10 ** (-47.0 / 20) * np.exp(0.8j)
+    short_folder(tmp_path, gain_ref_db, a)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    for name in ("psrr_fc_a_db", "psrr_fc_b_db", "psrr_fc_db"):
+        assert fig[name] == pytest.approx(gain_ref_db + 47.0, abs=0.02)
+    assert fig["out_fc_uvpp"] == pytest.approx(VSUP * abs(a) * 1e6, rel=0.005)
+    assert fig["psrr_fc_mirror_db"] < -60.0
+    assert max(abs(fig["drift_s2a_db"]), abs(fig["drift_s2b_db"]), fig["drift_fc_db"]) < 0.01
+    assert fig["drift_fc_uvpp"] < 0.05
+
+
+@pytest.mark.parametrize("first", ["a", "b"])
+def test_psrr_fc_short_worst_phase_in_either_order(tmp_path, first):
+    # abs(B/A) = 0.5 with B S* along A S in one phase and against it in the other: that phase reads the
+    # worst, 3.5 dB under abs(A) alone; the other reads 6 dB over abs(A). Either phase may be the worse one
+    a = 10 ** (-45.0 / 20) * np.exp(0.3j)
+    sign = 1.0 if first == "a" else -1.0
+    b = sign * 0.5 * a * S_A / np.conj(S_A)              # B S_a* = +-0.5 A S_a
+    short_folder(tmp_path, 0.0, a, b)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    truth = -db(abs(a) * 1.5)
+    assert fig["psrr_fc_db"] == pytest.approx(truth, abs=0.02)
+    assert fig[f"psrr_fc_{first}_db"] == pytest.approx(truth, abs=0.02)
+    other = "b" if first == "a" else "a"
+    assert fig[f"psrr_fc_{other}_db"] == pytest.approx(-db(abs(a) * 0.5), abs=0.02)
+    assert fig["psrr_fc_mirror_db"] == pytest.approx(db(0.5), abs=0.05)
+
+
+def test_psrr_fc_short_reads_through_the_paths_fixed_tone(tmp_path):
+    # the fixed tone at fs/3 of 1 mV and its products, ten times the -47 dB output
+    short_folder(tmp_path, 0.0, 10 ** (-50.0 / 20), spur=1e-3)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    assert fig["psrr_fc_db"] == pytest.approx(50.0, abs=0.05)
+    assert fig["drift_fc_db"] < 0.05
+
+
+def test_psrr_fc_short_sees_an_unsettled_phase_step(tmp_path):
+    # the deck's window b opens 1.05 us after the step, where its ring-down reads under 0.05 dB; a window
+    # opened 0.2 us after the step holds 40% of it, and its halves drift apart
+    short_folder(tmp_path, 0.0, 10 ** (-50.0 / 20), step=1.0)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    assert abs(fig["drift_s2b_db"]) < 0.05
+    assert fig["psrr_fc_db"] == pytest.approx(50.0, abs=0.05)
+    early = dict(SHORT_WIN, s2b=(SHORT_T2B + 0.2e-6, SHORT_T2B + 0.2e-6 + 24 * TS))
+    short_folder(tmp_path, 0.0, 10 ** (-50.0 / 20), step=1.0, win=early)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    assert abs(fig["drift_s2b_db"]) > 1.0
+    assert fig["drift_fc_db"] == pytest.approx(abs(fig["drift_s2b_db"]), abs=1e-4)
+
+
+@pytest.mark.parametrize("grow", [0.25, -0.2])
+def test_psrr_fc_short_drift_in_uvpp(tmp_path, grow):
+    # the tone 25% larger (20% smaller) over the second half of window b: 1.94 dB (-1.94 dB) of drift,
+    # and an amplitude change of that fraction of the 224 uVpp tone; window a is settled
+    a = 10 ** (-47.0 / 20) * np.exp(0.8j)
+    short_folder(tmp_path, 0.0, a, grow=grow)
+    fig = figures(run_post("post_psrr_fc_short.py", tmp_path))
+    assert fig["drift_s2b_db"] == pytest.approx(db(1 + grow), abs=0.01)
+    assert abs(fig["drift_s2a_db"]) < 0.01
+    assert fig["drift_fc_uvpp"] == pytest.approx(abs(grow) * VSUP * abs(a) * 1e6, rel=0.01)
+
+
+def test_psrr_fc_short_garbled_or_missing_input_fails(tmp_path):
+    short_folder(tmp_path, -0.125, 10 ** (-47.0 / 20))
+    plan = (tmp_path / "plan.txt").read_text()
+    for bad in (plan.replace("gain_ref_db", "gain_rf_db"), plan.replace("win_s2a_t1", "win_s2a_t9"),
+                plan.replace("vsup_pp 50m", "vsup_pp fifty")):
+        (tmp_path / "plan.txt").write_text(bad)
+        res = run_post("post_psrr_fc_short.py", tmp_path)
+        assert res.returncode != 0 and res.stdout == ""
+    (tmp_path / "plan.txt").write_text(plan)
+    wave = (tmp_path / "wave.dat").read_text().splitlines()
+    (tmp_path / "wave.dat").write_text("\n".join(wave[: len(wave) // 2]) + "\n")   # the record cut short
+    res = run_post("post_psrr_fc_short.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    (tmp_path / "wave.dat").unlink()
+    res = run_post("post_psrr_fc_short.py", tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+
+
 # ---- image ----
 
 def image_folder(d, ratio):
