@@ -24,9 +24,9 @@ psrr_fc_short: rejection of a 50 mVpp supply tone at 10.7 MHz alone, at its two 
 .include $ROOT/benches/macro_env.sp
 .option reltol=3e-4
 .param fc = {1/(2*tclk)}
-* the gain at fc at tt without mismatch, on the circuit of this commit: -0.1207 dB (`signoff sim
+* the gain at fc at tt without mismatch, on the circuit of this commit: -0.1228 dB (`signoff sim
 * signoff/tyrian.toml response --corner tt`, gain_db, 2026-12-26 09:02 UTC; doc/psrr.md, 'The short deck')
-.param gain_ref_db = -0.1207
+.param gain_ref_db = -0.1228
 * the phase step where phase a and phase b are equal (sin x = -cos x, x = 3 pi/4 + k pi); 24 samples of
 * phase a end there, the first of them 1.62 us after en
 .param t2b = {t_clk0 + 46.75*tclk}

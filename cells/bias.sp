@@ -107,15 +107,15 @@ XCBCP vbcp vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XMRNP vbn vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode replica: one finger of the OTA's nfet cascode (W 100 / 20, L 1).
 XMRNC vbn vbcn nb2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* sink replica: one finger of the OTA's sink (W 45 / 20, L 0.5).
-XMRNS nb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
+* sink replica: one finger of the OTA's sink (W 45 / 20, L 1).
+XMRNS nb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * 0.8 pF to vss beside the OTAs' sink gates.
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- vbp: cascoded replica of the OTA's PMOS source (20 uA; PMOS source = 10, tail = 18 of it) ----
 * 20 uA so that the diode's gm (about 0.2 mS) settles the OTA gates on vbp (about 8.3 pF) in tens of ns.
 * sink: two fingers of the vbn replica (same devices, same cascode).
-XMRPN nb4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMRPN nb4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMRPNC vbp vbcn nb4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode replica: two fingers of the OTA's PMOS cascode (W 133.3 / 20, L 1).
 XMRPC vbp vbcp pb4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=1 nf=2 ad=3.866 as=3.866 pd=27.24 ps=27.24
@@ -142,7 +142,7 @@ XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMBPS pbb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=1 nf=3 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XMBPC pbc vbcp pbb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=6 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMBPW vbp fx pbc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* NMOS side: six fingers of the sink replica (W 2.25 L 0.5 each, as XMRPN) under a small cascode on vbcn
+* NMOS side: six fingers of the sink replica (W 2.25 L 1 each, as XMRPN) under a small cascode on vbcn
 * (W 10 L 0.5 in two fingers, not three copies of XMRPNC, W 30 L 1): when the branch stops, its
 * cascode's gate takes a sixth of the charge from vbcn (three copies of XMRPNC took vbcn 10 mV down at
 * the end of the pulse at ss_cold, and vbp 3.4 mV up with it; without a cascode the sink, its drain at
@@ -156,7 +156,7 @@ XMBPW vbp fx pbc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 
 * gate at vdd sits 0.6 V or more above its source.
 XMBNW nbc fx vbp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMBNC nbc vbcn nbb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMBNS nbb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=6 ad=3.915 as=3.915 pd=27.58 ps=27.58
+XMBNS nbb vbn vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 nf=6 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * ---- power-down switches (on while en is low) ----
 * gate lines to their off rails: small devices, each discharges its MIM in a few ns.

@@ -39,12 +39,21 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=5
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58
 
 * ---- NMOS sinks at the folds (about 415 uA a side) ----
-* fixed half: 20 fingers of the bias cell's sink replica (W 2.25, L 0.5), gate vbn.
-XM3A foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM4A foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
-* CM half: the same 20 fingers, gate cmc (about 120 fF of gate a side on the CMFB's node).
-XM3B foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XM4B foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* L 1: the sinks turn every common-mode tone on their gates into a differential one through their
+* mismatch, in proportion to their relative gm mismatch (Vth mismatch over overdrive): the CMFB holds
+* the outputs' common mode against a supply tone by moving cmc, and vbn carries the bias cell's own
+* tone. At L 0.5 the two halves carried most of the macro's differential supply tone at fc under
+* mismatch (a 5 mV gate offset on one device of section 1 in the whole macro at tt: 73 uVpp (vbn half)
+* and 90 uVpp (cmc half) rms at the output, against 29 for the PMOS source, 13 for CI and 11 for the
+* input pair; doc/psrr.md, 'What carries the supply tone under mismatch'). L 1 doubles the area and
+* raises the overdrive (0.12 V at L 0.5, tt): 18 and 40 uVpp. They sit 0.36 V above vss at tt, about
+* 0.2 V over their saturation voltage.
+* fixed half: 20 fingers of the bias cell's sink replica (W 2.25, L 1), gate vbn.
+XM3A foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XM4A foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* CM half: the same 20 fingers, gate cmc (about 240 fF of gate a side on the CMFB's node).
+XM3B foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XM4B foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * ---- NMOS cascodes (about 205 uA) ----
 * 20 fingers of the bias cell's cascode replica (W 5, L 1): L 1 for gm/gds about 130 (the gain), wide

@@ -337,12 +337,6 @@ Tests are in tests/ and run with `python3 -m pytest -q tests`; each passed in th
    * - W10
      - psrr_fc passes on CI's draw only (38.0 dB on another draw's sample)
      - high
-     - not mended: what carries the tone is traced to each section's own differential tone, about 4% of
-       the outputs' common-mode tone, which follows vcm's (doc/psrr.md); the wider draw recorded
-     - `make mismatch-wide` (32 samples of psrr and image at the draw SEED_HOLLY), doc/psrr.md
-     - wider draw: psrr_fc 40.62 dB at worst on 32 samples (11 under 46, 11 readings unsettled), image
-       -47.35 dBc at worst on 32 (doc/psrr.md): the row holds on this draw with a thin margin; not
-       mended (signoff/pending, psrr_fc_wider_draw); CI's draw on the deck with vbp's boost 43.25 to
-       55.37 dB (sim 2026-12-25 14:43); psrr_fc at ngspice's default tolerance read 1.8 and 3.6 dB under
-       reltol 3e-4 on two samples, the size of the single paths' effects above (doc/failures.md 65,
-       signoff/pending psrr_tolerance)
+     - OTA sinks at L 1: their gm mismatch turned common-mode tone differential (doc/failures.md 66)
+     - `make psrr-draw`: 32 samples, short deck, reltol 3e-4 (doc/psrr.md)
+     - psrr_fc 47.30 to 60.33 dB (42.41 before)

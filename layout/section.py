@@ -541,10 +541,11 @@ def ota_cell():
     yb = ytop_n + 1.2                     # ptap ring bottom (nwell to ptap >= 0.34 + margin)
     N2 = [("M5a", "n", 5, 1, 10, False), ("M6a", "n", 5, 1, 10, False),
           ("M6b", "n", 5, 1, 10, False), ("M5b", "n", 5, 1, 10, False)]
-    N1a = [("M3A1", "n", 2.25, .5, 10, False), ("M4A1", "n", 2.25, .5, 10, False),
-           ("M3B1", "n", 2.25, .5, 10, False), ("M4B1", "n", 2.25, .5, 10, False)]
-    N1b = [("M4B2", "n", 2.25, .5, 10, False), ("M3B2", "n", 2.25, .5, 10, False),
-           ("M4A2", "n", 2.25, .5, 10, False), ("M3A2", "n", 2.25, .5, 10, False)]
+    # the sinks at L 1 (cells/ota.sp): each row then holds 40 fingers of L 1, as wide as N2
+    N1a = [("M3A1", "n", 2.25, 1, 10, False), ("M4A1", "n", 2.25, 1, 10, False),
+           ("M3B1", "n", 2.25, 1, 10, False), ("M4B1", "n", 2.25, 1, 10, False)]
+    N1b = [("M4B2", "n", 2.25, 1, 10, False), ("M3B2", "n", 2.25, 1, 10, False),
+           ("M4A2", "n", 2.25, 1, 10, False), ("M3A2", "n", 2.25, 1, 10, False)]
     N3 = [("MIN", "n", .5, .15, 1, False), ("MPKP", "n", 1, .15, 1, False),
           ("MPKN", "n", 1, .15, 1, False), ("MPKC", "n", .42, .15, 1, False),
           ("MPKIP", "n", .42, .15, 1, False), ("MPKIN", "n", .42, .15, 1, False)]

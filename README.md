@@ -77,7 +77,7 @@ or over 8 mismatch samples at tt (30 for bias_ok).
 | power | <= 6 mW | 3.70 mW | tt | extracted section | run J |
 | response_settled | <= 0.05 dB | 0.021 dB | ss_cold | extracted section | run J |
 | psrr_1m | >= 40 dB | 63.7 dB | tt sample 7 | extracted section | run J |
-| psrr_fc (worst supply phase) | >= 40 dB | 43.2 dB (43.2 to 55.4 over the 8 samples; 40.62 worst of 32 on the wider draw on an earlier deck; all read at the solver's default tolerance, which read 0.2 to 4.0 dB low on the five samples also run at 3e-4, pending; doc/psrr.md) | tt sample 6 | extracted section | run J |
+| psrr_fc (worst supply phase) | >= 40 dB | 47.30 dB at worst on 32 samples of the draw SEED_WREN (47.30 to 60.33), the short deck at reltol 3e-4 (`make psrr-draw`, doc/psrr.md; 42.41 at worst with the OTA's sinks at L 0.5); CI's 8 samples on CI's deck at the default tolerance: see run K below | tt sample 12270027 | extracted section | make psrr-draw, 2026-12-26 09:11 to 11:21 |
 | psrr_settled | <= 1 dB | 3.98 dB (missed on 3 of 8 samples, pending) | tt sample 2 | extracted section | run J |
 | image | <= -40 dBc | -48.4 dBc (-47.35 worst of 32 on the wider draw) | tt sample 1 | extracted section | run J |
 | wake | <= 2 us | 1.31 us (1.06 to 1.17 us at tt on 32 samples of a draw that CI does not use, doc/bias.md) | ss_cold | extracted section | run J |
@@ -105,8 +105,7 @@ At the five crossings the whole macro's response on the extracted section met ev
 2026-12-25 10:20 to 11:22, on the two-stage reference buffers, before vbp's boost during the fast charge,
 whose devices are off outside the pulse and leave the operating point as it was). signoff/pending holds what is not met or not built: the model
 and sequencer rows, ota_slew and ota_idd, the OTA gain at ff_lowv, ref_settle at 1.62 V at the crossing
-ff_rchigh (0.507 us), psrr_settled, psrr read at the solver's default tolerance, the thin psrr margin of the
-wider draw, the section's residue and open
+ff_rchigh (0.510 us), psrr_settled, psrr read at the solver's default tolerance, the section's residue and open
 layout items, the bias cell's current against its budget, and ci_time.
 
 ## Use
@@ -121,7 +120,10 @@ PASS is signed off; SIGNOFF OPEN means every failed item is on signoff/pending w
                   # configuration, then signoff/pending
 
 `make demo` is one run of 6.9 simulated us (10 to 23 minutes at tt with other runs beside it, as this machine's speed varied; doc/ci-ledger.md); what
-`make check` costs is in doc/ci-ledger.md. `make mismatch-wide` runs psrr and image on 32 mismatch samples
+`make check` costs is in doc/ci-ledger.md. `make psrr-draw` runs psrr_fc on a short deck (the 10.7 MHz supply
+tone alone at its two phases, reltol 3e-4) on 32 mismatch samples of a draw that CI does not use (outside
+CI, each sample's run 13 to 21 minutes beside ten other runs; results in doc/psrr.md). `make mismatch-wide` runs
+psrr and image on 32 mismatch samples
 of a draw that CI does not use (outside CI; results in doc/psrr.md), and `make mismatch-start` runs wake and
 bias_start on 32 samples each of such draws (results in doc/bias.md).
 `make sweep-duty` and `make sweep-cnt` are the recorded sweeps of design review R1 and R7, and `make
@@ -133,8 +135,9 @@ crossings` runs each block's shortest bench and the whole macro's response at th
 - cells/: one hand-written SPICE subcircuit a file, the reason for each size beside the device.
 - rtl/seq.sv: the sequencer; scripts/seq_synth.tcl and scripts/seq_spice.py build it into build/seq/.
 - benches/: plain ngspice decks (the bench environment is benches/macro_env.sp) and their post scripts;
-  benches/crossings.toml adds the crossing corners for `make crossings`.
-- meas/: the measurements (sampled tone with its worst-phase split, parabola vertex, wake envelope,
+  benches/crossings.toml adds the crossing corners for `make crossings`, benches/psrr_draw.toml the short
+  psrr deck and its rows for `make psrr-draw`.
+- meas/: the measurements (sampled tone with its worst-phase split, the supply tone's windows at fc, parabola vertex, wake envelope,
   start time, loop margin, the section's residue), tested in tests/.
 - layout/: section.py draws the section with klayout.db (`make layout` writes build/layout/section.gds
   and layout/section.png); capmap.py types out its capacitor map (each column half one array, every

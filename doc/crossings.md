@@ -178,3 +178,42 @@ a stiffer fast string read 0.512, doc/failures.md 63). bias_start in this table 
 current the bench reads through the OTAs' bias (i(vmeas)) to stay within 5% of its design value, which
 the boost shortened at six of the eight corners and lengthened at ss_hot and ff_lowv (0.294 to 0.397 and 0.216 to
 0.263 us), inside its 0.5 us everywhere.
+
+## OTA and bias with the sinks at L 1
+
+Run of 2026-12-26, 09:13 to 09:32 UTC: `signoff sim benches/crossings.toml ota_loop bias_start --corner
+ss_hot,ff_lowv,ff_cold,ss_rclow,ff_rchigh --samples 0 -j 2 --out /tmp/w/cross_blocks` on the OTA with its
+sinks at L 1 and the bias cell with their replicas at L 1 (cells/ota.sp, cells/bias.sp of this commit;
+doc/failures.md, 66), schematic cells with the extracted section's wiring lumped (cells/wires.sp), beside
+ten other simulations. The table was typed out by scripts/crossings_table.py from that run's values.csv.
+
+| row | unit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|
+| ota_pm | deg | 82.96779 | 84.94806 | 84.49703 | 81.45801 | 84.29523 |
+| ota_cm_pm | deg | 85.90187 | 88.33198 | 86.64425 | 84.86947 | 85.69936 |
+| bias_start | us | 0.3945 | 0.2595 | 0.097 | 0.272 | 0.14 |
+| ota_dc_gain | dB | 57.64073 | 50.95717 | 62.10177 | 61.07671 | 60.24396 |
+| ota_op_vod | mV | 5.0179459254e-05 | 9.6112047876e-05 | 5.8609867737e-05 | 5.8531031799e-05 | 1.9596459677e-05 |
+| ota_op_vocm | mV | 6.7789536711 | 0.32769636427 | 1.7997295245 | 6.6098510933 | 5.4743271589 |
+| ota_slew | V/ns | 0.055652512327 | 0.072595448643 | 0.074015937783 | 0.06702324308 | 0.06286336232 |
+| ota_idd | uA | 777.25946377 | 1095.6066792 | 849.11980284 | 798.0111704 | 820.44328843 |
+| bias_vbp_psr | dB | 47.496432828 | 45.597509502 | 44.386782905 | 41.890509486 | 49.24154099 |
+| bias_vbcp_psr | dB | 33.36887499 | 31.473055826 | 32.349988818 | 31.344979434 | 34.307913477 |
+| vcm_psr | dB | 34.228994507 | 34.615833348 | 37.762851621 | 32.626347049 | 39.309433528 |
+| vrefin_psr | dB | 30.289680133 | 29.603918796 | 36.099751111 | 28.375215355 | 34.93246482 |
+| ref_settle | us | 0.45644111934 | 0.31381505724 | 0.25829635833 | 0.33610649797 | 0.49778821445 |
+| vcm_level | % | 0.27659965658 | 0.30481609416 | 0.20062684944 | 0.28810792515 | 0.2134730144 |
+| vcm_loop_pm | deg | 78.1915 | 75.8302 | 80.1339 | 77.6598 | 81.1254 |
+| vrefin_loop_pm | deg | 92.8532 | 89.2568 | 95.2649 | 90.9267 | 96.1339 |
+| vcm_psr_lowv | dB | 34.228994507 | 34.615833348 | 34.428809882 | 32.626347049 | 35.525223005 |
+| vcm_level_lowv | % | 0.27659965658 | 0.30481609416 | 0.28235390007 | 0.28810792515 | 0.26374922499 |
+| vcm_loop_pm_lowv | deg | 78.1915 | 75.8302 | 78.3174 | 77.6598 | 80.0073 |
+| ref_settle_lowv | us | 0.45644111934 | 0.31381505724 | 0.2229004625 | 0.33610649797 | 0.51013554561 |
+| bias_ok_time | us | 0.14968675496 | 0.064124216628 | 0.064172802593 | 0.17122224016 | 0.063932609897 |
+
+Against the runs above on the sinks at L 0.5 (ota_loop 2026-12-25 08:48, bias_start 11:01): ota_dc_gain
+at ff_lowv 50.96 dB against 51.09 (still the miss of crossing_ota_dc_gain), ota_slew 0.0557 V/ns at
+ss_hot against 0.0563, ota_idd 1096 uA at ff_lowv against 1091, ref_settle_lowv at ff_rchigh 0.510 us
+against 0.507 (crossing_ref_settle_lowv), ota_cm_pm 84.9 degrees at worst against 81.9 (the cmc gates'
+larger capacitance), bias_vbp_psr 41.9 dB at worst against 38.4; every other row as before and met.
+tgate and clkgen did not change and were not run again.

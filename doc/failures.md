@@ -69,3 +69,7 @@ Each failure met while designing, what caused it and how it was mended. Newest l
 | 63 | bias (ref_settle at ff_rchigh, 1.62 V) | ref_settle_lowv 0.507 us at the crossing ff_rchigh run at 1.62 V (crossing_ref_settle_lowv); a trial with the references' fast string twice as wide (w 14, its bottom switch W 80) read 0.509 (en) and 0.512 us (re-enable), worse (`signoff sim benches/crossings.toml bias_start --corner ff_rchigh --samples 0`, 2026-12-25 11:55 UTC, on a copy of the cell) | not the string's resistance: waveform runs of that corner's own deck (signoff's netlist and start-up file, the references, the taps, the fast strings' own taps and the buffers' first-stage outputs saved, about 12:00 and 12:08 UTC) show the slow strings' taps at +0.27% (vcm's) and +0.6% (vrefin's) of their final values from 0.2 us after en, while the second fast string's own taps (fa2, fb2) and with them the references sit 1 to 4% low through the pulse and approach their values with a time constant of about 0.15 us, far longer than the string's resistance with the reservoirs (about 30 ns); the buffers' first-stage outputs sit within 5 mV of the neutral level bq, so the output stages are not the cause. The cause of the slow approach is not found (a string twice as wide, half the resistance at twice the body capacitance, was no faster); the loops then need about 0.15 us after the pulse ends (0.38 us) | not kept (the w 7 string stays); open on signoff/pending: the output stage's balance during the pulse at ff with high resistors, or a pulse that ends on the bias's state, are the levers left |
 | 64 | wake bench (2 ns step limit) | on the draw SEED_MISTLETOE (`signoff sim signoff/tyrian.toml wake --corner tt --samples 32 --seed 1226 -j 7`, 2026-12-25 12:46 to 13:30 UTC, stopped after the nominal run and samples 12260001 to 12260020, before the deck was changed) 4 of 20 samples read a start that the sequencer cannot make: 12260004's cold start 0.688 us and 12260008's and 12260012's long starts 0.744 and 0.931 us (about 1.12 us on the others), and 12260010's short start 99 (its output released about 0.42 us late, the final not reached within the bench's span) | the solver, not the circuit: bias_ok releases seq's reset (arst_n) and opens clkgen's clock gate within about 2 ns of each other, and at the 2 ns step limit the release was taken in one step in which flops with D low came out high. On 12260004 (a 0.45 us copy of the run's deck, saving seq's flops) s2 and count bit 3 rose with the first clock edge, so ready rose one edge after the release (0.328 us against 0.749 on 12260003); on 12260010 (a 3.6 us copy) s2 and count bits 1, 2 and 4 rose at the reset's release itself, before any clock edge, and the counter ran from 22 through its wrap. The same copies at a 0.5 ns limit counted from 0 and raised ready 3 + cnt edges after the release (12260004: count bit 0 at 0.375 us; 12260010: ready at 2.945 us against 3.366 at 2 ns), and a 0.1 ns copy of 12260004 agreed with 0.5 ns. The limit had been checked at ss_cold's nominal run only (row 39), where no flop went wrong | the wake deck runs at 0.5 ns, as every other whole-macro bench; the wider draw is rerun on it (doc/bias.md). The 20 samples at 2 ns are kept in doc/bias.md as the record of the fault |
 | 65 | psrr bench (the solver's tolerance) | psrr_fc on one deck and one sample moved with ngspice's relative tolerance alone: CI's sample 4 read 51.76 dB at the default (reltol 1e-3) and 55.37 at 3e-4; sample 5 read 45.41 at the default and 47.18 and 47.17 at 3e-4 and 1e-4 (copies of signoff's psrr deck with only `.option reltol` added, run side by side with other work on 2026-12-25 between about 12:50 and 14:40 UTC, and the default readings from `signoff sim signoff/tyrian.toml psrr --corner tt --samples 8 --seed 0 -j 2`, 14:43 UTC; doc/psrr.md, 'The solver's tolerance') | the reading is the differential tone at fc on the outputs, about 0.1 to 0.2 mV, while every node sits near 0.5 to 1.3 V: at reltol 1e-3 the solver's error allowance on such a node (0.5 to 1.3 mV) is larger than the tone itself, and psrr_fc at the default read 1.8 and 3.6 dB under the tighter tolerance on these two samples; at 3e-4 sample 5 agreed with 1e-4 within 0.01 dB. The window drifts moved with the tolerance too, by up to 0.4 dB on these two samples (sample 4's phase b 0.003 dB at the default, -0.367 at 3e-4; sample 5's 0.42 and -0.003) | not mended: 3e-4 costs about 1.2 times the run (1459 and 1491 s against 1212 s for the default beside them) and psrr's runs already took 1382 to 1620 s on this machine at the time, against signoff's 1800 s time-out; open on signoff/pending (psrr_tolerance). A run of sample 4 at 1e-4, to show that 3e-4 had converged there, was lost with the machine's restart at about 14:40. Copies of CI run J's decks at 3e-4 (18:51 UTC): sample 2's phase-b drift -0.185 dB (3.98 at the default), sample 7's -0.116 (1.24), psrr_fc 0.2 to 4.0 dB higher on samples 2, 6, 7 (sample 6 44.98 against 43.25), 1889 to 1921 s each, 3 alone: over signoff's 1800 s time-out at this machine's speed |
+| 66 | ota (psrr_fc under mismatch) | psrr_fc's margin over mismatch at tt was thin: 42.41 dB at worst on the short deck's draw SEED_WREN (32 samples at reltol 3e-4, the sinks at L 0.5; doc/psrr.md), 40.62 on the wider draw of 2026-12-25 at the default tolerance, and the estimate from the devices' sensitivities puts about 1 sample in 400 under 40 dB (a draw of 32 holds one about 7 times in 100; doc/psrr.md) | the OTA's NMOS sinks at L 0.5 (0.12 V of overdrive at tt): their relative gm mismatch turns the common-mode tone on their gates (cmc, which the CMFB moves against every common-mode disturbance of the supply; vbn, the bias cell's tone) into a differential one. One sigma of a sink's threshold mismatch in section 1 moved the output's tone at fc by 73 (vbn half) and 90 uVpp (cmc half) rms, against 29 for the PMOS source and 13 or less for any other device, and the switches' mismatch by 2 or less (gate-offset runs of the whole macro without mismatch, doc/psrr.md 'What carries the supply tone under mismatch'); besides, the extracted section's wiring is not the same on the two sides and leaves 119 uVpp (52.4 dB) without any mismatch | the sinks and their replicas in the bias cell at L 1 (cells/ota.sp, cells/bias.sp, layout/section.py: the rows as wide as the cascodes' row): 18 and 40 uVpp; the draw SEED_WREN on it read 47.30 to 60.33 dB on all 32 samples (42.41 to 79.96 before), none under 46. Not changed: the wiring's asymmetry (142 uVpp without mismatch at L 1), the layout's lever left |
+| 67 | bias (psrr_fc, not kept) | larger MIMs on the bias lines to quiet their tone at fc (vpc 8 x 8 to 45 x 45 um, vbcn 15 x 15 to 30 x 30, vbcp 35 x 35 to 50 x 50; in an .ac of the bias cell with two OTAs vbn's tone went from -33 to -44 dB and vbp's tracking from -42 to -51 dB): on the wider draw's sample 12250024 (a hand copy of the short deck at 1e-4, 48-sample windows) the macro woke late (its outputs' common mode at 1.4 to 1.5 V until 1.2 us, the phase-a window drifting -6.0 dB) and, settled, read 190 uVpp at fc against 163 (1.3 dB worse); bias_start read 1.10 us at tt against 0.5 | vpc's 4 pF slows the core's start (1.10 us with that MIM alone; 0.11 us with the vbcn or vbcp MIM alone; a 4 or 8 times wider injector left it at 0.98 to 1.02 us), and on this sample the bias lines' share (about 59 uVpp) partly cancelled the rest of the tone | not kept: what turns the tone differential is the sinks' mismatch, which meets every common-mode tone, not the bias lines alone (row 66) |
+| 68 | psrr_fc_short (the draws' deck) | the first draw at reltol 1e-4 with windows of 48 samples (4.95 us) lost every run of its first seven to signoff's 30-minute time-out (2026-12-26 06:35 to 07:05 UTC, seven runs side by side and two hand runs, 1750 and 2080 s for the hand runs) | a run's length at 1e-4 on a loaded machine | windows of 24 samples as CI's (3.83 us), reltol 3e-4 (within 0.01 dB of 1e-4 on CI's sample 5, row 65), and 45 minutes for the bench (`minutes`, outside CI): 703 to 1101 s a run with 10 to 12 runs on the 8 cores |
+| 69 | psrr_fc_short (settled row) | the draw's settled row, the windows' drift in dB at most 1, missed on two samples of the draw on the sinks at L 0.5 whose tone is small, 12270008 (5.0 uVpp, 80 dB of rejection) -8.2 dB and 12270001 (68.8 uVpp) -1.25 dB, and on three of the draw on L 1 (12270008, 47.4 uVpp, 3.85 dB) | a drift in dB is relative to the reading: a few uV of change reads as several dB on a tone of a few uV, far above the row | the row (psrr_fc_draw_settled) reads the larger change between a window's halves in uVpp, at most 43 (1 dB of the output at 42 dB of rejection); the drifts in dB are still printed. CI's psrr_settled is unchanged |

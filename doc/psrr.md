@@ -1,11 +1,14 @@
-# Supply rejection: the psrr bench, its readings, and the wider draw
+# Supply rejection: the psrr benches, their readings, and the draws
 
-What the psrr bench measures and how (benches/psrr.sp, benches/post_psrr.py, meas/tone.py), the runs
-that shaped it, and what still carries the supply tone into the signal path. Every run here is outside
-CI, at tt, one mismatch sample at a time (`signoff sim signoff/tyrian.toml psrr --corner tt --samples 2
--j 1`, stopped after its first sample: sample 1 of CI's own draw, seed 0, so that runs compare), on the
-extracted section. Seconds are wall-clock seconds of the whole `signoff sim` up to the end of the sample's
-post, on this machine while 4 to 9 other ngspice runs of other work shared its 8 cores (load 5 to 10).
+What CI's psrr bench measures and how (benches/psrr.sp, benches/post_psrr.py, meas/supply.py,
+meas/tone.py), the short deck of the psrr_fc row's draws outside CI (benches/psrr_fc_short.sp, `make
+psrr-draw`), what carries the supply tone into the signal path under mismatch, and the draws. The circuit
+is the one of this commit (the OTA's sinks at L 1) unless a section names another. The runs of 'The bench'
+to 'Run time' were made while the deck took shape (2026-12-25), outside CI, at tt, one mismatch sample at
+a time (`signoff sim signoff/tyrian.toml psrr --corner tt --samples 2 -j 1`, stopped after its first
+sample: sample 1 of CI's own draw, seed 0, so that runs compare), on the extracted section. Seconds are
+wall-clock seconds of the whole `signoff sim` up to the end of the sample's post, on this machine while
+4 to 9 other ngspice runs of other work shared its 8 cores (load 5 to 10).
 
 ## The bench
 
@@ -91,153 +94,229 @@ from 7.98 to 6.84 us (14% shorter). At run G's 101 to 110 s a simulated us that 
 earlier (its reading was within 3% from 1.6 us on sample 1), about 0.4 us; a bench of its own for the
 1 MHz row, which the locked rows (figure psrr.psrr_1m_db) do not allow without the steering side.
 
-## What carries the supply tone (design review W10)
+## The short deck and its draws (make psrr-draw)
 
-Not mended in this round: no circuit changed. The figures of this section were read on the bias cell
-before doc/failures.md 42 to 47 (single-stage reference buffers); with the two-stage buffers vcm's own
-rejection in bias_start rose from 28.6 to 35.2 dB at tt and vrefin's fell from 47.5 to 31.8 dB, and the
-macro's psrr_fc on CI's draw went from 43.8 dB at worst (run G) to 44.4. What the runs show, on sample 1 of CI's draw at tt (run
-T05, the two windows at fc of the committed deck, phasors of 24 samples with the line and products beside,
-split into A S and B S* as above; mVpp at fc for 50 mVpp of supply):
+CI's deck reads psrr_fc at ngspice's default tolerance on 8 samples, and a reading there is not
+converged (below, 'The solver's tolerance'). The psrr_fc row's draws outside CI run a deck of its own,
+benches/psrr_fc_short.sp, with benches/post_psrr_fc_short.py (the same window reading as CI's, in
+meas/supply.py), in benches/psrr_draw.toml, by `make psrr-draw`:
 
-| node | A S | B S* | abs(A S) + abs(B S*) |
-|---|---|---|---|
-| vdd | 49.97 mV at -91 deg | 0.003 | 49.97 |
-| vcm | 4.32 mV at -89 deg | 0.007 | 4.32 (21.3 dB down) |
-| vrefin | 2.08 mV at -72 deg | 0.020 | 2.10 (27.5 dB down) |
-| first section's output, common mode | 2.67 mV at 143 deg | 0.065 | 2.73 |
-| first section's output, differential | 0.116 mV at 165 deg | 0.008 | 0.124 |
-| the macro's output, differential | 0.099 mV at 108 deg | 0.028 | 0.127 (51.9 dB) |
+- the 10.7 MHz supply tone and nothing else: phase a from en's rise, phase b from 2.18 us (where the two
+  phases are equal, so that the supply does not step) to the end, 3.83 us in all, no input tone and no
+  1 MHz segment;
+- windows of 24 samples (as CI's): s2a from 1.62 us after en (ready rises about 0.6 us after en), s2b
+  from 1.05 us after the phase step, where the step's ring-down (the cascade's envelope of at most
+  sqrt(2) times the tone, tau = 127 ns) is 0.34% of the tone, 0.03 dB;
+- reltol 3e-4 (at it, CI's sample 5 read within 0.01 dB of 1e-4; below);
+- the rejection referred to gain_ref_db, the macro's gain at fc at tt without mismatch (the response
+  bench's gain_db on the same circuit: -0.1228 dB with the sinks at L 1, -0.1207 dB before, sims of
+  2026-12-26 09:02 UTC), since the deck has no input tone. Over mismatch samples the gain at fc moved
+  by about +-0.1 dB (CI's 8 and the wider draw's 32 below, -0.07 to -0.25 dB);
+- rows (benches/psrr_draw.toml): psrr_fc_draw, psrr_fc (worst supply phase) at least 40 dB on 32
+  samples of a draw that CI does not use; psrr_fc_draw_margin, the same at least 42 dB; and
+  psrr_fc_draw_settled, the larger change of the output's tone between the halves of either window at
+  most 43 uVpp, 1 dB of the output at 42 dB of rejection (392 uVpp). Each window also prints its drift in
+  dB (drift_s2a_db, drift_s2b_db); a tone of a few uV, far above the row, can drift by several dB and
+  a few uV (sample 12270008 below: 5.0 uVpp, -8.2 dB).
 
-- Each section puts its own differential tone on its output, and the two partly cancel: a section turns
-  fc by -90 degrees (H = -j at z = j), so the first section's 0.116 mV reaches the output as 0.116 mV at
-  75 deg, and the second section's own part is the difference, 0.063 mV at -163 deg, 122 deg away. Both
-  come from mismatch, so over samples they add at any angle: on this sample in phase they would read
-  0.18 mV, 48.9 dB; the review's 38.0 dB sample holds 0.63 mV, about 3.5 times this sample's parts
-  in phase.
-- The differential tone is about 4% of the common-mode tone on the same output (0.116 of 2.67 mV), and the
-  output's common mode carries 62% of vcm's tone (the CMFB holds the outputs' common mode to vcm). 4% is
-  far above the capacitors' mismatch (0.19 to 0.56% a unit group), so the common mode turns differential
-  in a part with more mismatch: the CMFB's sense caps (6 x 6 um, 0.47%) and switches, or the OTA's halves.
-  The reference's tone on the outputs' common mode is therefore the first suspect, and vcm's rejection
-  (21.3 dB at 10.7 MHz against the vcm_psr row's 20, and 12 to 13 dB at 1 MHz, where the output's
-  coupling at fc moved with vcm's swing: doc/failures.md, 51) the first lever, in the bias cell. Not
-  checked by a run: an ideal vcm (as doc/failures.md row 18 did for the first references, +6 dB) on this
-  sample and on the review's 38.0 dB sample. Later refuted on the wider draw's worst sample: with vcm and
-  vrefin ideal it read 40.24 dB against 40.62 (below, 'The path on the worst sample of the wider draw';
-  doc/failures.md, 58).
-- The clock lines: with clkgen on a quiet rail the review's 38.0 dB sample read 40.1 (design review W10),
-  a part of it. Their high level is vdd; a quieter level would cost switch resistance (nsw_ron is 768 Ohm
-  at ss_hot against 850) or a reservoir of hundreds of pF, so no change was tried in clkgen.
-- A decomposition by supply pin (each block's vdd in turn on a quiet rail, the tone on the others, by
-  superposition) was started on this sample outside signoff (ngspice on a copy of run T05's deck with the
-  blocks' vdd pins moved): with the bias, clkgen and the sequencer on the quiet rail it had not finished
-  its 3.84 us after 1506 s (T05's whole 7.78 us took 836 s) and was stopped; it gave no figure.
+The draw is SEED_WREN (signoff's --seed 1227; samples 12270001 to 12270032; CI draws with the default
+seed, 1 to 8). The first draw at 1e-4 with windows of 48 samples (4.95 us) was stopped by signoff's
+30-minute time-out on every run of its first seven (about 1750 to 2080 s a run beside eight others;
+doc/failures.md, 68); the deck was then shortened to the above and the bench given 45 minutes
+(`minutes`, outside CI).
 
-## The path on the worst sample of the wider draw (2026-12-25, 10:22 to 11:49 UTC)
+### The draw on the sinks at L 0.5 (the circuit of commit e2062cf)
 
-Sample 12250024 of the wider draw (SEED_HOLLY), the worst at 40.62 dB, at tt. Each run is a copy of the
-deck that `signoff sim signoff/tyrian.toml psrr --corner tt --samples 2 --seed 1225 -j 1` wrote for
-its first sample (run.sp and its cells.spice; the extracted section), with `.option seed=12250024`,
-run by ngspice on one thread outside the tree, 2 at a time beside 2 to 4 runs of other work (load 5 to
-7). One part at a time is made quiet and the output's change is that part's share (superposition: the
-tone is 50 mVpp, a small signal). Every run saves the first section's output (m1p, m1n), the
-references, the bias lines and the supply besides the output. Each is read as benches/post_psrr.py reads
-the two windows at fc (the same meas/tone.py calls: 24 samples, rectangular, a line and the paths'
-products beside), split into A S and B S* (worst phase, design review W3) and referred to the gain at fc
-of run p0. The variant runs stop 30 ns after the phase-b window (3.84 us, with the step limit of 0.5 ns
-unchanged) and take their gain from p0.
+`nice -n 5 signoff sim benches/psrr_draw.toml psrr_fc_short --corner tt --samples 32 --seed 1227 -j 6
+--out /tmp/w/draw_base`, 2026-12-26 08:53 to 10:23 UTC, in a clone of e2062cf with this deck, post and
+configuration added and gain_ref_db -0.125 (0.004 dB under that circuit's own -0.1207), beside up to six
+other simulations (10 to 12 ngspice on the 8 cores; 703 to 1101 s a run). Figures from each sample's
+post.log; drift_fc_uvpp from benches/post_psrr_fc_short.py as committed, run again on each run folder
+(the same psrr figures to 1e-3 dB; the run's own post printed the drifts in dB only, and its
+configuration had psrr_fc_draw and a settled row on the drifts in dB, not psrr_fc_draw_margin).
 
-p0 reproduces the wider draw's reading of this sample: psrr_fc_db 40.6167 (40.62 in the draw), phase a
-45.32, b 41.20, mirror -8.65 dB, gain_fc -0.1054 dB, drift_fc 0.29 dB (benches/post_psrr.py on it).
+| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | out_fc_uvpp | drift_s2a_db | drift_s2b_db | drift_fc_uvpp |
+|---|---|---|---|---|---|---|---|---|
+| 12270001 | 57.10 | 58.08 | 58.70 | -15.1 | 68.8 | -1.252 | -0.857 | 8.7 |
+| 12270002 | 43.42 | 43.47 | 43.42 | -50.7 | 332.5 | -0.057 | 0.002 | 2.2 |
+| 12270003 | 46.63 | 46.80 | 46.92 | -31.3 | 229.7 | -0.016 | 0.063 | 1.6 |
+| 12270004 | 44.59 | 44.59 | 44.74 | -40.5 | 290.6 | 0.057 | 0.111 | 3.7 |
+| 12270005 | 47.95 | 47.95 | 48.19 | -37.1 | 197.4 | 0.452 | -0.017 | 10.2 |
+| 12270006 | 46.44 | 46.45 | 46.64 | -38.7 | 234.7 | -0.134 | 0.038 | 3.5 |
+| 12270007 | 51.12 | 51.17 | 51.57 | -30.7 | 137.0 | 0.140 | -0.429 | 6.3 |
+| 12270008 | 79.96 | 80.00 | 86.02 | 9.3 | 5.0 | -8.217 | -1.370 | 6.7 |
+| 12270009 | 44.37 | 44.41 | 44.65 | -34.4 | 298.2 | -0.070 | -0.060 | 2.4 |
+| 12270010 | 50.97 | 51.67 | 51.04 | -26.9 | 139.4 | 0.029 | 0.055 | 0.9 |
+| 12270011 | 57.79 | 57.96 | 58.04 | -32.1 | 63.6 | 0.109 | 0.130 | 0.9 |
+| 12270012 | 42.41 | 42.60 | 42.44 | -37.4 | 373.7 | -0.056 | -0.123 | 5.3 |
+| 12270013 | 47.43 | 47.59 | 47.70 | -31.7 | 209.6 | -0.083 | 0.009 | 2.0 |
+| 12270014 | 48.53 | 48.84 | 48.56 | -34.6 | 184.5 | 0.009 | 0.035 | 0.7 |
+| 12270015 | 48.48 | 49.31 | 48.59 | -25.2 | 185.6 | 0.228 | 0.085 | 4.4 |
+| 12270016 | 46.44 | 46.50 | 46.68 | -35.5 | 234.7 | 0.064 | 0.018 | 1.7 |
+| 12270017 | 57.73 | 58.10 | 57.97 | -28.8 | 64.0 | -0.589 | 0.281 | 4.2 |
+| 12270018 | 50.67 | 51.10 | 50.74 | -30.5 | 144.3 | -0.648 | -0.494 | 10.4 |
+| 12270019 | 48.24 | 48.24 | 48.94 | -27.9 | 190.9 | 0.174 | 0.032 | 3.8 |
+| 12270020 | 45.00 | 45.21 | 45.23 | -31.9 | 277.0 | -0.068 | -0.253 | 7.8 |
+| 12270021 | 43.93 | 44.32 | 44.02 | -31.2 | 313.5 | 0.117 | -0.115 | 4.1 |
+| 12270022 | 57.44 | 58.30 | 57.90 | -21.7 | 66.2 | -0.555 | 0.342 | 4.0 |
+| 12270023 | 50.65 | 51.59 | 50.79 | -23.8 | 144.7 | 0.076 | 0.004 | 1.1 |
+| 12270024 | 48.47 | 48.93 | 48.92 | -25.2 | 185.8 | -0.207 | -0.302 | 6.1 |
+| 12270025 | 50.96 | 51.30 | 51.21 | -29.1 | 139.6 | 0.278 | -0.035 | 4.5 |
+| 12270026 | 47.99 | 48.51 | 48.26 | -26.5 | 196.4 | -0.097 | -0.026 | 2.1 |
+| 12270027 | 50.12 | 50.41 | 50.32 | -31.0 | 153.6 | -0.185 | 0.069 | 3.1 |
+| 12270028 | 44.84 | 45.01 | 45.02 | -33.9 | 282.3 | -0.086 | 0.011 | 2.7 |
+| 12270029 | 51.36 | 51.43 | 52.00 | -27.6 | 133.2 | 0.050 | -0.049 | 0.8 |
+| 12270030 | 53.54 | 53.56 | 54.08 | -29.9 | 103.7 | 0.668 | -0.324 | 7.6 |
+| 12270031 | 45.23 | 45.30 | 45.31 | -41.0 | 270.0 | 0.018 | 0.051 | 1.6 |
+| 12270032 | 50.94 | 51.29 | 50.94 | -33.7 | 139.9 | -0.208 | 0.082 | 3.2 |
 
-| run | start (UTC) | seconds | made quiet (the rest on the 50 mVpp tone) | out A S | out B S* | psrr_fc_db |
+psrr_fc_draw met on all 32: 42.41 dB at worst (sample 12270012), none under 42, 8 under 46. The draw
+did not find a sample under 40 dB. Every sample's windows settled within 10.4 uVpp (psrr_fc_draw_settled,
+43); in dB the drifts exceed 1 on two samples whose tone is small (12270008, 5.0 uVpp: -8.2 dB;
+12270001, 68.8 uVpp: -1.25 dB).
+
+### The draw on the sinks at L 1 (this commit)
+
+`nice -n 5 signoff sim benches/psrr_draw.toml psrr_fc_short --corner tt --samples 32 --seed 1227 -j 4
+--out /tmp/w/draw_L1`, 2026-12-26 09:11 to 11:21 UTC, on the cells and section of this commit (gain_ref_db
+-0.1228), beside six to eight other simulations (10 to 12 ngspice on the 8 cores; 785 to 1241 s a run),
+with the same configuration as the draw above. Figures from each sample's post.log; drift_fc_uvpp as
+above. The sinks' length adds no device, so each
+sample carries the same draw of every device as the sample of the same number above (the sinks' own
+threshold spread is the one of their larger area).
+
+| sample | psrr_fc_db (worst phase) | phase a | phase b | mirror abs(B/A) dB | out_fc_uvpp | drift_s2a_db | drift_s2b_db | drift_fc_uvpp |
+|---|---|---|---|---|---|---|---|---|
+| 12270001 | 52.93 | 52.95 | 53.79 | -25.9 | 111.2 | 0.077 | -0.060 | 1.0 |
+| 12270002 | 50.12 | 50.91 | 50.39 | -23.9 | 153.8 | 0.163 | 0.011 | 2.6 |
+| 12270003 | 51.62 | 52.10 | 51.63 | -30.9 | 129.4 | -0.068 | 0.031 | 1.0 |
+| 12270004 | 54.90 | 55.49 | 54.96 | -28.5 | 88.7 | -0.058 | 0.219 | 2.2 |
+| 12270005 | 51.25 | 51.78 | 51.26 | -30.2 | 135.0 | 0.225 | 0.415 | 6.6 |
+| 12270006 | 56.32 | 56.49 | 58.29 | -17.8 | 75.3 | 0.626 | -1.304 | 8.5 |
+| 12270007 | 47.58 | 47.59 | 48.11 | -30.4 | 205.9 | -0.107 | 0.345 | 7.7 |
+| 12270008 | 60.33 | 64.51 | 60.79 | -10.3 | 47.4 | 3.845 | 1.157 | 13.3 |
+| 12270009 | 52.04 | 52.05 | 52.52 | -31.1 | 123.2 | -0.061 | 0.422 | 5.6 |
+| 12270010 | 55.12 | 55.37 | 55.93 | -23.8 | 86.5 | 0.361 | -0.315 | 3.6 |
+| 12270011 | 54.80 | 54.80 | 56.58 | -19.8 | 89.7 | -0.104 | 0.041 | 1.1 |
+| 12270012 | 48.30 | 49.12 | 48.35 | -25.8 | 189.6 | -0.052 | 0.046 | 1.0 |
+| 12270013 | 49.57 | 49.83 | 49.76 | -31.6 | 163.7 | 0.006 | 0.001 | 0.1 |
+| 12270014 | 54.12 | 54.77 | 54.38 | -25.1 | 97.1 | 0.433 | -0.266 | 4.4 |
+| 12270015 | 49.81 | 50.36 | 49.82 | -29.8 | 159.4 | -0.006 | -0.507 | 9.4 |
+| 12270016 | 49.51 | 49.52 | 49.58 | -46.8 | 164.9 | -0.195 | -0.076 | 3.7 |
+| 12270017 | 47.68 | 47.84 | 48.34 | -26.2 | 203.7 | -0.083 | -0.057 | 1.9 |
+| 12270018 | 52.00 | 52.06 | 52.86 | -25.4 | 123.8 | 0.150 | -0.349 | 4.5 |
+| 12270019 | 47.77 | 48.15 | 48.33 | -24.8 | 201.6 | -0.009 | 0.112 | 2.4 |
+| 12270020 | 53.72 | 53.87 | 53.73 | -41.3 | 101.6 | -0.351 | -1.049 | 12.6 |
+| 12270021 | 49.74 | 49.76 | 49.92 | -38.6 | 160.6 | 0.162 | 0.208 | 3.8 |
+| 12270022 | 53.59 | 54.60 | 53.96 | -21.5 | 103.1 | 0.110 | -0.911 | 10.7 |
+| 12270023 | 51.20 | 51.43 | 51.26 | -35.6 | 135.8 | 0.284 | 0.055 | 4.3 |
+| 12270024 | 52.99 | 54.48 | 53.04 | -20.9 | 110.5 | -0.180 | 0.203 | 2.5 |
+| 12270025 | 49.90 | 49.93 | 50.65 | -26.9 | 157.7 | -0.484 | -0.211 | 8.7 |
+| 12270026 | 54.13 | 55.41 | 54.34 | -20.9 | 96.9 | -0.005 | -0.088 | 1.0 |
+| 12270027 | 47.30 | 47.41 | 47.71 | -30.3 | 212.8 | -0.146 | 0.328 | 7.7 |
+| 12270028 | 50.65 | 50.92 | 50.96 | -29.3 | 144.6 | 0.001 | -0.028 | 0.4 |
+| 12270029 | 54.70 | 54.92 | 54.77 | -35.4 | 90.7 | 0.257 | -0.088 | 2.7 |
+| 12270030 | 51.13 | 51.22 | 51.74 | -27.8 | 136.8 | -0.086 | 0.059 | 1.3 |
+| 12270031 | 49.69 | 51.02 | 50.03 | -19.7 | 161.6 | 0.034 | -0.097 | 1.7 |
+| 12270032 | 48.78 | 48.85 | 49.53 | -26.4 | 179.4 | 0.171 | -0.002 | 3.4 |
+
+psrr_fc_draw met on all 32: 47.30 dB at worst (sample 12270027), the least of the draw above 42
+(psrr_fc_draw_margin) and above the 46 dB that the plan's error budget aims at; 47.30 to 60.33 dB against
+42.41 to 79.96 at L 0.5. The spread narrowed (sigma of the readings 2.98 dB against 6.9) as the mismatch
+part shrank and the part without mismatch (142 uVpp, 50.8 dB) now sets most of each reading. Every
+sample's windows settled within 13.3 uVpp (psrr_fc_draw_settled, 43); in dB three drifts exceed 1, on
+12270008 (47.4 uVpp, 3.85 dB), 12270006 (-1.30) and 12270020 (-1.05).
+
+## What carries the supply tone under mismatch (2026-12-26)
+
+Runs of the short deck's first segment alone (benches/psrr_fc_short.sp with the supply tone at phase a
+to the end, stopped 30 ns after window s2a: 2.21 us), at tt without mismatch (`.param MC_MM_SWITCH=0` in
+a copy of the deck that signoff wrote for the draw, run by ngspice outside signoff, eight side by side,
+530 to 600 s each), in which section 1 is a copy of the extracted section (build/extracted/
+section_sim.spice) with one change: one MOSFET's gate behind a 5 mV source (a threshold offset of 5 mV),
+or one group of MIM units 2% wider (about 1.8% of its capacitance). The change of the output's phasor at
+fc against the run without any change is that device's sensitivity; scaled to one standard deviation of
+that device's mismatch in the kit's model (threshold: A / sqrt(W L), A = 3.36 mV um for nfet_01v8, 5.46
+for nfet_01v8_lvt, 10.89 for pfet_01v8_lvt; MIM: 2.8% / sqrt(area in um2)), and by sqrt(n) for the n
+devices of that role in a section (each alike), it is that role's rms share of the output's tone at fc
+(uVpp, for 50 mVpp of supply; section 1 only: section 2 adds its own).
+
+| role (one device of side p of section 1) | change | output's change (uVpp) | angle (deg) | one sigma | n | rms share (uVpp) |
 |---|---|---|---|---|---|---|
-| p0 | 10:22 | 934 | nothing (the whole deck, 6.84 us) | 0.336 mV at 100 deg | 0.124 at -127 | 40.62 |
-| p2 | 10:38 | 570 | clkgen's vdd pin on a quiet 1.8 V source | 0.242 at 100 | 0.022 at -29 | 45.45 |
-| p3 | 10:42 | 541 | bias cell and both sections on the quiet source (clkgen and the sequencer on the tone) | 0.093 at 118 | 0.088 at -129 | 48.71 |
-| p4 | 10:48 | 519 | vcm and vrefin ideal: DC sources at p0's levels (0.89943, 0.50169 V) | 0.329 at 104 | 0.151 at -128 | 40.24 |
-| p5 | 10:51 | 550 | bias lines ideal: vbn, vbcn DC at p0's levels; vbp, vbcp exactly vdd less p0's drops | 0.221 at 94 | 0.090 at -133 | 44.03 |
-| p6 | 10:58 | 559 | both sections' vdd pin and all four bias lines quiet (vcm, vrefin, clkgen on the tone) | 0.070 at 75 | 0.112 at -122 | 48.65 |
-| p7 | 11:00 | 573 | the OTAs' devices and their wiring's capacitance to vdd on the quiet source, all four bias lines quiet | 0.153 at 81 | 0.111 at -129 | 45.44 |
-| p8 | 11:08 | 585 | vbn and vbcn alone ideal (DC) | 0.235 at 110 | 0.121 at -124 | 42.85 |
-| p9 | 11:11 | 530 | vbp and vbcp alone ideal (vdd less p0's drops) | 0.281 at 88 | 0.083 at -132 | 42.65 |
-| p1 | 10:32 | 492 | the bias cell alone on the quiet source | 1.512 at 117 | 0.087 at -144 | 29.80 |
-| p10 | 11:18 | 536 | nothing: vbn's and vbcn's MIMs to vss four times the area (below) | 0.273 at 93 | 0.120 at -120 | 42.00 |
-| p11 | 11:21 | 511 | nothing: as p10, and vbp's MIM to vdd nine times the area (below) | 0.267 at 92 | 0.117 at -106 | 42.18 |
-| p12 | 11:28 | 534 | clkgen's vdd pin quiet and the bias lines ideal (p2 and p5 together) | 0.169 at 95 | 0.027 at 56 | 48.01 |
-| p13 | 11:38 | 585 | clkgen on the quiet source except the eight final drivers of each phase's lines (p, pb, e, eb, t, tb, r, rb), whose pull-ups and wells stay on vdd | 0.396 at 96 | 0.052 at -126 | 40.85 |
+| OTA sink, vbn half (W 45 L 0.5) | 5 mV | 365.9 | 52 | 0.71 mV | 2 | 73.2 |
+| OTA sink, cmc half (W 45 L 0.5) | 5 mV | 447.6 | 157 | 0.71 mV | 2 | 89.6 |
+| OTA PMOS source (W 250 L 1) | 5 mV | 151.3 | 144 | 0.69 mV | 2 | 29.5 |
+| OTA input device (W 200 L 0.5) | 5 mV | 36.8 | 80 | 1.09 mV | 2 | 11.3 |
+| OTA NMOS cascode | 5 mV | 14.7 | 72 | 0.34 mV | 2 | 1.4 |
+| OTA PMOS cascode | 5 mV | 4.3 | 168 | 0.94 mV | 2 | 1.2 |
+| CI (4 units, array A) | 1.8% | 33.8 | 28 | 0.28% | 6 | 12.9 |
+| C (9 units, array A) | 1.8% | 44.7 | 150 | 0.19% | 6 | 11.4 |
+| CD (4 units, array A) | 1.8% | 12.1 | -132 | 0.28% | 6 | 4.6 |
+| CMFB sense cap | 1.8% | 1.2 | -116 | 0.47% | 2 | 0.4 |
+| summing-side switch (nsw, W 6) | 5 mV | 0.2 | 5 | 5.75 mV | 36 | 1.4 |
+| signal switch, nfet / pfet (W 30) | 5 mV | 0.6 / 0.7 | | 2.6 / 3.4 mV | 12 | 1.1 / 1.6 |
+| CMFB charge / connect switch | 5 mV | 0.2 / 0.1 | | 19.9 / 10.0 mV | 6 | 2.4 / 0.5 |
 
-(mVpp at the output for 50 mVpp of supply; angles on the deck's absolute time. p1 is not a part: on a
-quiet rail the PMOS gate lines no longer ride with the sections' supply, and the OTAs' sources see the
-whole tone, 66 mV of common mode on the outputs; it shows why vbp and vbcp are decoupled to vdd, design
-review R4.)
+So the switches' mismatch carries next to nothing (the supply's tone on the phase lines moves every
+switch's charge alike), and the OTA's NMOS sinks carry most of it: 117 of the 121 uVpp (rss) of section
+1. A sink's current follows the common-mode tone on its gate with its gm, and the two sides' gm differ
+by their threshold mismatch over their overdrive (0.12 V at L 0.5, tt): the cmc half sees the CMFB's
+answer to every common-mode disturbance on the outputs (the PMOS sources' share of the supply tone, the
+phase lines' charge, the junctions to the n-wells), the vbn half the bias cell's tone on vbn (1.7 mVpp
+for 50 mVpp at fc in the macro, read in the run with the sinks at L 1.5 below, which saved the bias
+lines). The PMOS sources turn vbp's small tracking error (0.7 mVpp in the same run) the same way.
 
-Each part is the base run less the run with that part quiet:
+Without mismatch the output still carries 118.7 uVpp at 110 deg (52.4 dB of rejection). That part is
+the same in every sample, and it comes from the extracted section's wiring capacitance, which is not the
+same on the two sides: with every parasitic capacitor of the section replaced by the mean of itself and
+its mirror (side p and side n swapped) in both sections, the output read 0.0 uVpp. By groups (only that
+group's capacitors made symmetric; the part taken away, as a phasor):
 
-| part | at the output: A S | B S* | alone (dB) | of it, the first section's own (at m1): A S | B S* |
+| capacitors made symmetric | output (uVpp) | part taken away (uVpp) |
+|---|---|---|
+| all | 0.0 | 118.7 |
+| those of the OTA's inner nets (folds, sources, tail, enb) | 56.5 | 101.8 |
+| of them: the folds' | 102.2 | 42.1 |
+| of them: the PMOS sources' and the tail's | 98.6 | 22.6 |
+| of them: the rest (enb) | 69.4 | 49.8 |
+| those between the arrays' plates | 63.6 | 58.2 |
+| the arrays' plates to vss | 128.6 | 31.6 |
+| the arrays' other nets | 111.2 | 22.5 |
+| the CMFB's and cmc | 132.2 | (13.5 added) |
+| the section's ports (sp, sn, outputs, inputs) | 136.6 | (17.9 added) |
+
+The largest single differences: sp to vss 35.1 fF against sn's 17.3, sn to en 16.5 against sp's 2.0,
+sn to the OTA's enb 5.2 against 0.5, vbn to foldn 7.2 against foldp's 3.7 (the sinks' rows carry the
+tracks vss, foldp, foldn, vbn, cmc in that order over both rows), outn to vcm 15.2 against outp's 24.4.
+The summing nodes' totals to those quiet nets are close (sp 37.6 fF to vss, en and enb, sn 39.0), so
+making one group symmetric alone can add to the output.
+
+What the sinks' length does (the same runs, the sinks and their replicas in the bias cell at another
+length; the same three roles' rms shares):
+
+| sinks | without mismatch (uVpp) | vbn half | cmc half | PMOS source | rss of the three |
 |---|---|---|---|---|---|
-| clkgen's supply: the phase lines' levels and edges (p0 - p2) | 0.094 mV at 101 deg | 0.129 at -137 | 46.9 | 0.100 | 0.095 |
-| the bias lines' own tone (p0 - p5) | 0.119 at 111 | 0.036 at -113 | 50.1 | 0.040 | 0.034 |
-| of it vbn and vbcn (p0 - p8) | 0.113 at 78 | 0.007 at 172 | 52.3 | | |
-| of it vbp and vbcp (p0 - p9) | 0.084 at 143 | 0.042 at -117 | 51.9 | | |
-| the OTAs' own supply pins, bias lines ideal (p5 - p7) | 0.079 at 119 | 0.023 at 69 | 53.7 | 0.064 | 0.022 |
-| the rest of the sections' vdd: the switches' and CMFB's n-wells, the wiring's capacitance to vdd (p7 - p6) | 0.084 at 87 | 0.013 at 138 | 54.2 | 0.074 | 0.012 |
-| vcm and vrefin (p0 - p4) | 0.026 at 27 | 0.027 at 51 | 59.4 | 0.014 | 0.029 |
+| L 0.5 (before) | 118.7 | 73.2 | 89.6 | 29.5 | 118.5 |
+| L 1 | 142.0 | 18.0 | 39.9 | 27.2 | 51.5 |
+| L 1.5 | 176.4 | 11.8 | 23.5 | 27.9 | 38.4 |
+| L 0.5, the sections' bias lines from ideal sources | 141.8 | 44.7 | 54.7 | 30.8 | 77.0 |
 
-What carries the tone on this sample:
-- No single path. Four parts of about the same size (0.08 to 0.12 mV of A S each) add within about 40
-  degrees of each other, and clkgen's part brings nearly all of the mirror B S* (0.129 mV against the
-  whole output's 0.124; with clkgen quiet the mirror fell from -8.7 to -20.8 dB). Made quiet one at a time, each gains 2 to
-  5 dB (p2 +4.8, p5 +3.4, p8 +2.2, p7 against p5 +1.4); the 46 dB aimed at needs at least two of them.
-- The references are not the path. With vcm and vrefin ideal (p4) the outputs' common-mode tone fell from
-  2.67 to 1.04 mV and psrr_fc read 40.24 dB against 40.62: the differential tone does not come from the
-  outputs' common mode through the CMFB or the OTA's halves, as the section above supposed (doc/failures.md,
-  58). The references carry 0.03 mV (59 dB alone).
-- The first section carries about two thirds: its own tone at m1 is 0.233 mV (A) and 0.103 (B); the
-  second section turns it by -91.8 deg at fc (gain 1.003, read in p0's gain window) to 0.233 at 86 deg at
-  the output, where the second section's own part is 0.122 at 127 deg (B: 0.103 at -108 against 0.043 at
-  -179). The first section's input is the bench's source (1 kOhm and 1 pF a side); the second's is the
-  first section's output.
-- clkgen's supply also puts tone on the references through the sections' switches (vcm 3.86 mV with clkgen
-  on the tone, 2.19 with it quiet), which does not reach the output (p4).
-- The bias lines' part splits into vbn and vbcn (1.86 and 2.34 mVpp at fc in p0; decoupled to vss by 0.8
-  and 0.45 pF behind diodes of about 10 uA) and vbp and vbcp (which follow vdd to within about 1.05 and
-  2.0 mV), 0.113 and 0.084 mV at the output, 65 degrees apart, so that each alone gains about 2 dB (p8
-  +2.2, p9 +2.0) and both together 3.4 (p5).
+Worst of 32 samples, estimated from these figures: the output is the part without mismatch plus a
+complex Gaussian part whose power is twice section 1's (the listed roles, both sections alike); 4000
+draws of 32 samples each (numpy, seed 1) give the worst sample's rejection, median and 10th to 90th
+percentile: L 0.5 41.9 dB (40.3 to 43.3), L 1 45.5 dB (44.3 to 46.5), L 1.5 44.9 dB (44.0 to 45.8). At L
+0.5 0.23% of the samples fall under 40 dB (a draw of 32 holds one in 7% of the draws, and its worst is
+under 42 dB in 54%); at L 1 none of the 128,000. An estimate, not a reading: it leaves out the bias cell's and clkgen's mismatch and takes section 2 as
+section 1. L 1 keeps the sink rows as wide as the cascodes' row (40 fingers of L 1) in the drawn OTA;
+L 1.5 would not fit its width.
 
-Mends, on this sample (the short deck; none is in the cells):
-- In the bias cell (not changed here; copies of the deck's bias subcircuit with MIMs made larger):
-  p10 (11:18, 536 s), vbn's MIM to vss 20 x 20 um to 40 x 40 um and vbcn's 15 x 15 to 30 x 30 (about 3.2
-  and 1.8 pF): vbn's tone 1.86 to 1.10 mVpp, vbcn's 2.34 to 1.19, psrr_fc 42.00 dB (+1.4; A S 0.273 mV at
-  93 deg, B S* 0.120). p11 (11:21, 511 s), the same and vbp's MIM to vdd 10 x 10 to 30 x 30 um (about 1.8
-  pF): 42.18 dB (+1.6). Larger decoupling buys about half of what ideal lines give (p5, +3.4). Both
-  drift over psrr_settled's 1 dB in the phase-a window (p10 1.14 dB, p11 -1.31; p0 0.22): the window
-  opens on the tail of the wake's ring-down (24-sample phasors ending at 1.99, 2.17, 2.36 us read 308, 272,
-  268 uV in p0 and 249, 197, 184 in p10), which a smaller tone leaves a larger share of. So neither is a
-  mend yet. Not run with them: bias_start, wake, power-down, the section bench, CI's draw.
-- Two parts together: p12 (11:28, 534 s), clkgen quiet and the bias lines ideal: 48.01 dB (+7.4; A S
-  0.169 mV, B S* 0.027), over the 46 aimed at, with drifts of 1.70 and -1.24 dB in the two windows (the
-  same ring-down tail under a smaller tone). These are ideal parts, not circuits: the size of what two
-  mends together could give on this sample.
-- In clkgen (the largest part and nearly all of the mirror): not tried. p13 splits its part: the phase
-  lines' levels (their final drivers' rail, p13 - p2) carry 0.156 mV at 90 deg (A S) and 0.059 (B S*),
-  47.3 dB alone, and the edges' timing (the logic before them, p0 - p13) 0.065 at -105 deg and 0.072,
-  51.1 dB alone: the two partly cancel in A S and add in B S*, so clkgen's whole part (0.094 and 0.129)
-  is smaller than its levels' part. A quieter high level for the lines costs switch resistance or a
-  reservoir of hundreds of pF (above); quieting the levels alone, on this sample, would give up the
-  cancellation. (p2's and p13's operating points needed gmin stepping, as their logs say; the macro wakes
-  from en at 0.2 us in both, its references and bias lines at p0's levels within 0.2 mV in the windows.)
-- In the OTA: its share with ideal bias lines is 0.079 mV (53.7 dB alone); not tried.
+## Earlier part-by-part runs (the circuit before the sinks at L 1)
 
-The slow part after the phase step (psrr_settled): on this sample the windows were settled (drift 0.22
-and -0.29 dB). 24-sample phasors every 4 samples after the phase step rise from 0.27 to 0.43 mV and
-the window that ends 1.11 us after the step reads 1.1% under the last one; with vcm and vrefin ideal (p4)
-the same shape (0.26 to 0.44 mV, 1.6% under the last at 1.11 us), so on this sample the references are
-not the slow part. The samples with the large drifts (12250017, 12250031: 7.95 and 7.53 dB) were not run.
-
-Not run: a mend in any cell; CI's draw and the section bench (no cell changed); the other samples of
-the wider draw; the review's 38.0 dB sample.
+On 2026-12-25, runs that made one part of the supply quiet at a time (clkgen's rail, the bias lines, the
+references, the OTAs' supply pins) on CI's sample 1 and on the wider draw's worst sample found no single
+path: each part alone moved psrr_fc by 2 to 5 dB, and the references were not the path (doc/failures.md
+57 to 59). Those runs did not vary the devices' mismatch; the section above, which does, finds where the
+tone turns differential, and supersedes them.
 
 ## The solver's tolerance (2026-12-25)
 
